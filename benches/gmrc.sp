@@ -1,0 +1,74 @@
+* gmrc: one Gm-RC hop against a direct path, with next-stage loads
+
+* supplies, control and PTAT bias
+Vcc vcc 0 {vdd}
+Von on 0 {vdd_logic}
+Voff off 0 0
+Bib1 vcc ib1 I=200u*(temper+273.15)/300.15
+Bib2 vcc ib2 I=200u*(temper+273.15)/300.15
+Bib3 vcc ib3 I=200u*(temper+273.15)/300.15
+Bib4 vcc ib4 I=200u*(temper+273.15)/300.15
+Bib5 vcc ib5 I=200u*(temper+273.15)/300.15
+
+* sources: 100 ohm differential, line termination as in the channel
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac -0.5
+Rsp sp ap 50
+Rsn sn an 50
+XCap ap ep cap_cmim w=60u l=60u
+XCan an en cap_cmim w=60u l=60u
+XRmp ep xp 0 rppd w=4u l=0.5u
+XRmn en xn 0 rppd w=4u l=0.5u
+Vrp rp 0 dc 0 ac 0.5
+Vrn rn 0 dc 0 ac -0.5
+Rrp rp arp 50
+Rrn rn arn 50
+XCarp arp erp cap_cmim w=60u l=60u
+XCarn arn ern cap_cmim w=60u l=60u
+XRmrp erp xrp 0 rppd w=4u l=0.5u
+XRmrn ern xrn 0 rppd w=4u l=0.5u
+
+* hop path: cell A thru, cell B out, cell C bypassed as its load
+XA vcc 0 xp xn tp tn oap oan on on ib1 gmrc_cell
+XB vcc 0 tp tn t2p t2n sump sumn on off ib2 gmrc_cell
+XC vcc 0 t2p t2n t3p t3n s3p s3n off off ib3 gmrc_cell
+
+* reference path: cell R out, bypassed cell as its load
+XR vcc 0 xrp xrn rtp rtn srp srn on off ib4 gmrc_cell
+XR2 vcc 0 rtp rtn r2p r2n sr2p sr2n off off ib5 gmrc_cell
+
+* dummy loads behind the last cells
+XRd1 t3p 0 0 rppd w=4u l=0.5u
+XRd2 t3n 0 0 rppd w=4u l=0.5u
+XRd3 r2p 0 0 rppd w=4u l=0.5u
+XRd4 r2n 0 0 rppd w=4u l=0.5u
+
+* summing loads
+XRl1 vcc sump 0 rppd w=10u l=2.2u
+XRl2 vcc sumn 0 rppd w=10u l=2.2u
+XRl3 vcc srp 0 rppd w=10u l=2.2u
+XRl4 vcc srn 0 rppd w=10u l=2.2u
+XRl5 vcc oap 0 rppd w=10u l=2.2u
+XRl6 vcc oan 0 rppd w=10u l=2.2u
+XRl7 vcc s3p 0 rppd w=10u l=2.2u
+XRl8 vcc s3n 0 rppd w=10u l=2.2u
+XRl9 vcc sr2p 0 rppd w=10u l=2.2u
+XRl10 vcc sr2n 0 rppd w=10u l=2.2u
+
+.control
+set num_threads=1
+op
+let ok = (v(xp) gt 0.15) and (v(xp) lt 0.5) and (v(tp) gt 0.15) and (v(xrp) gt 0.15)
+if ok
+  echo "emitter_a_v = $&v(xp)"
+  echo "emitter_b_v = $&v(tp)"
+else
+  echo "operating point out of range"
+  quit 3
+end
+ac lin 81 20e9 40e9
+let h_hop = v(sump) - v(sumn)
+let h_ref = v(srp) - v(srn)
+write gmrc.raw h_hop h_ref
+.endc
+.end

@@ -1,0 +1,56 @@
+* sparam: channel S-parameters at every coarse code and nine vtune values
+.include ip/ttd_channel.sp
+
+* supplies
+Vcc vcc 0 {vdd}
+Vlog vdd_logic 0 {vdd_logic}
+
+* control inputs through 100 ohm
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Ec0 c0s 0 sel0 0 {vdd_logic}
+Ec1 c1s 0 sel1 0 {vdd_logic}
+Rc0 c0s coarse0 100
+Rc1 c1s coarse1 100
+Rup vdd_logic upd 100
+Rrst vdd_logic rst_n 100
+Vvt vts 0 0
+Rvt vts vtune 100
+
+* 100 ohm differential ports
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac -0.5
+Rsp sp inp 50
+Rsn sn inn 50
+Rload outp outn 100
+
+Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channel
+
+.control
+set num_threads=1
+foreach c 0 1 2 3
+  foreach k 0 1 2 3 4 5 6 7 8
+    let code = $c
+    alter vsel0 dc = code - 2*floor(code/2)
+    alter vsel1 dc = floor(code/2)
+    alter vvt dc = 0.15*$k
+    op
+    let code = $c
+    let hops = floor(code/2)*2 + (code - 2*floor(code/2))*(1 - floor(code/2))
+    let h1ok = ((hops gt 0) and (v(xch.h1) gt 0.8)) or ((hops eq 0) and (v(xch.h1) lt 0.2))
+    let h2ok = ((hops gt 1) and (v(xch.h2) gt 0.8)) or ((hops lt 2) and (v(xch.h2) lt 0.2))
+    let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5)
+    if h1ok and h2ok and eok
+      echo "# code $c vtune index $k operating point ok"
+    else
+      echo "operating point failed at code $c vtune index $k"
+      quit 3
+    end
+    ac lin 81 20e9 40e9
+    let s21 = 2*(v(outp) - v(outn))
+    let s11 = 2*(v(inp) - v(inn)) - 1
+    write sparam_c{$c}_v{$k}.raw s21 s11
+  end
+end
+.endc
+.end

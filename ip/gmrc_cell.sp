@@ -1,0 +1,64 @@
+* Gm-RC delay cell: switched common-base pair with RC interstage
+.subckt gmrc_cell vcc gnd inp inn thrup thrun outp outn en sel_thru ibias
+
+* common-base switch pairs
+XQtp ctp btp inp gnd npn13G2 Nx=4          ; 4.5 mA at half of ikf, near peak fT
+XQop outp bop inp gnd npn13G2 Nx=4
+XQtn ctn btn inn gnd npn13G2 Nx=4
+XQon outn bon inn gnd npn13G2 Nx=4
+
+* base resistors
+* They make the next cell's emitter look inductive (about rb/wT), which gives
+* the hop its complex pole pair and keeps its delay flat to 40 GHz.
+XRBtp bt btp gnd rppd w=4u l=0.5u          ; about 50 ohm, Q near 0.6
+XRBtn bt btn gnd rppd w=4u l=0.5u
+XRBop bo bop gnd rppd w=4u l=0.5u
+XRBon bo bon gnd rppd w=4u l=0.5u
+
+* thru loads
+XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.35 V drop at 4.5 mA
+XRln vcc ctn gnd rppd w=10u l=3u
+
+* delay capacitance
+XMcp gnd ctp gnd gnd sg13_hv_nmos w=7.5u l=1u ng=5 as=2.3p ad=2.3p ps=16u pd=16u   ; 35 fF inverted gate sets R'C'
+XMcn gnd ctn gnd gnd sg13_hv_nmos w=7.5u l=1u ng=5 as=2.3p ad=2.3p ps=16u pd=16u
+
+* coupling to the next cell
+XCcp ctp cxp cap_cmim w=40u l=40u          ; 2.4 pF, HPF delay under 0.1 ps at 20 GHz
+XCcn ctn cxn cap_cmim w=40u l=40u
+XRsp cxp thrup gnd rppd w=10u l=0.2u       ; 12 ohm, sets the hop resistance with re
+XRsn cxn thrun gnd rppd w=10u l=0.2u
+
+* tail mirror
+XMd ibias ibias gnd gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u          ; 200 uA reference diode
+XRg ibias gmain gnd rppd w=0.5u l=20u      ; isolates the diode from the power-down switch
+XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 as=27p ad=27p ps=186u pd=186u      ; 22.5 x diode, 4.5 mA
+XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 as=27p ad=27p ps=186u pd=186u
+XMkp inp ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; keep-alive, 1% of the tail
+XMkn inn ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMoff gmain enb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* base replica
+XRrc vcc vbr gnd rppd w=2u l=8.2u          ; 1.1 kohm, about 0.5 mA
+XQr vbr vbr er gnd npn13G2 Nx=1
+XRre er gnd gnd rppd w=2u l=11u            ; 1.4 kohm, emitters near 0.3 V
+XCr vbr gnd cap_cmim w=10u l=10u
+
+* base feeds and lowering
+XRbt vbr bt gnd rppd w=1u l=5.5u           ; 1.5 kohm
+XRbo vbr bo gnd rppd w=1u l=5.5u
+XCbt bt gnd cap_cmim w=25u l=25u           ; 0.94 pF common-mode bypass
+XCbo bo gnd cap_cmim w=25u l=25u
+XRpt bt pdt gnd rppd w=1u l=13u            ; 3.4 kohm, lowers a base by about 0.35 V
+XRpo bo pdo gnd rppd w=1u l=13u
+XMlt pdt seln gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMlo pdo sel_thru gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* control inverters
+* Logic at 0 V must select the out collector and power the tail down, so the
+* thru base and the tail switch take inverted copies made here.
+XRsi vbr seln gnd rhigh w=0.5u l=37u       ; 100 kohm pull-up below 1.3 V
+XMsi seln sel_thru gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XRei vbr enb gnd rhigh w=0.5u l=37u
+XMei enb en gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+.ends gmrc_cell

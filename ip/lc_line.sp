@@ -1,0 +1,42 @@
+* Varactor-loaded LC line, three pi sections a side
+.subckt lc_line inp inn outp outn vtune iref vcc gnd
+
+* series inductors
+XL1p inp n1p ind_q15 l=135p                 ; 3.75 ps section at Cmax, tt
+XL2p n1p n2p ind_q15 l=135p
+XL3p n2p n3p ind_q15 l=135p
+XL1n inn n1n ind_q15 l=135p
+XL2n n1n n2n ind_q15 l=135p
+XL3n n2n n3n ind_q15 l=135p
+
+* varactors: channel on the line, gate on vtune
+XV0p inp vg inp gnd sg13_lv_nmos w=4.5u l=0.5u ng=5 as=1.4p ad=1.4p ps=10u pd=10u      ; half node, 28 fF at Cmax
+XV1p n1p vg n1p gnd sg13_lv_nmos w=9u l=0.5u ng=9 as=2.7p ad=2.7p ps=20u pd=20u          ; 55 fF at Cmax
+XV2p n2p vg n2p gnd sg13_lv_nmos w=9u l=0.5u ng=9 as=2.7p ad=2.7p ps=20u pd=20u
+XV3p n3p vg n3p gnd sg13_lv_nmos w=4.5u l=0.5u ng=5 as=1.4p ad=1.4p ps=10u pd=10u
+XV0n inn vg inn gnd sg13_lv_nmos w=4.5u l=0.5u ng=5 as=1.4p ad=1.4p ps=10u pd=10u
+XV1n n1n vg n1n gnd sg13_lv_nmos w=9u l=0.5u ng=9 as=2.7p ad=2.7p ps=20u pd=20u
+XV2n n2n vg n2n gnd sg13_lv_nmos w=9u l=0.5u ng=9 as=2.7p ad=2.7p ps=20u pd=20u
+XV3n n3n vg n3n gnd sg13_lv_nmos w=4.5u l=0.5u ng=5 as=1.4p ad=1.4p ps=10u pd=10u
+
+* vtune filter
+XRt vtune vg gnd rppd w=1u l=8u             ; 2 kohm with 2 pF, pole near 40 MHz
+XCt vg gnd cap_cmim w=36u l=36u
+
+* output coupling
+* The line sits at the threshold-tracking level, not at the emitter of the
+* first cell, so each side leaves through its own cap_cmim.
+XCop n3p outp cap_cmim w=45u l=45u          ; 3 pF, small high-pass delay
+XCon n3n outn cap_cmim w=45u l=45u
+
+* threshold-tracking line bias
+* The line sits one NMOS threshold below a flat voltage, so the varactors
+* switch at the same vtune whatever the threshold does.
+XR0 iref gnd gnd rppd w=1u l=61u            ; 16 kohm, 0.8 V from 50 uA
+XMf nd iref vref gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; follower, body effect as the varactors
+XRd vcc nd gnd rppd w=1u l=100u             ; keeps the follower drain near 1 V
+XRf vref gnd gnd rppd w=1u l=38u            ; 10 kohm follower load
+XCf vref gnd cap_cmim w=20u l=20u
+XRbp vref inp gnd rppd w=0.5u l=10u         ; 5 kohm line feed
+XRbn vref inn gnd rppd w=0.5u l=10u
+.ends lc_line

@@ -1,0 +1,51 @@
+* GABLE true-time-delay channel
+.subckt ttd_channel vcc vdd_logic gnd inp inn outp outn vtune coarse0 coarse1 upd rst_n selft=1
+
+* input coupling and pin bias
+XCbp inp lip cap_cmim w=60u l=60u           ; 5.4 pF, 1.5 ohm at 20 GHz
+XCbn inn lin cap_cmim w=60u l=60u
+XRpp inp gnd gnd rppd w=0.5u l=20u          ; 10 kohm holds the pins at ground
+XRpn inn gnd gnd rppd w=0.5u l=20u
+
+* fine delay
+Xline lip lin lop lon vtune iref vcc gnd lc_line
+XRmp lop e1p gnd rppd w=4u l=0.35u          ; RM, 40 ohm with cell 1 terminates the line
+XRmn lon e1n gnd rppd w=4u l=0.35u
+
+* coarse delay
+Xcell1 vcc gnd e1p e1n e2p e2n sump sumn ven h1 ip1 gmrc_cell
+Xcell2 vcc gnd e2p e2n e3p e3n sump sumn h1 h2 ip2 gmrc_cell
+Xcell3 vcc gnd e3p e3n e4p e4n sump sumn h2 gnd ip3 gmrc_cell
+XRdp e4p gnd gnd rppd w=4u l=0.35u          ; dummy next cell behind cell 3
+XRdn e4n gnd gnd rppd w=4u l=0.35u
+
+* output transconductor
+Xout vcc gnd sump sumn outp outn ip4 h1 h2 out_gm
+
+* cell 1 enable from VCC
+* Cell 1 must run with the logic supply off, so its enable comes from a
+* divider that stays under 1.2 V at 1.89 V.
+XRv1 vcc ven gnd rppd w=0.5u l=19u          ; 10 kohm
+XRv2 ven gnd gnd rppd w=0.5u l=27u          ; 14 kohm, ven 0.99 to 1.10 V
+XCv ven gnd cap_cmim w=10u l=10u
+
+* bias
+Xbias vcc gnd ip1 ip2 ip3 ip4 iref loop loop bias_banba selft={selft}
+
+* control
+Xctrl vdd_logic gnd coarse0 coarse1 upd rst_n h1 h1_n h2 h2_n ttd_ctrl
+
+* estimated wire loads
+* The kit has no wire model that ngspice can use, so these are plain
+* capacitors. They go when the extracted netlist of a block replaces it.
+CWe1p e1p gnd 5f
+CWe1n e1n gnd 5f
+CWe2p e2p gnd 10f
+CWe2n e2n gnd 10f
+CWe3p e3p gnd 10f
+CWe3n e3n gnd 10f
+CWsp sump gnd 30f              ; summing net spans the three cells
+CWsn sumn gnd 30f
+CWop outp gnd 10f
+CWon outn gnd 10f
+.ends ttd_channel

@@ -1,0 +1,118 @@
+# Synthetic run folders for the post scripts, each with known figures
+
+namespace eval ::benchgen {
+    variable ps 1e-12
+    # ps/GHz as s/Hz
+    variable ps_per_ghz 1e-21
+}
+
+# sparam: 4 codes by 9 vtune steps
+#
+# Relative delay at 30 GHz is the code's coarse step plus a fine part that
+# climbs to the code's fine range in a scrambled vtune order, so the
+# shortest code 0 setting is vtune step 3. Group delay runs linearly with
+# frequency at +-0.02 ps/GHz, and at -0.05 ps/GHz at code 1 step 5. With
+# the default coarse steps the figures are delay_range_ps 10.46,
+# fine_range_ps 2.72, overlap_ps 0.3, delay_var_ps 0.9875,
+# delay_var_narrow_ps 0.5, gain_spread_db 2.75 and s11_max_db -13.5.
+proc ::benchgen::sparam {folder {coarse {0.0 2.5 5.0 7.5}}} {
+    variable ps
+    variable ps_per_ghz
+    set frequencies [rawgen::grid 20e9 40e9 0.25e9]
+    set order {2 1 3 0 4 6 5 7 8}
+    set fine {2.8 2.88 2.72 2.96}
+    foreach code {0 1 2 3} {
+        foreach step {0 1 2 3 4 5 6 7 8} {
+            set relative [expr {[lindex $coarse $code] + [lindex $fine $code] * [lindex $order $step] / 8.0}]
+            set slope [expr {(($code + $step) % 2 ? -0.02 : 0.02)}]
+            if {$code == 1 && $step == 5} {
+                set slope -0.05
+            }
+            set gain [expr {-3.0 + 0.1 * $code - 0.05 * $step}]
+            if {$code == 2 && $step == 4} {
+                set gain -4.25
+            }
+            if {$code == 3 && $step == 1} {
+                set gain -1.5
+            }
+            set match [expr {$code == 1 && $step == 2 ? -15.5 : -18.0}]
+            set s21 [rawgen::response $frequencies [expr {(20.0 + $relative) * $ps}] \
+                [expr {$slope * $ps_per_ghz}] 30e9 $gain -0.03e-9 0.7]
+            set s11 [rawgen::response $frequencies [expr {50.0 * $ps}] 0.0 30e9 $match 0.2e-9 -0.4]
+            set format [expr {$code == 1 ? "ascii" : "binary"}]
+            rawgen::write [file join $folder sparam_c${code}_v${step}.raw] $format {AC Analysis} 1 \
+                {frequency s21 s11} [list $frequencies $s21 $s11]
+        }
+    }
+}
+
+# drift: nine points, delay at 30 GHz of 30 ps plus each offset (ps)
+proc ::benchgen::drift {folder offsets} {
+    variable ps
+    variable ps_per_ghz
+    set frequencies [rawgen::grid 29e9 31e9 0.25e9]
+    set point 0
+    foreach offset $offsets {
+        set s21 [rawgen::response $frequencies [expr {(30.0 + $offset) * $ps}] \
+            [expr {0.03 * ($point - 4) * $ps_per_ghz}] 30e9 -2.0]
+        set format [expr {$point % 2 ? "ascii" : "binary"}]
+        rawgen::write [file join $folder drift_p$point.raw] $format {AC Analysis} 1 \
+            {frequency s21} [list $frequencies $s21]
+        incr point
+    }
+}
+
+# lcline: 6.0 ps at least and 11.4 ps at most capacitance, expanding by
+# 0.01 and 0.04 ps/GHz
+proc ::benchgen::lcline {folder} {
+    variable ps
+    variable ps_per_ghz
+    set frequencies [rawgen::grid 20e9 40e9 0.25e9]
+    set low [rawgen::response $frequencies [expr {6.0 * $ps}] [expr {0.01 * $ps_per_ghz}] 30e9 -0.8 -0.02e-9]
+    set high [rawgen::response $frequencies [expr {11.4 * $ps}] [expr {0.04 * $ps_per_ghz}] 30e9 -1.4 -0.04e-9]
+    rawgen::write [file join $folder lcline.raw] binary {AC Analysis} 1 \
+        {frequency h_lo h_hi} [list $frequencies $low $high]
+}
+
+# gmrc: the reference path is 12 ps, the hop adds 3.4 ps compressing by
+# 0.025 ps/GHz and loses 2 dB
+proc ::benchgen::gmrc {folder} {
+    variable ps
+    variable ps_per_ghz
+    set frequencies [rawgen::grid 20e9 40e9 0.25e9]
+    set reference [rawgen::response $frequencies [expr {12.0 * $ps}] [expr {0.01 * $ps_per_ghz}] 30e9 -3.0 -0.05e-9 1.0]
+    set hop [rawgen::response $frequencies [expr {3.4 * $ps}] [expr {-0.025 * $ps_per_ghz}] 30e9 -2.0]
+    set through {}
+    foreach a $reference b $hop {
+        lassign $a ar ai
+        lassign $b br bi
+        lappend through [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+    }
+    rawgen::write [file join $folder gmrc.raw] binary {AC Analysis} 1 \
+        {frequency h_hop h_ref} [list $frequencies $through $reference]
+}
+
+# p1db: one transient file per step, with the source EMF of the available
+# power (dBm) behind 100 ohm and the output at the given gain (dB), plus a
+# third harmonic and an offset that the DFT must reject
+proc ::benchgen::p1db {folder powers gains {stop 0.6e-9}} {
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2.0 * $pi * 30e9}]
+    set times [rawgen::uneven_times $stop 0.4e-12]
+    set step 0
+    foreach power $powers gain $gains {
+        set source [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $power / 10.0))}]
+        set output [expr {$source * pow(10.0, $gain / 20.0)}]
+        set vsrc {}
+        set vout {}
+        foreach time $times {
+            lappend vsrc [expr {$source * cos($omega * $time + 0.3)}]
+            lappend vout [expr {$output * cos($omega * $time + 1.1) \
+                + 0.15 * $output * cos(3.0 * $omega * $time) + 0.02}]
+        }
+        set format [expr {$step == 2 ? "ascii" : "binary"}]
+        rawgen::write [file join $folder p1db_$step.raw] $format {Transient Analysis} 0 \
+            {time vsrc vout} [list $times $vsrc $vout]
+        incr step
+    }
+}
