@@ -28,7 +28,9 @@ save vcc lpa lpb xbias.core1 xbias.core8 xbias.sense vprobe#branch vmeas1#branch
 
 * operating point
 * A core left at zero current or a point that did not converge must give no figure,
-* so the point is checked against the running core before any AC run.
+* so the point is checked against the running core before any AC run. The start-up
+* loop is open here because XMKICK is off, so the probe sees the amplifier loop alone,
+* including the amplifier tail that hangs on the mirror gates.
 op
 let core_offset = abs(v(xbias.core1) - v(xbias.core8))
 let ptat_ua = i(vmeas1) * 1e6
@@ -83,22 +85,20 @@ if deg_unity > 0
 end
 let pm = 180 + deg_unity
 
-* gain margin at the -180 deg crossing; without one below 100 GHz the largest
-* loop gain above crossover is taken, which is a lower bound of the margin
+* gain margin at the first -180 deg crossing
 let f_180 = -1
 meas ac f_180 when loop_deg=-180 cross=1
-if f_180 > 0
-  let db_180 = 100
-  meas ac db_180 find loop_db at=f_180
-  if db_180 > 99
-    echo "stability: gain at -180 deg not measured"
-    quit 1
-  end
-  let gm = -db_180
-else
-  let above = loop_db * (real(frequency) gt f_unity) - 400 * (real(frequency) le f_unity)
-  let gm = -vecmax(above)
+if f_180 < 0
+  echo "stability: phase never reaches -180 deg below 100 GHz, gain margin not measured"
+  quit 1
 end
+let db_180 = 100
+meas ac db_180 find loop_db at=f_180
+if db_180 > 99
+  echo "stability: gain at -180 deg not measured"
+  quit 1
+end
+let gm = -db_180
 
 echo "dc_loop_gain_db = $&dc_gain_db"
 let f_unity_mhz = f_unity / 1e6

@@ -34,16 +34,16 @@ let t_stop = 60u
 let worst = 0
 let failed = 0
 set orders = ( vcc_first logic_first )
+set vcc_starts = ( 1u 11u )
+set logic_starts = ( 11u 1u )
 set probes = ( vmeas1 vmeas2 vmeas3 vmeas4 vmeasref )
 set designs = ( 200u 200u 200u 200u 50u )
 
 foreach run 1 2
   set order = $orders[$run]
-  if $run = 2
-    alterparam t_vcc=11u
-    alterparam t_logic=1u
-    reset
-  end
+  alterparam t_vcc=$vcc_starts[$run]
+  alterparam t_logic=$logic_starts[$run]
+  reset
   tran 20n 60u
 
   * a run that stopped early or never ramped gives no figure
@@ -59,7 +59,7 @@ foreach run 1 2
   end
 
   * VCC crosses 1.71 V on its ramp, at its end when VCC is 1.71 V
-  let t_start = 1u + 10u * ($run - 1)
+  let t_start = $vcc_starts[$run]
   let t_valid = t_start + ramp_time * 1.71 / vcc_final
   if vcc_final < 1.71
     let t_valid = t_start + ramp_time
@@ -106,12 +106,13 @@ foreach run 1 2
   end
 end
 
+* a failed check leaves the figure unprinted, so the row cannot pass
 if failed > 0
   echo "startup: no figure"
-  quit 1
+else
+  let settle_us = worst * 1e6
+  echo "settle_us = $&settle_us"
 end
-let settle_us = worst * 1e6
-echo "settle_us = $&settle_us"
 .endc
 
 .end

@@ -10,14 +10,18 @@ source $::env(PLATFORM_DIR)/setRC.tcl
 # Parasitics. The rules hold one nominal model, so it is scaled by 11% up
 # for the slow corner and down for the fast one.
 define_process_corner -ext_model_index 0 X
-adjust_rc -res_factor $rc_factor -cc_factor $rc_factor -gndc_factor $rc_factor
 extract_parasitics -ext_model_file $::env(RCX_RULES)
+adjust_rc -res_factor $rc_factor -cc_factor $rc_factor -gndc_factor $rc_factor
 write_spef $::env(REPORT_DIR)/$corner.spef
 read_spef $::env(REPORT_DIR)/$corner.spef
 set_propagated_clock [all_clocks]
 
-# unconstrained endpoints and clock checks
-check_setup -verbose
+# Every endpoint must be constrained, or a slack could come from a path
+# that is not timed at all.
+if {![check_setup -verbose]} {
+    puts "corner $corner: check_setup found unconstrained or unclocked paths"
+    exit 1
+}
 
 report_checks -path_delay max -group_path_count 5 -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -group_path_count 5 -fields {slew cap input_pins} -digits 3

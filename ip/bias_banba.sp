@@ -6,32 +6,27 @@ XQ1 core1 core1 gnd gnd npn13G2 Nx=1 selft={selft}    ; unit emitter, 20 uA PTAT
 XQ8 diode8 diode8 gnd gnd npn13G2 Nx=8 selft={selft}  ; 8x emitter for dVbe = VT ln 8
 
 * core resistors
-* R2 is split so that the amplifier sees 0.7 of the branch voltage, which keeps its
-* PMOS pair and tail in saturation from 1.71 V at -40 C.
-XR1 core8 diode8 gnd rppd w=2u l=21.15u              ; 2.77 kohm, 20 uA from dVbe
-XR2T1 core1 tap1 gnd rppd w=1u l=19.8u               ; R2 upper 0.3, 33 um in all
-XR2B1 tap1 gnd gnd rppd w=1u l=46.2u                 ; R2 lower 0.7, Vbe/R2 cancels the PTAT slope
-XR2T8 core8 tap8 gnd rppd w=1u l=19.8u               ; matches XR2T1
-XR2B8 tap8 gnd gnd rppd w=1u l=46.2u                 ; matches XR2B1
+* The amplifier takes 0.85 of each branch voltage from a tap on R2. That keeps its pair
+* saturated at 105 C and 1.89 V, while the tail runs into triode at -40 C and 1.71 V,
+* which only lowers the loop gain there.
+XR1 core8 diode8 gnd rppd w=2u l=21.15u              ; 2.8 kohm, 20 uA from dVbe at 27 C
+XR2T1 core1 tap1 gnd rppd w=1u l=9.9u                ; R2 upper 0.15, 66 um and 17 kohm in all
+XR2B1 tap1 gnd gnd rppd w=1u l=56.1u                 ; R2 lower 0.85, Vbe/R2 cancels the PTAT slope
+XR2T8 core8 tap8 gnd rppd w=1u l=9.9u                ; matches XR2T1
+XR2B8 tap8 gnd gnd rppd w=1u l=56.1u                 ; matches XR2B1
 
 * core mirror
-XM1 core1 pgate vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u      ; 64 uA branch, 1.3 uA/sq keeps Vsg under 1 V
-XM8 core8 pgate vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u      ; matches XM1
-XMREF iref pgate vcc vcc sg13_hv_pmos w=39u l=1u ng=4 as=10.34p ad=7.41p ps=60.62u pd=40.52u ; 50 uA, 39/50 of the branch
+XM1 core1 lpb vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u      ; 64 uA branch at 1.3 uA/sq, Vsg near 0.9 V
+XM8 core8 lpb vcc vcc sg13_hv_pmos w=50u l=1u ng=5 as=11p ad=11p ps=62.2u pd=62.2u      ; matches XM1
+XMREF iref lpb vcc vcc sg13_hv_pmos w=39u l=1u ng=4 as=10.34p ad=7.41p ps=60.62u pd=40.52u ; 50 uA, 39/50 of the branch
 
 * amplifier
-XMTAIL tail pgate vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 13 uA, 1/5 of the branch
-XMIN1 mirror tap1 tail tail sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u  ; near weak inversion, bulk at source for headroom
-XMIN8 lpa tap8 tail tail sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u     ; matches XMIN1
-XMLOAD1 mirror mirror gnd gnd sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for gain
-XMLOAD8 lpa mirror gnd gnd sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; matches XMLOAD1
-
-* gate driver
-* The amplifier drives an NMOS into the mirror diode rather than the PMOS gates
-* directly, so its output sits at the Vgs of its own load at any VCC and corner.
-XMDRIVE pgate lpb gnd gnd sg13_hv_nmos w=16u l=8u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u      ; 2x XMLOAD density match, 13 uA
-XMDIODE pgate pgate vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u      ; mirror diode, 1/5 of the branch
-XCC lpb gnd cap_cmim w=20u l=20u                                                                  ; dominant pole at the amplifier output
+XMTAIL tail lpb vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u        ; 13 uA, 1/5 of the branch
+XMIN8 mirror tap8 tail tail sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; near weak inversion, bulk at source for headroom
+XMIN1 lpa tap1 tail tail sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u      ; matches XMIN8
+XMLOAD8 mirror mirror gnd gnd sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; Vgs near 0.9 V tracks lpa, long for gain
+XMLOAD1 lpa mirror gnd gnd sg13_hv_nmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; matches XMLOAD8
+XCC lpb vcc cap_cmim w=20u l=20u                                                                 ; about 0.6 pF, dominant pole on the mirror gates
 
 * PTAT copy
 XQC ptat core1 gnd gnd npn13G2 Nx=1 selft={selft}     ; shares Vbe of XQ1, 20 uA PTAT
@@ -44,10 +39,10 @@ XMOUT4 iptat4 ptat vcc vcc sg13_hv_pmos w=200u l=1u ng=20 as=41p ad=38p ps=228.2
 * start-up
 * The kick is released by the PTAT copy, not by the branch voltage, because the core
 * also balances at any low current where the diodes are off and R2 carries it all.
-XMPULL sense gnd vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; weak pull-up, 0.3 to 0.8 uA
-XMLEG qualify ptat vcc vcc sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 2 uA, 1/10 of the PTAT diode
-XMQUAL qualify qualify gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; diode for the sense mirror
-XMSENSE sense qualify gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; 2x, beats the pull-up 4 to 1 at -40 C
-XMKICK pgate sense gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; pulls the gates down while the core is off
+XMPULL sense gnd vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; weak pull-up, 0.3 to 0.8 uA
+XMLEG qualify ptat vcc vcc sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; 2 uA, 1/10 of the PTAT diode
+XMQUAL qualify qualify gnd gnd sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode for the sense mirror
+XMSENSE sense qualify gnd gnd sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 2x, beats the pull-up 4 to 1 at -40 C
+XMKICK lpb sense gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; pulls the gates down while the core is off
 
 .ends bias_banba

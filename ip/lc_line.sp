@@ -2,22 +2,22 @@
 .subckt lc_line inp inn outp outn vtune iref vcc gnd
 
 * series inductors
-XL1p inp n1p ind_q15 l=135p                 ; 3.75 ps section at Cmax, tt
-XL2p n1p n2p ind_q15 l=135p
-XL3p n2p n3p ind_q15 l=135p
-XL1n inn n1n ind_q15 l=135p
-XL2n n1n n2n ind_q15 l=135p
-XL3n n2n n3n ind_q15 l=135p
+XL1p inp n1p ind_q15 l=116p                 ; low Z0 at Cmin for the input match
+XL2p n1p n2p ind_q15 l=116p
+XL3p n2p n3p ind_q15 l=116p
+XL1n inn n1n ind_q15 l=116p
+XL2n n1n n2n ind_q15 l=116p
+XL3n n2n n3n ind_q15 l=116p
 
 * varactors: channel on the line, gate on vtune
-XV0p inp vg inp gnd sg13_lv_nmos w=4.5u l=0.5u ng=5 as=1.4p ad=1.4p ps=10u pd=10u      ; half node, 28 fF at Cmax
-XV1p n1p vg n1p gnd sg13_lv_nmos w=9u l=0.5u ng=9 as=2.7p ad=2.7p ps=20u pd=20u          ; 55 fF at Cmax
-XV2p n2p vg n2p gnd sg13_lv_nmos w=9u l=0.5u ng=9 as=2.7p ad=2.7p ps=20u pd=20u
-XV3p n3p vg n3p gnd sg13_lv_nmos w=4.5u l=0.5u ng=5 as=1.4p ad=1.4p ps=10u pd=10u
-XV0n inn vg inn gnd sg13_lv_nmos w=4.5u l=0.5u ng=5 as=1.4p ad=1.4p ps=10u pd=10u
-XV1n n1n vg n1n gnd sg13_lv_nmos w=9u l=0.5u ng=9 as=2.7p ad=2.7p ps=20u pd=20u
-XV2n n2n vg n2n gnd sg13_lv_nmos w=9u l=0.5u ng=9 as=2.7p ad=2.7p ps=20u pd=20u
-XV3n n3n vg n3n gnd sg13_lv_nmos w=4.5u l=0.5u ng=5 as=1.4p ad=1.4p ps=10u pd=10u
+XV0p inp vg inp gnd sg13_lv_nmos w=5.5u l=0.5u ng=5 as=1.7p ad=1.7p ps=12u pd=12u      ; half node, 34 fF at Cmax
+XV1p n1p vg n1p gnd sg13_lv_nmos w=11u l=0.5u ng=11 as=3.3p ad=3.3p ps=24u pd=24u        ; 68 fF at Cmax
+XV2p n2p vg n2p gnd sg13_lv_nmos w=11u l=0.5u ng=11 as=3.3p ad=3.3p ps=24u pd=24u
+XV3p n3p vg n3p gnd sg13_lv_nmos w=5.5u l=0.5u ng=5 as=1.7p ad=1.7p ps=12u pd=12u
+XV0n inn vg inn gnd sg13_lv_nmos w=5.5u l=0.5u ng=5 as=1.7p ad=1.7p ps=12u pd=12u
+XV1n n1n vg n1n gnd sg13_lv_nmos w=11u l=0.5u ng=11 as=3.3p ad=3.3p ps=24u pd=24u
+XV2n n2n vg n2n gnd sg13_lv_nmos w=11u l=0.5u ng=11 as=3.3p ad=3.3p ps=24u pd=24u
+XV3n n3n vg n3n gnd sg13_lv_nmos w=5.5u l=0.5u ng=5 as=1.7p ad=1.7p ps=12u pd=12u
 
 * vtune filter
 XRt vtune vg gnd rppd w=1u l=8u             ; 2 kohm with 2 pF, pole near 40 MHz

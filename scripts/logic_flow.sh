@@ -31,7 +31,11 @@ report_corner() {
     REPORT_SDC="$root/flow/ttd_ctrl.sdc" REPORT_DIR="$work/report" \
     RESULTS_DIR="$results" PLATFORM_DIR="$platform_dir" \
     RCX_RULES="$platform_dir/rcx_patterns.rules" \
-        openroad -no_init -no_splash -exit "$root/flow/report.tcl" > "$work/report/$corner.log" 2>&1
+        openroad -no_init -no_splash -exit "$root/flow/report.tcl" > "$work/report/$corner.log" 2>&1 || {
+        tail -n 20 "$work/report/$corner.log" >&2
+        echo "timing report at the $corner corner failed" >&2
+        exit 1
+    }
 }
 report_corner slow "$platform_dir/lib/sg13g2_stdcell_slow_1p08V_125C.lib" 1.11
 report_corner fast "$platform_dir/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" 0.89
