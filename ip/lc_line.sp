@@ -2,22 +2,34 @@
 .subckt lc_line inp inn outp outn vtune iref vcc gnd
 
 * series inductors
-XL1p inp n1p ind_q15 l=116p                 ; low Z0 at Cmin for the input match
-XL2p n1p n2p ind_q15 l=116p
-XL3p n2p n3p ind_q15 l=116p
-XL1n inn n1n ind_q15 l=116p
-XL2n n1n n2n ind_q15 l=116p
-XL3n n2n n3n ind_q15 l=116p
+XL1p inp n1p ind_q15 l=132p                 ; 50 ohm at the geometric mean of C
+XL2p n1p n2p ind_q15 l=132p
+XL3p n2p n3p ind_q15 l=132p
+XL1n inn n1n ind_q15 l=132p
+XL2n n1n n2n ind_q15 l=132p
+XL3n n2n n3n ind_q15 l=132p
 
 * varactors: channel on the line, gate on vtune
-XV0p inp vg inp gnd sg13_lv_nmos w=5.5u l=0.5u ng=5 as=1.7p ad=1.7p ps=12u pd=12u      ; half node, 34 fF at Cmax
-XV1p n1p vg n1p gnd sg13_lv_nmos w=11u l=0.5u ng=11 as=3.3p ad=3.3p ps=24u pd=24u        ; 68 fF at Cmax
-XV2p n2p vg n2p gnd sg13_lv_nmos w=11u l=0.5u ng=11 as=3.3p ad=3.3p ps=24u pd=24u
-XV3p n3p vg n3p gnd sg13_lv_nmos w=5.5u l=0.5u ng=5 as=1.7p ad=1.7p ps=12u pd=12u
-XV0n inn vg inn gnd sg13_lv_nmos w=5.5u l=0.5u ng=5 as=1.7p ad=1.7p ps=12u pd=12u
-XV1n n1n vg n1n gnd sg13_lv_nmos w=11u l=0.5u ng=11 as=3.3p ad=3.3p ps=24u pd=24u
-XV2n n2n vg n2n gnd sg13_lv_nmos w=11u l=0.5u ng=11 as=3.3p ad=3.3p ps=24u pd=24u
-XV3n n3n vg n3n gnd sg13_lv_nmos w=5.5u l=0.5u ng=5 as=1.7p ad=1.7p ps=12u pd=12u
+XV0p inp vg inp gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u          ; half node, 31 fF at Cmax
+XV1p n1p vg n1p gnd sg13_lv_nmos w=10u l=0.5u ng=10 as=3p ad=3p ps=22u pd=22u          ; 62 fF at Cmax
+XV2p n2p vg n2p gnd sg13_lv_nmos w=10u l=0.5u ng=10 as=3p ad=3p ps=22u pd=22u
+XV3p n3p vg n3p gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u
+XV0n inn vg inn gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u
+XV1n n1n vg n1n gnd sg13_lv_nmos w=10u l=0.5u ng=10 as=3p ad=3p ps=22u pd=22u
+XV2n n2n vg n2n gnd sg13_lv_nmos w=10u l=0.5u ng=10 as=3p ad=3p ps=22u pd=22u
+XV3n n3n vg n3n gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u
+
+* fixed shunt capacitance
+* It cuts the capacitance ratio of a node to 2.5, so Z0 stays within 40 to
+* 63 ohm over vtune and the input match holds at both ends.
+XF0p inp gnd cap_cmim w=2.3u l=2.3u          ; 8 fF, half node
+XF1p n1p gnd cap_cmim w=3.25u l=3.25u        ; 16 fF
+XF2p n2p gnd cap_cmim w=3.25u l=3.25u
+XF3p n3p gnd cap_cmim w=2.3u l=2.3u
+XF0n inn gnd cap_cmim w=2.3u l=2.3u
+XF1n n1n gnd cap_cmim w=3.25u l=3.25u
+XF2n n2n gnd cap_cmim w=3.25u l=3.25u
+XF3n n3n gnd cap_cmim w=2.3u l=2.3u
 
 * vtune filter
 XRt vtune vg gnd rppd w=1u l=8u             ; 2 kohm with 2 pF, pole near 40 MHz
