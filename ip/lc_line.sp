@@ -2,12 +2,12 @@
 .subckt lc_line inp inn outp outn vtune iref vcc gnd
 
 * series inductors
-XL1p inp n1p ind_q15 l=132p                 ; 50 ohm at the geometric mean of C
-XL2p n1p n2p ind_q15 l=132p
-XL3p n2p n3p ind_q15 l=132p
-XL1n inn n1n ind_q15 l=132p
-XL2n n1n n2n ind_q15 l=132p
-XL3n n2n n3n ind_q15 l=132p
+XL1p inp n1p ind_q15 l=138p                 ; 50 ohm at the geometric mean of C
+XL2p n1p n2p ind_q15 l=138p
+XL3p n2p n3p ind_q15 l=138p
+XL1n inn n1n ind_q15 l=138p
+XL2n n1n n2n ind_q15 l=138p
+XL3n n2n n3n ind_q15 l=138p
 
 * varactors: channel on the line, gate on vtune
 XV0p inp vg inp gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u          ; half node, 31 fF at Cmax
@@ -20,16 +20,20 @@ XV2n n2n vg n2n gnd sg13_lv_nmos w=10u l=0.5u ng=10 as=3p ad=3p ps=22u pd=22u
 XV3n n3n vg n3n gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u
 
 * fixed shunt capacitance
-* It cuts the capacitance ratio of a node to 2.5, so Z0 stays within 40 to
-* 63 ohm over vtune and the input match holds at both ends.
-XF0p inp gnd cap_cmim w=2.3u l=2.3u          ; 8 fF, half node
-XF1p n1p gnd cap_cmim w=3.25u l=3.25u        ; 16 fF
-XF2p n2p gnd cap_cmim w=3.25u l=3.25u
-XF3p n3p gnd cap_cmim w=2.3u l=2.3u
-XF0n inn gnd cap_cmim w=2.3u l=2.3u
-XF1n n1n gnd cap_cmim w=3.25u l=3.25u
-XF2n n2n gnd cap_cmim w=3.25u l=3.25u
-XF3n n3n gnd cap_cmim w=2.3u l=2.3u
+* Inverted gates cut the capacitance ratio of a node to 2.5, so Z0 stays
+* within 40 to 63 ohm over vtune. Being oxide like the varactors, they keep
+* the ratio, and with it the fine range, across the process corners.
+XF0p inp vfix inp gnd sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.25p ad=0.25p ps=2.2u pd=2.2u   ; 5 fF, half node
+XF1p n1p vfix n1p gnd sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.5p ad=0.5p ps=3.8u pd=3.8u     ; 10 fF
+XF2p n2p vfix n2p gnd sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.5p ad=0.5p ps=3.8u pd=3.8u
+XF3p n3p vfix n3p gnd sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.25p ad=0.25p ps=2.2u pd=2.2u
+XF0n inn vfix inn gnd sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.25p ad=0.25p ps=2.2u pd=2.2u
+XF1n n1n vfix n1n gnd sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.5p ad=0.5p ps=3.8u pd=3.8u
+XF2n n2n vfix n2n gnd sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.5p ad=0.5p ps=3.8u pd=3.8u
+XF3n n3n vfix n3n gnd sg13_lv_nmos w=0.8u l=0.5u ng=1 as=0.25p ad=0.25p ps=2.2u pd=2.2u
+XRx1 vcc vfix gnd rppd w=0.5u l=19u         ; 10 kohm
+XRx2 vfix gnd gnd rppd w=0.5u l=27u         ; 14 kohm, gates at 1.0 to 1.1 V
+XCx vfix gnd cap_cmim w=20u l=20u
 
 * vtune filter
 XRt vtune vg gnd rppd w=1u l=8u             ; 2 kohm with 2 pF, pole near 40 MHz
