@@ -2,18 +2,18 @@
 .subckt gmrc_cell vcc gnd inp inn thrup thrun outp outn en sel_thru ibias
 
 * common-base switch pairs
-XQtp ctp btp inp gnd npn13G2 Nx=4          ; 4.5 mA at half of ikf, near peak fT
-XQop outp bop inp gnd npn13G2 Nx=4
-XQtn ctn btn inn gnd npn13G2 Nx=4
-XQon outn bon inn gnd npn13G2 Nx=4
+XQtp ctp btp inp gnd npn13G2 Nx=8
+XQop outp bop inp gnd npn13G2 Nx=8
+XQtn ctn btn inn gnd npn13G2 Nx=8
+XQon outn bon inn gnd npn13G2 Nx=8
 
 * base resistors
 * They make the next cell's emitter look inductive (about rb/wT), which gives
 * the hop its complex pole pair and keeps its delay flat to 40 GHz.
-XRBtp bt btp gnd rppd w=4u l=0.5u          ; about 50 ohm, Q near 0.6
-XRBtn bt btn gnd rppd w=4u l=0.5u
-XRBop bo bop gnd rppd w=4u l=0.5u
-XRBon bo bon gnd rppd w=4u l=0.5u
+XRBtp bt btp gnd rppd w=4u l=0.1u
+XRBtn bt btn gnd rppd w=4u l=0.1u
+XRBop bo bop gnd rppd w=4u l=0.1u
+XRBon bo bon gnd rppd w=4u l=0.1u
 
 * thru loads
 XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.35 V drop at 4.5 mA

@@ -2,8 +2,8 @@
 .subckt out_gm vcc gnd inp inn outp outn ibias g1 g2
 
 * summing-node loads
-XRsp vcc inp gnd rppd w=10u l=1.4u          ; 40 ohm, 67 mV peak at -6 dBm input
-XRsn vcc inn gnd rppd w=10u l=1.4u
+XRsp vcc inp gnd rppd w=10u l=1u            ; 33 ohm, sets the summing-node pole
+XRsn vcc inn gnd rppd w=10u l=1u
 
 * output pull-ups
 XRop vcc outp gnd rppd w=10u l=1.8u         ; 50 ohm, back-matched to the load

@@ -9,8 +9,8 @@ XRpn inn gnd gnd rppd w=0.5u l=20u
 
 * fine delay
 Xline lip lin lop lon vtune iref vcc gnd lc_line
-XRmp lop e1p gnd rppd w=4u l=0.35u          ; RM, 40 ohm with cell 1 terminates the line
-XRmn lon e1n gnd rppd w=4u l=0.35u
+XRmp lop e1p gnd rppd w=4u l=0.45u          ; RM, 47 ohm with cell 1 terminates the line
+XRmn lon e1n gnd rppd w=4u l=0.45u
 
 * coarse delay
 Xcell1 vcc gnd e1p e1n e2p e2n sump sumn ven h1 ip1 gmrc_cell
