@@ -10,14 +10,14 @@ XL2n n1n n2n ind_q15 l=138p
 XL3n n2n n3n ind_q15 l=138p
 
 * varactors: channel on the line, gate on vtune
-XV0p inp vg inp gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u          ; half node, 31 fF at Cmax
-XV1p n1p vg n1p gnd sg13_lv_nmos w=10u l=0.5u ng=10 as=3p ad=3p ps=22u pd=22u          ; 62 fF at Cmax
-XV2p n2p vg n2p gnd sg13_lv_nmos w=10u l=0.5u ng=10 as=3p ad=3p ps=22u pd=22u
-XV3p n3p vg n3p gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u
-XV0n inn vg inn gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u
-XV1n n1n vg n1n gnd sg13_lv_nmos w=10u l=0.5u ng=10 as=3p ad=3p ps=22u pd=22u
-XV2n n2n vg n2n gnd sg13_lv_nmos w=10u l=0.5u ng=10 as=3p ad=3p ps=22u pd=22u
-XV3n n3n vg n3n gnd sg13_lv_nmos w=5u l=0.5u ng=5 as=1.5p ad=1.5p ps=11u pd=11u
+XV0p inp vg inp gnd sg13_lv_nmos w=5.3u l=0.5u ng=5 as=1.6p ad=1.6p ps=12u pd=12u        ; half node, 33 fF at Cmax
+XV1p n1p vg n1p gnd sg13_lv_nmos w=10.6u l=0.5u ng=10 as=3.2p ad=3.2p ps=23u pd=23u      ; 65 fF at Cmax
+XV2p n2p vg n2p gnd sg13_lv_nmos w=10.6u l=0.5u ng=10 as=3.2p ad=3.2p ps=23u pd=23u
+XV3p n3p vg n3p gnd sg13_lv_nmos w=5.3u l=0.5u ng=5 as=1.6p ad=1.6p ps=12u pd=12u
+XV0n inn vg inn gnd sg13_lv_nmos w=5.3u l=0.5u ng=5 as=1.6p ad=1.6p ps=12u pd=12u
+XV1n n1n vg n1n gnd sg13_lv_nmos w=10.6u l=0.5u ng=10 as=3.2p ad=3.2p ps=23u pd=23u
+XV2n n2n vg n2n gnd sg13_lv_nmos w=10.6u l=0.5u ng=10 as=3.2p ad=3.2p ps=23u pd=23u
+XV3n n3n vg n3n gnd sg13_lv_nmos w=5.3u l=0.5u ng=5 as=1.6p ad=1.6p ps=12u pd=12u
 
 * fixed shunt capacitance
 * Inverted gates cut the capacitance ratio of a node to 2.5, so Z0 stays
