@@ -36,6 +36,7 @@ set num_threads=1
 * The standard cells of ttd_ctrl are left out, because they run from
 * vdd_logic and see at most 1.32 V by construction. The sg13_hv devices
 * are rated for 3.3 V and are not listed either.
+
 * npn13G2: name, collector, emitter
 set npn = ( )
 * gmrc cells
@@ -69,14 +70,46 @@ set npn = ( $npn xch.xbias.xqc xch.xbias.ptat ground )
 * sg13_lv MOS: name, drain, gate, source, bulk
 set mos = ( )
 * lc_line
-set mos = ( $mos xch.xline.xv0p xch.lip xch.xline.vg xch.lip ground )
-set mos = ( $mos xch.xline.xv1p xch.xline.n1p xch.xline.vg xch.xline.n1p ground )
-set mos = ( $mos xch.xline.xv2p xch.xline.n2p xch.xline.vg xch.xline.n2p ground )
-set mos = ( $mos xch.xline.xv3p xch.xline.n3p xch.xline.vg xch.xline.n3p ground )
-set mos = ( $mos xch.xline.xv0n xch.lin xch.xline.vg xch.lin ground )
-set mos = ( $mos xch.xline.xv1n xch.xline.n1n xch.xline.vg xch.xline.n1n ground )
-set mos = ( $mos xch.xline.xv2n xch.xline.n2n xch.xline.vg xch.xline.n2n ground )
-set mos = ( $mos xch.xline.xv3n xch.xline.n3n xch.xline.vg xch.xline.n3n ground )
+set mos = ( $mos xch.xline.xv0p1 xch.lip xch.xline.vg1 xch.lip ground )
+set mos = ( $mos xch.xline.xv0p2 xch.lip xch.xline.vg2 xch.lip ground )
+set mos = ( $mos xch.xline.xv0p3 xch.lip xch.xline.vg3 xch.lip ground )
+set mos = ( $mos xch.xline.xv0p4 xch.lip xch.xline.vg4 xch.lip ground )
+set mos = ( $mos xch.xline.xv1p1 xch.xline.n1p xch.xline.vg1 xch.xline.n1p ground )
+set mos = ( $mos xch.xline.xv1p2 xch.xline.n1p xch.xline.vg2 xch.xline.n1p ground )
+set mos = ( $mos xch.xline.xv1p3 xch.xline.n1p xch.xline.vg3 xch.xline.n1p ground )
+set mos = ( $mos xch.xline.xv1p4 xch.xline.n1p xch.xline.vg4 xch.xline.n1p ground )
+set mos = ( $mos xch.xline.xv2p1 xch.xline.n2p xch.xline.vg1 xch.xline.n2p ground )
+set mos = ( $mos xch.xline.xv2p2 xch.xline.n2p xch.xline.vg2 xch.xline.n2p ground )
+set mos = ( $mos xch.xline.xv2p3 xch.xline.n2p xch.xline.vg3 xch.xline.n2p ground )
+set mos = ( $mos xch.xline.xv2p4 xch.xline.n2p xch.xline.vg4 xch.xline.n2p ground )
+set mos = ( $mos xch.xline.xv3p1 xch.xline.n3p xch.xline.vg1 xch.xline.n3p ground )
+set mos = ( $mos xch.xline.xv3p2 xch.xline.n3p xch.xline.vg2 xch.xline.n3p ground )
+set mos = ( $mos xch.xline.xv3p3 xch.xline.n3p xch.xline.vg3 xch.xline.n3p ground )
+set mos = ( $mos xch.xline.xv3p4 xch.xline.n3p xch.xline.vg4 xch.xline.n3p ground )
+set mos = ( $mos xch.xline.xv0n1 xch.lin xch.xline.vg1 xch.lin ground )
+set mos = ( $mos xch.xline.xv0n2 xch.lin xch.xline.vg2 xch.lin ground )
+set mos = ( $mos xch.xline.xv0n3 xch.lin xch.xline.vg3 xch.lin ground )
+set mos = ( $mos xch.xline.xv0n4 xch.lin xch.xline.vg4 xch.lin ground )
+set mos = ( $mos xch.xline.xv1n1 xch.xline.n1n xch.xline.vg1 xch.xline.n1n ground )
+set mos = ( $mos xch.xline.xv1n2 xch.xline.n1n xch.xline.vg2 xch.xline.n1n ground )
+set mos = ( $mos xch.xline.xv1n3 xch.xline.n1n xch.xline.vg3 xch.xline.n1n ground )
+set mos = ( $mos xch.xline.xv1n4 xch.xline.n1n xch.xline.vg4 xch.xline.n1n ground )
+set mos = ( $mos xch.xline.xv2n1 xch.xline.n2n xch.xline.vg1 xch.xline.n2n ground )
+set mos = ( $mos xch.xline.xv2n2 xch.xline.n2n xch.xline.vg2 xch.xline.n2n ground )
+set mos = ( $mos xch.xline.xv2n3 xch.xline.n2n xch.xline.vg3 xch.xline.n2n ground )
+set mos = ( $mos xch.xline.xv2n4 xch.xline.n2n xch.xline.vg4 xch.xline.n2n ground )
+set mos = ( $mos xch.xline.xv3n1 xch.xline.n3n xch.xline.vg1 xch.xline.n3n ground )
+set mos = ( $mos xch.xline.xv3n2 xch.xline.n3n xch.xline.vg2 xch.xline.n3n ground )
+set mos = ( $mos xch.xline.xv3n3 xch.xline.n3n xch.xline.vg3 xch.xline.n3n ground )
+set mos = ( $mos xch.xline.xv3n4 xch.xline.n3n xch.xline.vg4 xch.xline.n3n ground )
+set mos = ( $mos xch.xline.xf0p xch.lip xch.xline.vfix xch.lip ground )
+set mos = ( $mos xch.xline.xf1p xch.xline.n1p xch.xline.vfix xch.xline.n1p ground )
+set mos = ( $mos xch.xline.xf2p xch.xline.n2p xch.xline.vfix xch.xline.n2p ground )
+set mos = ( $mos xch.xline.xf3p xch.xline.n3p xch.xline.vfix xch.xline.n3p ground )
+set mos = ( $mos xch.xline.xf0n xch.lin xch.xline.vfix xch.lin ground )
+set mos = ( $mos xch.xline.xf1n xch.xline.n1n xch.xline.vfix xch.xline.n1n ground )
+set mos = ( $mos xch.xline.xf2n xch.xline.n2n xch.xline.vfix xch.xline.n2n ground )
+set mos = ( $mos xch.xline.xf3n xch.xline.n3n xch.xline.vfix xch.xline.n3n ground )
 set mos = ( $mos xch.xline.xmf xch.xline.nd xch.iref xch.xline.vref ground )
 * gmrc cells
 set mos = ( $mos xch.xcell1.xmd xch.ip1 xch.ip1 ground ground )
