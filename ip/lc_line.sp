@@ -81,10 +81,10 @@ XCon n3n outn cap_cmim w=45u l=45u
 * threshold-tracking line bias
 * The line sits one NMOS threshold below a flat voltage, so the varactors
 * switch at the same vtune whatever the threshold does.
-XR0 iref gnd gnd rppd w=1u l=36u            ; 9.5 kohm, 0.47 V from 50 uA
-XMf nd iref vref gnd sg13_lv_nmos w=32u l=1u ng=8 as=9.6p ad=9.6p ps=50u pd=50u     ; follower near its zero-TC current, body effect as the varactors
+XR0 iref gnd gnd rppd w=1u l=30u            ; 8 kohm, 0.4 V from 50 uA
+XMf nd iref vref gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u  ; follower in weak inversion, body effect as the varactors
 XRd vcc nd gnd rppd w=1u l=100u             ; keeps the follower drain near 1 V
-XRf vref gnd gnd rppd w=1u l=38u            ; 10 kohm follower load
+XRf vref gnd gnd rppd w=1u l=76u            ; 20 kohm follower load
 XCf vref gnd cap_cmim w=20u l=20u
 XRbp vref inp gnd rppd w=0.5u l=10u         ; 5 kohm line feed
 XRbn vref inn gnd rppd w=0.5u l=10u
