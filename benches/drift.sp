@@ -42,7 +42,7 @@ foreach point 0 1 2 3 4 5 6 7 8
   alter vcc dc = $supply
   option temp=$temperature
   op
-  let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5)
+  let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5) and (v(xch.ip1) gt 0.4) and (v(xch.ip4) gt 0.4) and (v(xch.iref) gt 0.2)
   if (v(xch.h1) gt 0.8) and (v(xch.h2) lt 0.2) and eok
     echo "# point $point at $supply V, $temperature C: operating point ok"
   else

@@ -29,12 +29,12 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 .control
 set num_threads=1
 set maxstep = 1p
-save sp sn outp outn xch.h1 xch.h2 xch.e1p
+save sp sn outp outn xch.h1 xch.h2 xch.e1p xch.ip1 xch.ip4 xch.iref
 shell rm -f p1db_*.raw
 
 * operating point
 op
-let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5)
+let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5) and (v(xch.ip1) gt 0.4) and (v(xch.ip4) gt 0.4) and (v(xch.iref) gt 0.2)
 if (v(xch.h1) gt 0.8) and (v(xch.h2) gt 0.8) and eok
   echo "# operating point ok"
 else

@@ -31,7 +31,7 @@ set num_threads=1
 
 * operating point
 op
-let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5)
+let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5) and (v(xch.ip1) gt 0.4) and (v(xch.ip4) gt 0.4) and (v(xch.iref) gt 0.2)
 if (v(xch.h1) gt 0.8) and (v(xch.h2) gt 0.8) and eok
   echo "# operating point ok"
 else

@@ -39,7 +39,7 @@ foreach c 0 1 2 3
     let hops = floor(code/2)*2 + (code - 2*floor(code/2))*(1 - floor(code/2))
     let h1ok = ((hops gt 0) and (v(xch.h1) gt 0.8)) or ((hops eq 0) and (v(xch.h1) lt 0.2))
     let h2ok = ((hops gt 1) and (v(xch.h2) gt 0.8)) or ((hops lt 2) and (v(xch.h2) lt 0.2))
-    let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5)
+    let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5) and (v(xch.ip1) gt 0.4) and (v(xch.ip4) gt 0.4) and (v(xch.iref) gt 0.2)
     if h1ok and h2ok and eok
       echo "# code $c vtune index $k operating point ok"
     else

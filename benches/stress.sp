@@ -110,7 +110,7 @@ set mos = ( $mos xch.xline.xf0n xch.lin xch.xline.vfix xch.lin ground )
 set mos = ( $mos xch.xline.xf1n xch.xline.n1n xch.xline.vfix xch.xline.n1n ground )
 set mos = ( $mos xch.xline.xf2n xch.xline.n2n xch.xline.vfix xch.xline.n2n ground )
 set mos = ( $mos xch.xline.xf3n xch.xline.n3n xch.xline.vfix xch.xline.n3n ground )
-set mos = ( $mos xch.xline.xmf xch.xline.nd xch.iref xch.xline.vref ground )
+set mos = ( $mos xch.xline.xmf xch.xline.vfix xch.iref xch.xline.vref ground )
 * gmrc cells
 set mos = ( $mos xch.xcell1.xmd xch.ip1 xch.ip1 ground ground )
 set mos = ( $mos xch.xcell1.xmtp xch.e1p xch.xcell1.gmain ground ground )
@@ -177,7 +177,7 @@ foreach code 0 1 2 3
     let hops = floor(code/2)*2 + (code - 2*floor(code/2))*(1 - floor(code/2))
     let h1ok = ((hops gt 0) and (v(xch.h1) gt 0.8)) or ((hops eq 0) and (v(xch.h1) lt 0.2))
     let h2ok = ((hops gt 1) and (v(xch.h2) gt 0.8)) or ((hops lt 2) and (v(xch.h2) lt 0.2))
-    let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5)
+    let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5) and (v(xch.ip1) gt 0.4) and (v(xch.ip4) gt 0.4) and (v(xch.iref) gt 0.2)
     if h1ok and h2ok and eok
       echo "# code $code vtune $tune operating point ok"
     else
