@@ -2,7 +2,7 @@
 .subckt gmrc_cell vcc gnd inp inn thrup thrun outp outn en sel_thru ibias
 
 * common-base switch pairs
-XQtp ctp btp inp gnd npn13G2 Nx=8
+XQtp ctp btp inp gnd npn13G2 Nx=8          ; 4.5 mA at a quarter of ikf, no high injection at 105 C
 XQop outp bop inp gnd npn13G2 Nx=8
 XQtn ctn btn inn gnd npn13G2 Nx=8
 XQon outn bon inn gnd npn13G2 Nx=8
@@ -10,7 +10,7 @@ XQon outn bon inn gnd npn13G2 Nx=8
 * base resistors
 * They make the next cell's emitter look inductive (about rb/wT), which gives
 * the hop its complex pole pair and keeps its delay flat to 40 GHz.
-XRBtp bt btp gnd rppd w=4u l=0.1u
+XRBtp bt btp gnd rppd w=4u l=0.1u          ; about 24 ohm, flat hop with Nx=8
 XRBtn bt btn gnd rppd w=4u l=0.1u
 XRBop bo bop gnd rppd w=4u l=0.1u
 XRBon bo bon gnd rppd w=4u l=0.1u

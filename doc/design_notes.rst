@@ -1,0 +1,222 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that
+the design now carries. Figures are schematic, from the bench named.
+
+Gm-RC cell
+----------
+
+Base bias collapsed
+   The first replica (0.13 mA) fed both bases, the base-lowering dividers and
+   the control inverters. It fell from 1.13 V to 0.78 V, the emitters sat at
+   7 mV and the tails ran in triode (hop bench at tt). The replica now runs
+   at about 0.5 mA, the base feeds are 1.5 kohm, and the inverter pull-ups
+   are 100 kohm rhigh, so the loads are small and nearly the same in both
+   switch states.
+
+One real pole could not reach the hop delay
+   With the coupling capacitor straight into the next emitter (7.5 ohm a
+   side) the hop gave 2.0 ps, and added MOS capacitance only bought
+   compression: 3.1 ps at 30 GHz came with 0.95 ps of compression (gmrc
+   bench, tt). A 50 ohm rppd in each base makes the next emitter inductive
+   (about rb/wT), which gives the interstage a complex pole pair. With a
+   35 fF MOS capacitor and a 12 ohm series rppd the hop is 3.55 ps and flat
+   to 0.03 ps from 20 to 40 GHz.
+
+MOS capacitor type
+   An sg13_hv_pmos with its gate on the collector (about 1.45 V) and the
+   well at ground was expected to accumulate, but gave only 3.8 fF/um2 at
+   1.5 V. An sg13_hv_nmos in inversion gives 4.7 fF/um2, flat above 0.9 V of
+   gate voltage, which the collector always exceeds. An lv device would see
+   more than 1.2 V across its oxide.
+
+Floating node behind the last cell
+   The coupling capacitor of the last cell's thru output had no DC path, so
+   the operating point failed with a singular matrix and ngspice fell back
+   to a transient operating point without an error. Cell 3 now drives a
+   dummy rppd load, in the channel and in the benches.
+
+Emitters low at ss_hot
+   At ss_hot the emitters sat at 0.19 V, because the base current dropped
+   0.12 V across the 3 kohm base feeds and the replica runs at a lower
+   current density than the switch transistors. Base feeds of 1.5 kohm and
+   a stronger replica raised them to 0.22 V (gmrc bench).
+
+Hop delay spread over the corners
+   With Nx=4 and 50 ohm base resistors the hop was 3.55 ps at tt but 4.42 ps
+   at ss_hot and 2.81 ps at ff_cold (gmrc bench), and the channel missed
+   its overlap (-0.10 ps) and gain spread (4.4 dB) at ss_hot. At 105 C the
+   PTAT tail reaches 5.7 mA a side, which pushed the Nx=4 switch toward high
+   injection. Nx=8 with 24 ohm base resistors gives 3.21 ps at tt, 3.93 ps
+   at ss_hot and 2.63 ps at ff_cold, with the loss within 2.7 to 3.4 dB.
+   The remaining spread comes from the HBT itself. With every external
+   capacitor and base resistor removed, the hop still has about 1.9 ps that
+   moves by -19 to +31% between hbt_bcs and hbt_wcs, spread over cjc, tf,
+   cje, rcx and rbx. Moving more of the hop onto MOS capacitance (gates from
+   base to emitter) narrowed the spread to -14 to +20% but made the hop
+   compress by up to 0.38 ps, and the channel then missed its delay
+   variation and input match, so that version was not kept. The project row
+   hop_delay (3.06 to 3.74 ps) stays open. The range and overlap rows hold
+   at every corner because the fine range was sized for this spread (see
+   the line entries).
+
+Common path compressed too much
+   After the change to Nx=8 the channel varied by 1.63 ps at ss_hot. Code 0
+   compressed by 1.27 ps at vtune 0 and 0.06 ps at vtune 1.2 V (tt), so the
+   common path compressed about 0.7 ps more than the line expands at mid
+   vtune. Most of it was the summing-node pole (33 to 40 ohm against the
+   out collectors of three cells and out_gm's inputs). The summing loads
+   went from 40 to 33 ohm, and the worst variation is now about 1.07 ps.
+
+LC line
+-------
+
+Input match at least capacitance
+   With the varactor's own capacitance ratio of about 3.9, Z0 moved from
+   about 40 to 76 ohm over vtune and S11 reached -6.9 dB at vtune 0
+   (sparam, tt). Inverted lv gates on a fixed bias now make part of each
+   node's capacitance, which cuts the ratio, and the inductors were raised
+   to keep Z0 near 50 ohm at the geometric mean. Being oxide like the
+   varactors, the fixed part keeps the ratio across process, where fixed
+   cap_cmim had spread the fine range by -11 to +11% (lcline bench). RM went
+   from 40 to 47 ohm, because with the Nx=8 cell the line end needed more
+   resistance at least capacitance.
+
+Fine range, overlap and input match traded at the corners
+   The hop moves from about 2.6 ps (ff_cold) to 3.9 ps (ss_hot), so the
+   overlap is tightest at ss_hot and the total range at ff_cold, and both
+   need the fine range to grow. A larger fine range means more inductance
+   or capacitance and a longer section at ff_cold (limit 4 ps), and less
+   fixed capacitance means a worse match at vtune 0. The kept point is
+   141 pH with 8 fF of fixed gate a node: 3.92 ps a section at ff_cold,
+   overlap 0.72 ps at ss_hot, range 10.6 ps at ff_cold and S11 -10.4 dB at
+   worst (sparam and lcline benches, four corners).
+
+Varactor bias could not track the threshold
+   The line sat at the emitter level of cell 1, so nothing could move the
+   varactor bias with the NMOS threshold. The line is now AC coupled to RM
+   and biased one NMOS threshold below a flat voltage, made from the flat
+   reference current of the bias block by an lv NMOS follower whose body
+   bias equals the varactors'.
+
+Mid-setting drift from the steep C-V step
+   One lv varactor swings its whole capacitance within about 0.3 V, and at
+   vtune 0.6 V the line sat in the middle of that step. The mid-setting
+   delay then moved by 2.3 ps at tt from -40 to 105 C (drift bench), most of
+   it from the line, because the follower (2 um wide at 24 uA) ran near its
+   zero-TC current and did not follow the threshold. Each node's varactor
+   is now split over four gate taps at 1, 0.88, 0.78 and 0.7 of vtune,
+   which spreads the step over about 0.5 to 0.9 V. The follower is 128 um
+   wide at about 10 uA, in weak inversion, so the line bias rises a little
+   faster than the threshold falls. The line's mid-setting delay then drops
+   slightly with temperature and cancels most of the hop and common-path
+   drift (about +0.33 ps each). The drift is now 0.49 to 0.72 ps.
+
+Channel
+-------
+
+Wire-load model
+   The kit's cparasitic element scales its value by cap_cpara, which no
+   corner library defines, so the estimated wire loads are plain capacitors
+   in ttd_channel.
+
+Operating point lost during a bias change
+   A version of the bias block with its amplifier driving an NMOS made the
+   channel's operating point fail, and ngspice fell back to a transient
+   operating point that gave NaN. The sparam bench stopped at its first
+   operating-point check and gave no figure. The block was reverted (see the
+   bias entries). Note that the emitter check alone would not catch a bias
+   that is nearly off but converged: e1p still read 0.33 V in such a run.
+
+Channel gain
+   S21 at 30 GHz is about -19 to -23 dB, because each hop loses about 3 dB
+   into its collector load and the summing loads are low to keep the
+   summing-node pole small. No row limits the gain, and the low gain is the
+   reason the input P1dB lies well above its limit.
+
+Stress margin of logic-driven gates
+   Every lv gate driven by ttd_ctrl sees exactly vdd_logic, so the stress
+   row lv_stress reads 1.32 V at ff_cold (vdd_logic 1.32 V) against its
+   1.32 V limit. It passes at equality.
+
+Bias
+----
+
+PTAT current moved with the supply
+   The PTAT outputs moved by 6% from 1.71 to 1.89 V, because the bandgap
+   amplifier's output sat at VCC - Vsg while its mirror diode sat at Vgs and
+   its gain was about 180. Long 8/8 loads whose Vgs (about 0.9 V) is near
+   the output level, and a 40/4 input pair with its bulk at its source,
+   bring it to +-0.7%.
+
+Input pair out of saturation at ff, 105 C, 1.89 V
+   The pair had 0.18 V across it, which gave an offset of 10.8 mV and a PTAT
+   current 16% high. The amplifier now takes 0.85 of each branch voltage
+   from a tap on R2, which leaves an offset of -1.3 mV. The tail then runs
+   in triode at ss_cold and 1.71 V, which only lowers the loop gain there.
+
+Low-current state of the core
+   With the diodes off, R2 carries all the current and the amplifier sees
+   no difference, so without a kick the core sat at ss_cold with iref about
+   12 uA and no PTAT current. A kick released by an NMOS that senses Vbe can
+   let go inside that state, so the kick is released only by a copy of the
+   PTAT current.
+
+Amplifier into an NMOS driver, tried and dropped
+   Driving the mirror gates from an NMOS with a PMOS diode cut the offset
+   below 0.02 mV, but gmin and source stepping both failed and the
+   transient operating point returned half-started states. With only a
+   trickle start-up it settled in 21.8 us at tt and never started at
+   ss_cold. It was reverted.
+
+Start-up fault caught at one corner only
+   With the kick transistor removed, the core still starts at tt, ss_hot and
+   ff_cold from the amplifier's own power-up imbalance (late, 0.6 to
+   3.6 us), and stays off only at ss_cold. The planted fault
+   startup_device_missing therefore fails bias_startup at ss_cold alone.
+
+Control logic
+-------------
+
+The SystemVerilog front end lost the latch clear
+   read_slang turned the latch with asynchronous clear into a plain latch
+   with gates on D and GATE, which races when rst_n is released while upd
+   is low. Yosys's own read_verilog -sv infers a latch with clear, which
+   maps onto sg13g2_dlhrq_1, and the flow uses the same front end.
+
+Power grid on a small core
+   At 15% utilisation the core was 22 um wide, too small for the platform's
+   power ring (PDN-0185). The die is 100 um square with a 60 um core.
+
+Zero setup slack from time borrowing
+   With the code launched on upd's opening edge, the latch borrows time and
+   OpenSTA reports exactly zero slack. Code and reset are now constrained as
+   launched on upd's closing edge, so they settle before the latch opens.
+
+Thin removal slack
+   The release of rst_n against upd's close had 79 ps of slack at the slow
+   corner with a hold margin of 0.05 ns. With a margin of 0.15 ns the flow
+   adds two delay cells, for 0.162 ns of hold slack.
+
+Parasitics scaled before extraction
+   adjust_rc scales only parasitics that exist, so it must follow
+   extract_parasitics in the report script.
+
+Unknown test in Icarus
+   In Icarus 13, $isunknown on a concatenation returns 1 even when every bit
+   is known, so the reset test compares each bit with === instead.
+
+Measurement
+-----------
+
+Summary line and exit code
+   tcltest's own runner prints lines after its summary and does not set a
+   failing exit code, so tests/all.tcl sources the files itself, prints the
+   summary once at the end and exits 1 on any failure.
+
+Weak test cases
+   A 4 ps ramp over 20 to 400 GHz wraps only once, so the wrapped case now
+   spans 20 to 1000 GHz and asserts at least three wraps. A synthetic
+   sparam set whose largest delay was in code 3 let a range taken from
+   code 3 alone pass, so a second set puts it in code 2.
