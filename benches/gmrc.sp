@@ -17,16 +17,16 @@ Rsp sp ap 50
 Rsn sn an 50
 XCap ap ep cap_cmim w=60u l=60u
 XCan an en cap_cmim w=60u l=60u
-XRmp ep xp 0 rppd w=4u l=0.5u
-XRmn en xn 0 rppd w=4u l=0.5u
+XRmp ep xp 0 rppd w=4.26u l=0.5u
+XRmn en xn 0 rppd w=4.26u l=0.5u
 Vrp rp 0 dc 0 ac 0.5
 Vrn rn 0 dc 0 ac -0.5
 Rrp rp arp 50
 Rrn rn arn 50
 XCarp arp erp cap_cmim w=60u l=60u
 XCarn arn ern cap_cmim w=60u l=60u
-XRmrp erp xrp 0 rppd w=4u l=0.5u
-XRmrn ern xrn 0 rppd w=4u l=0.5u
+XRmrp erp xrp 0 rppd w=4.26u l=0.5u
+XRmrn ern xrn 0 rppd w=4.26u l=0.5u
 
 * hop path: cell A thru, cell B out, cell C bypassed as its load
 XA vcc 0 xp xn tp tn oap oan on on ib1 gmrc_cell
@@ -38,10 +38,10 @@ XR vcc 0 xrp xrn rtp rtn srp srn on off ib4 gmrc_cell
 XR2 vcc 0 rtp rtn r2p r2n sr2p sr2n off off ib5 gmrc_cell
 
 * dummy loads behind the last cells
-XRd1 t3p 0 0 rppd w=4u l=0.5u
-XRd2 t3n 0 0 rppd w=4u l=0.5u
-XRd3 r2p 0 0 rppd w=4u l=0.5u
-XRd4 r2n 0 0 rppd w=4u l=0.5u
+XRd1 t3p 0 0 rppd w=5u l=0.5u
+XRd2 t3n 0 0 rppd w=5u l=0.5u
+XRd3 r2p 0 0 rppd w=5u l=0.5u
+XRd4 r2n 0 0 rppd w=5u l=0.5u
 
 * summing loads
 XRl1 vcc sump 0 rppd w=10u l=2.2u

@@ -34,16 +34,16 @@ XLlo lap lan oap oan vlo ir1 vcc 0 lc_line
 XLhi lbp lbn obp obn vhi ir2 vcc 0 lc_line
 
 * next stage: RM and cell 1
-XRmap oap eap 0 rppd w=4u l=0.5u
-XRman oan ean 0 rppd w=4u l=0.5u
-XRmbp obp ebp 0 rppd w=4u l=0.5u
-XRmbn obn ebn 0 rppd w=4u l=0.5u
+XRmap oap eap 0 rppd w=4.26u l=0.5u
+XRman oan ean 0 rppd w=4.26u l=0.5u
+XRmbp obp ebp 0 rppd w=4.26u l=0.5u
+XRmbn obn ebn 0 rppd w=4.26u l=0.5u
 XCa vcc 0 eap ean tap tan sap san on off ib1 gmrc_cell
 XCb vcc 0 ebp ebn tbp tbn sbp sbn on off ib2 gmrc_cell
-XRd1 tap 0 0 rppd w=4u l=0.5u
-XRd2 tan 0 0 rppd w=4u l=0.5u
-XRd3 tbp 0 0 rppd w=4u l=0.5u
-XRd4 tbn 0 0 rppd w=4u l=0.5u
+XRd1 tap 0 0 rppd w=5u l=0.5u
+XRd2 tan 0 0 rppd w=5u l=0.5u
+XRd3 tbp 0 0 rppd w=5u l=0.5u
+XRd4 tbn 0 0 rppd w=5u l=0.5u
 XRl1 vcc sap 0 rppd w=10u l=2.2u
 XRl2 vcc san 0 rppd w=10u l=2.2u
 XRl3 vcc sbp 0 rppd w=10u l=2.2u

@@ -10,10 +10,10 @@ XQon outn bon inn gnd npn13G2 Nx=8
 * base resistors
 * They make the next cell's emitter look inductive (about rb/wT), which gives
 * the hop its complex pole pair and keeps its delay flat to 40 GHz.
-XRBtp bt btp gnd rppd w=4u l=0.1u          ; about 24 ohm, flat hop with Nx=8
-XRBtn bt btn gnd rppd w=4u l=0.1u
-XRBop bo bop gnd rppd w=4u l=0.1u
-XRBon bo bon gnd rppd w=4u l=0.1u
+XRBtp bt btp gnd rppd w=8.3u l=0.5u        ; about 24 ohm, flat hop with Nx=8
+XRBtn bt btn gnd rppd w=8.3u l=0.5u
+XRBop bo bop gnd rppd w=8.3u l=0.5u
+XRBon bo bon gnd rppd w=8.3u l=0.5u
 
 * thru loads
 XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.35 V drop at 4.5 mA
@@ -26,8 +26,8 @@ XMcn gnd ctn gnd gnd sg13_hv_nmos w=7.5u l=1u ng=5 as=2.3p ad=2.3p ps=16u pd=16u
 * coupling to the next cell
 XCcp ctp cxp cap_cmim w=40u l=40u          ; 2.4 pF, HPF delay under 0.1 ps at 20 GHz
 XCcn ctn cxn cap_cmim w=40u l=40u
-XRsp cxp thrup gnd rppd w=10u l=0.2u       ; 12 ohm, sets the hop resistance with re
-XRsn cxn thrun gnd rppd w=10u l=0.2u
+XRsp cxp thrup gnd rppd w=16.4u l=0.5u     ; 12 ohm, sets the hop resistance with re
+XRsn cxn thrun gnd rppd w=16.4u l=0.5u
 
 * tail mirror
 XMd ibias ibias gnd gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u          ; 200 uA reference diode

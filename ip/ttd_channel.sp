@@ -9,15 +9,15 @@ XRpn inn gnd gnd rppd w=0.5u l=20u
 
 * fine delay
 Xline lip lin lop lon vtune iref vcc gnd lc_line
-XRmp lop e1p gnd rppd w=4u l=0.45u          ; RM, 47 ohm with cell 1 terminates the line
-XRmn lon e1n gnd rppd w=4u l=0.45u
+XRmp lop e1p gnd rppd w=4.26u l=0.5u        ; RM, 47 ohm with cell 1 terminates the line
+XRmn lon e1n gnd rppd w=4.26u l=0.5u
 
 * coarse delay
 Xcell1 vcc gnd e1p e1n e2p e2n sump sumn ven h1 ip1 gmrc_cell
 Xcell2 vcc gnd e2p e2n e3p e3n sump sumn h1 h2 ip2 gmrc_cell
 Xcell3 vcc gnd e3p e3n e4p e4n sump sumn h2 gnd ip3 gmrc_cell
-XRdp e4p gnd gnd rppd w=4u l=0.35u          ; dummy next cell behind cell 3
-XRdn e4n gnd gnd rppd w=4u l=0.35u
+XRdp e4p gnd gnd rppd w=5u l=0.5u          ; dummy next cell behind cell 3
+XRdn e4n gnd gnd rppd w=5u l=0.5u
 
 * output transconductor
 Xout vcc gnd sump sumn outp outn ip4 h1 h2 out_gm
