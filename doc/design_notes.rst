@@ -31,6 +31,14 @@ MOS capacitor type
    gate voltage, which the collector always exceeds. An lv device would see
    more than 1.2 V across its oxide.
 
+Resistors under the kit's minimum length
+   The base resistors (0.1 um), the series resistors (0.2 um), RM and the
+   dummy loads (0.35 to 0.45 um) were shorter than the 0.5 um that the
+   rppd PCell draws. They are now 0.5 um long and wider for the same
+   value. Their larger area added substrate capacitance, and the hop at
+   ss_hot grew from 3.93 to 4.06 ps, which took the overlap at ss_hot from
+   0.74 to 0.59 ps.
+
 Floating node behind the last cell
    The coupling capacitor of the last cell's thru output had no DC path, so
    the operating point failed with a singular matrix and ngspice fell back
@@ -48,8 +56,10 @@ Hop delay spread over the corners
    at ss_hot and 2.81 ps at ff_cold (gmrc bench), and the channel missed
    its overlap (-0.10 ps) and gain spread (4.4 dB) at ss_hot. At 105 C the
    PTAT tail reaches 5.7 mA a side, which pushed the Nx=4 switch toward high
-   injection. Nx=8 with 24 ohm base resistors gives 3.21 ps at tt, 3.93 ps
-   at ss_hot and 2.63 ps at ff_cold, with the loss within 2.7 to 3.4 dB.
+   injection. Nx=8 with 24 ohm base resistors gives 3.24 ps at tt, 4.06 ps
+   at ss_hot and 2.60 ps at ff_cold, with the loss within 2.6 to 3.5 dB
+   (gmrc bench, after the resistors were redrawn at the kit's minimum
+   length, see below).
    The remaining spread comes from the HBT itself. With every external
    capacitor and base resistor removed, the hop still has about 1.9 ps that
    moves by -19 to +31% between hbt_bcs and hbt_wcs, spread over cjc, tf,
@@ -90,8 +100,8 @@ Fine range, overlap and input match traded at the corners
    or capacitance and a longer section at ff_cold (limit 4 ps), and less
    fixed capacitance means a worse match at vtune 0. The kept point is
    141 pH with 8 fF of fixed gate a node: 3.92 ps a section at ff_cold,
-   overlap 0.72 ps at ss_hot, range 10.6 ps at ff_cold and S11 -10.4 dB at
-   worst (sparam and lcline benches, four corners).
+   overlap 0.59 ps at ss_hot, range 10.57 ps at ff_cold and S11 -10.4 dB
+   at worst (sparam and lcline benches, four corners).
 
 Varactor bias could not track the threshold
    The line sat at the emitter level of cell 1, so nothing could move the
@@ -111,7 +121,7 @@ Mid-setting drift from the steep C-V step
    wide at about 10 uA, in weak inversion, so the line bias rises a little
    faster than the threshold falls. The line's mid-setting delay then drops
    slightly with temperature and cancels most of the hop and common-path
-   drift (about +0.33 ps each). The drift is now 0.49 to 0.72 ps.
+   drift (about +0.33 ps each). The drift is now 0.53 to 0.85 ps.
 
 Channel
 -------

@@ -31,7 +31,7 @@ First review
      - critical
      - A 160 pH, 100 fF section is 4.3 ps at 30 GHz, over the 4 ps limit.
      - Sections are sized on their 30 GHz group delay at every corner
-       (141 pH, 3.72 to 3.92 ps a section at most capacitance).
+       (141 pH, 3.74 to 3.92 ps a section at most capacitance).
      - row lc_section_delay at every corner (lcline bench)
    * - DR-2
      - critical
@@ -39,7 +39,7 @@ First review
        range falls short at ff_cold and the overlap at ss_hot.
      - The hop is built on Nx=8 switches (half the emitter resistance, no
        high injection at 105 C) with MOS capacitance on the collector. The
-       HBT's own part still moves the hop by -18 to +22% (2.63 to 3.93 ps),
+       HBT's own part still moves the hop by -20 to +25% (2.60 to 4.06 ps),
        so the hop_delay row stays open, and the fine range is sized to
        cover that spread: oxide-only line capacitance and a
        threshold-tracking line bias hold it within -8 to +8%.
@@ -157,3 +157,15 @@ Second review
        20.5 GHz less that at 39.5 GHz, taken from the raw files of the
        sparam and lcline runs at tt).
      - row delay_variation at every corner
+
+Status
+------
+
+Every finding above has its test or run in ``make test``. The runs are on the
+schematic, with estimated wire loads, because no block is drawn yet. Each
+covering row is met at every corner in the last ``signoff run`` except the
+project row hop_delay of DR-2, which stays open in ``signoff/pending``: the
+hop moves by -20 to +25% over the corners, while the locked rows that DR-2
+protects (delay_range and fine_overlap) are met at every corner. The
+extracted runs that the specification asks for come with the drawn
+gmrc_cell and are listed as pending.

@@ -31,7 +31,40 @@ cells 2 and 3 bypassed.
 
 ## Results
 
-RESULTS
+All figures below are schematic (no block is drawn yet), with estimated
+wire loads, from one `signoff run signoff/ttd.toml` (the run that `make
+test` makes) at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C),
+ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). Worst is the worst
+corner, named beside it.
+
+| Figure | Limit | tt | Worst | Bench |
+|---|---|---|---|---|
+| Relative delay at 30 GHz, code 2 | at least 10 ps | 11.57 ps | 10.57 ps (ff_cold) | sparam |
+| Fine range, smallest over the codes | at least 3.5 ps | 5.25 ps | 4.83 ps (ss_hot) | sparam |
+| Overlap between coarse steps | at least 0.5 ps | 2.03 ps | 0.59 ps (ss_hot) | sparam |
+| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.06 ps | 1.06 ps (tt) | sparam |
+| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 0.72 ps | 0.72 ps (tt) | sparam |
+| Gain spread at 30 GHz | at most 3 dB | 1.16 dB | 2.65 dB (ss_hot) | sparam |
+| Gain spread, 12 fixed-seed mismatch samples | at most 3 dB | | 1.57 dB (tt) | sparam |
+| Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -11.37 dB | -10.40 dB (ff_cold) | sparam |
+| Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | 0.53 ps | 0.85 ps (ss_hot) | drift |
+| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | 0.55 dBm (ss_cold) | p1db |
+| Power at code 2 | at most 75 mW | 66.4 mW | | power |
+| LC section delay at most capacitance | at most 4 ps | | 3.92 ps (ff_cold) | lcline |
+| Bandgap loop phase margin | at least 45 deg | | 69.9 deg (ss_cold) | stability |
+| Bandgap loop gain margin | at least 10 dB | | 15.8 dB (ff_cold) | stability |
+| Bias settling after a 10 us supply ramp | at most 20 us | | 0.04 us (ss_cold) | startup |
+| Largest npn13G2 Vce, every code | at most 1.6 V | | 1.49 V (ff_cold) | stress |
+| Largest voltage on an sg13_lv device | at most 1.32 V | | 1.32 V (ff_cold) | stress |
+| Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 3.24 ps | 2.60 ps (ff_cold), 4.06 ps (ss_hot) | gmrc |
+| Control logic bench failures, reset unknowns | 0 | 0, 0 | | logic |
+| Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | 1.30 ns, 0.16 ns, 0 | | flow |
+
+The hop delay is a project row that is not met (see `signoff/pending`).
+S21 at 30 GHz is -18.2 to -22.8 dB over the settings and corners (sparam), because
+every hop loses about 3 dB into its collector load. The behavioural model,
+the drawn Gm-RC cell and the datasheet are not built yet, so the model
+agreement row is not measured and every figure above is schematic.
 
 ## Ports
 
