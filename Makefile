@@ -8,7 +8,7 @@ PYTHON ?= /usr/bin/python3
 include mk/logic.mk
 include mk/meas.mk
 
-.PHONY: all views figures test signoff clean
+.PHONY: all views figures test signoff plots clean
 
 all: views figures
 
@@ -25,6 +25,10 @@ signoff: views
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# README plots from the last sign-off run (needs gnuplot)
+plots:
+	tclsh scripts/plot_delay.tcl build/signoff/ttd/spec/sparam/tt doc
 
 clean:
 	rm -rf build

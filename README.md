@@ -60,6 +60,14 @@ corner, named beside it.
 | Control logic bench failures, reset unknowns | 0 | 0, 0 | | logic |
 | Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | 1.30 ns, 0.16 ns, 0 | | flow |
 
+![Relative group delay against frequency at every setting, tt](doc/delay_tt.png)
+
+![Input match at every setting, tt](doc/s11_tt.png)
+
+The two plots are schematic, from the raw files of the sparam bench at tt
+in the same run, drawn by `scripts/plot_delay.tcl` (`make plots`, which
+needs gnuplot). Codes 0, 1 and 2 are the three colour groups.
+
 The hop delay is a project row that is not met (see `signoff/pending`).
 S21 at 30 GHz is -18.2 to -22.8 dB over the settings and corners (sparam), because
 every hop loses about 3 dB into its collector load. The behavioural model,
