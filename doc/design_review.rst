@@ -87,7 +87,9 @@ First review
        without base bias sees 1.89 V.
      - Emitters near 0.3 V, base bias kept in bypassed cells, keep-alive
        tails.
-     - stress bench rows npn_vce and lv_stress at every corner
+     - stress bench rows npn_vce and lv_stress at every corner; tcltest
+       ``stress.test`` checks that the bench lists every npn13G2 and lv
+       device of the blocks
    * - DR-9
      - major
      - Cells, slices and the bandgap at zero current stall the self-heating
