@@ -36,13 +36,13 @@ XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 as=27p ad=27p ps=186u pd
 XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 as=27p ad=27p ps=186u pd=186u
 XMkp inp ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; keep-alive, 1% of the tail
 XMkn inn ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMoff gmain enb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMoff gmain enb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u       ; only holds a gate line low
 
 * base replica
 XRrc vcc vbr gnd rppd w=2u l=8.2u          ; 1.1 kohm, about 0.5 mA
-XQr vbr vbr er gnd npn13G2 Nx=1
+XQr vbr vbr er gnd npn13G2 Nx=1             ; Vbe replica, 0.5 mA
 XRre er gnd gnd rppd w=2u l=11u            ; 1.4 kohm, emitters near 0.3 V
-XCr vbr gnd cap_cmim w=10u l=10u
+XCr vbr gnd cap_cmim w=10u l=10u           ; 150 fF replica decoupling
 
 * base feeds and lowering
 XRbt vbr bt gnd rppd w=1u l=5.5u           ; 1.5 kohm
@@ -51,14 +51,14 @@ XCbt bt gnd cap_cmim w=25u l=25u           ; 0.94 pF common-mode bypass
 XCbo bo gnd cap_cmim w=25u l=25u
 XRpt bt pdt gnd rppd w=1u l=13u            ; 3.4 kohm, lowers a base by about 0.35 V
 XRpo bo pdo gnd rppd w=1u l=13u
-XMlt pdt seln gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMlt pdt seln gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u         ; switch well below 3.4 kohm
 XMlo pdo sel_thru gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * control inverters
 * Logic at 0 V must select the out collector and power the tail down, so the
 * thru base and the tail switch take inverted copies made here.
 XRsi vbr seln gnd rhigh w=0.5u l=37u       ; 100 kohm pull-up below 1.3 V
-XMsi seln sel_thru gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMsi seln sel_thru gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; 12 uA inverter, a few fF on the logic
 XRei vbr enb gnd rhigh w=0.5u l=37u
 XMei enb en gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends gmrc_cell

@@ -59,7 +59,7 @@ XF2n n2n vfix n2n gnd sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.38p ad=0.38p ps=3.1u
 XF3n n3n vfix n3n gnd sg13_lv_nmos w=0.62u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.9u pd=1.9u
 XRx1 vcc vfix gnd rppd w=0.5u l=19u         ; 10 kohm
 XRx2 vfix gnd gnd rppd w=0.5u l=27u         ; 14 kohm, gates and follower drain at 1.0 to 1.1 V
-XCx vfix gnd cap_cmim w=20u l=20u
+XCx vfix gnd cap_cmim w=20u l=20u           ; 0.6 pF decoupling
 
 * vtune filter and taps
 XRt vtune vg1 gnd rppd w=1u l=8u            ; 2 kohm with 2 pF, pole near 40 MHz
@@ -84,7 +84,7 @@ XCon n3n outn cap_cmim w=45u l=45u
 XR0 iref gnd gnd rppd w=1u l=30u            ; 8 kohm, 0.4 V from 50 uA
 XMf vfix iref vref gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u  ; follower in weak inversion, body effect as the varactors
 XRf vref gnd gnd rppd w=1u l=76u            ; 20 kohm follower load
-XCf vref gnd cap_cmim w=20u l=20u
+XCf vref gnd cap_cmim w=20u l=20u           ; 0.6 pF, line bias decoupling
 XRbp vref inp gnd rppd w=0.5u l=10u         ; 5 kohm line feed
 XRbn vref inn gnd rppd w=0.5u l=10u
 .ends lc_line
