@@ -20,9 +20,9 @@ One real pole could not reach the hop delay
    side) the hop gave 2.0 ps, and added MOS capacitance only bought
    compression: 3.1 ps at 30 GHz came with 0.95 ps of compression (gmrc
    bench, tt). A 50 ohm rppd in each base makes the next emitter inductive
-   (about rb/wT), which gives the interstage a complex pole pair. With a
-   35 fF MOS capacitor and a 12 ohm series rppd the hop is 3.55 ps and flat
-   to 0.03 ps from 20 to 40 GHz.
+   (about rb/wT), which gives the interstage a complex pole pair. At that
+   stage (Nx=4, 50 ohm base resistors), a 35 fF MOS capacitor and a 12 ohm
+   series rppd gave a hop of 3.55 ps, flat to 0.03 ps from 20 to 40 GHz.
 
 MOS capacitor type
    An sg13_hv_pmos with its gate on the collector (about 1.45 V) and the
