@@ -123,6 +123,13 @@ Mid-setting drift from the steep C-V step
    slightly with temperature and cancels most of the hop and common-path
    drift (about +0.33 ps each). The drift is now 0.53 to 0.85 ps.
 
+Follower drain over the lv limit
+   At 10 uA the wide follower dropped only 0.26 V across its 26 kohm drain
+   resistor, so its drain sat near 1.6 V and the stress row read 1.64 V at
+   ff_cold (full sign-off run). The drain now hangs on the fixed-gate bias
+   (1.0 to 1.1 V), and the drain resistor is gone. The row reads 1.32 V,
+   set by vdd_logic on the logic-driven gates.
+
 Channel
 -------
 
@@ -138,6 +145,21 @@ Operating point lost during a bias change
    operating-point check and gave no figure. The block was reverted (see the
    bias entries). Note that the emitter check alone would not catch a bias
    that is nearly off but converged: e1p still read 0.33 V in such a run.
+   The channel benches now also require the tail-diode voltages of cell 1
+   and out_gm above 0.4 V and the line reference above 0.2 V.
+
+Output stage gain, tried and dropped
+   Halving the emitter degeneration of every out_gm slice raised S21 by
+   about 3 dB and left the input P1dB unchanged (0.48 dBm at ss_cold, so
+   compression is set before out_gm), but the worst delay variation rose
+   from 0.83 to 1.36 ps at ss_hot (sparam and p1db benches). The
+   degeneration was kept, to hold that margin for the extracted cell.
+
+Several corners in one sim command
+   ``signoff sim`` with a list of corners stopped with "there is no file
+   ip/ttd_ctrl.sp", because the generated logic netlist had only a
+   ``netlist`` key. Giving the ttd_ctrl cell ``schematic`` too (the same
+   generated file) fixed it.
 
 Channel gain
    S21 at 30 GHz is about -19 to -23 dB, because each hop loses about 3 dB
