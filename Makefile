@@ -8,6 +8,13 @@ PYTHON ?= /usr/bin/python3
 include mk/logic.mk
 include mk/meas.mk
 
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+ifeq ($(strip $(FLOW_HOME)),)
+$(error FLOW_HOME must name the flow folder of OpenROAD-flow-scripts)
+endif
+
 .PHONY: all views figures test signoff plots clean
 
 all: views figures
@@ -19,7 +26,12 @@ figures: views
 	$(SIGNOFF) sim signoff/ttd.toml sparam --corner tt --samples 0
 	$(SIGNOFF) sim signoff/ttd.toml power --corner tt
 
-test: views meas-test signoff
+# The sign-off runs even when a measurement test fails, and the target fails after it.
+test: views
+	@status=0; \
+	$(MAKE) -s meas-test || status=1; \
+	$(MAKE) -s signoff || status=1; \
+	exit $$status
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do \

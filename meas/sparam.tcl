@@ -1,6 +1,7 @@
 # Channel S-parameters over coarse code and vtune
 
 source [file join [file dirname [file normalize [info script]]] post.tcl]
+source [file join [file dirname [file normalize [info script]]] squint.tcl]
 
 meas::post::run {
     set folder [meas::post::directory]
@@ -14,6 +15,7 @@ meas::post::run {
             set path [file join $folder sparam_c${code}_v${step}.raw]
             lassign [meas::post::sweep $path {s21 s11} 20e9 40e9 0.25e9] frequencies vectors
             set s21 [dict get $vectors s21]
+            set response($code,$step) $s21
             set tau [meas::group_delay $frequencies $s21]
             set delay($code,$step) [expr {1e12 * [meas::interpolate $frequencies $tau 30e9]}]
             set variation($code,$step) [expr {1e12 * [meas::band_spread $frequencies $tau 20e9 40e9]}]
@@ -40,6 +42,25 @@ meas::post::run {
         foreach step $steps {
             set relative($code,$step) [expr {$delay($code,$step) - $reference}]
         }
+    }
+
+    # phase delay against the reference, and the squint of a 45 deg beam
+    set target [meas::array::target]
+    set squints {}
+    foreach code $codes {
+        set curves {}
+        foreach step $steps {
+            set curve [meas::array::phase_delay $frequencies $response($code,$step) \
+                $response(0,$reference_step) 30e9 [expr {1e-12 * $relative($code,$step)}]]
+            set phase_delay($code,$step) [expr {1e12 * [meas::interpolate $frequencies $curve 30e9]}]
+            lappend curves $curve
+        }
+        foreach curve [meas::array::steered $frequencies $curves 30e9 $target] {
+            lappend squints [meas::array::squint $frequencies $curve 30e9]
+        }
+    }
+    if {[llength $squints] == 0} {
+        error "no setting reaches a relative phase delay of [format %.3f [expr {1e12 * $target}]] ps at 30 GHz"
     }
 
     # range, fine range and overlap
@@ -82,11 +103,12 @@ meas::post::run {
 
     meas::post::note [format "reference: code 0 at vtune %.2f V, %.3f ps at 30 GHz" \
         [expr {0.15 * $reference_step}] $reference]
-    meas::post::note [format "%4s %6s %12s %9s %8s %11s" code vtune relative_ps gain_db var_ps narrow_ps]
+    meas::post::note [format "%4s %6s %12s %9s %9s %8s %11s" code vtune relative_ps phase_ps gain_db var_ps narrow_ps]
     foreach code $codes {
         foreach step $steps {
-            meas::post::note [format "%4d %6.2f %12.3f %9.3f %8.3f %11.3f" $code [expr {0.15 * $step}] \
-                $relative($code,$step) $gain($code,$step) $variation($code,$step) $narrow($code,$step)]
+            meas::post::note [format "%4d %6.2f %12.3f %9.3f %9.3f %8.3f %11.3f" $code [expr {0.15 * $step}] \
+                $relative($code,$step) $phase_delay($code,$step) $gain($code,$step) \
+                $variation($code,$step) $narrow($code,$step)]
         }
     }
 
@@ -97,4 +119,7 @@ meas::post::run {
     meas::post::figure delay_var_narrow_ps [meas::largest $narrows]
     meas::post::figure gain_spread_db [meas::spread $gains]
     meas::post::figure s11_max_db [expr {20.0 * log10($s11_max)}]
+    meas::post::figure s21_min_db [meas::smallest $gains]
+    meas::post::figure s21_max_db [meas::largest $gains]
+    meas::post::figure squint_deg [meas::largest $squints]
 }

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(pwd)
-flow_home=${FLOW_HOME:-/opt/orfs/flow}
+flow_home=${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}
 work=$root/build/flow
 platform_dir=$flow_home/platforms/ihp-sg13g2
 results=$work/results/ihp-sg13g2/ttd_ctrl/base

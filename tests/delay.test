@@ -75,7 +75,7 @@ test delay-1.4 {wrapped sign-flipped ramp reads -4 ps} -body {
         [lrepeat [llength $wide] -4.0] 1e-9
 } -result ok
 
-test delay-1.5 {complex values wrapping inside the band read +4 ps} -body {
+test delay-1.5 {complex values wrapping inside the band read +30 ps} -body {
     # 30 ps from 20 to 40 GHz turns the phase through 3.8 rad
     harness::near [expr {1e12 * [meas::interpolate $band [meas::group_delay $band [ramp $band 30e-12 3.0]] 30e9]}] \
         30.0 1e-9

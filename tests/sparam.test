@@ -12,6 +12,9 @@ set expected {
     delay_var_narrow_ps 0.5
     gain_spread_db 2.75
     s11_max_db -13.5
+    s21_min_db -4.25
+    s21_max_db -1.5
+    squint_deg 0.0591387
 }
 
 # a complete set, and a copy of it to damage
@@ -32,7 +35,7 @@ test sparam-1.2 {a table row for every setting} -body {
     lassign [harness::post sparam.tcl $complete] code output
     set rows 0
     foreach line [split $output \n] {
-        if {[regexp {^#\s+\d+\s+[0-9.]+\s+-?[0-9.]+\s+-?[0-9.]+\s+[0-9.]+\s+[0-9.]+$} $line]} {
+        if {[regexp {^#\s+\d+\s+[0-9.]+\s+-?[0-9.]+\s+-?[0-9.]+\s+-?[0-9.]+\s+[0-9.]+\s+[0-9.]+$} $line]} {
             incr rows
         }
     }
@@ -50,6 +53,13 @@ test sparam-1.4 {delay range also when code 2 reaches further than code 3} -body
     lassign [harness::post sparam.tcl $folder] code output
     list $code [harness::near [dict get [harness::figures $output] delay_range_ps] [expr {8.0 + 2.72}] 1e-4]
 } -result {0 ok}
+
+test sparam-1.5 {no setting reaches a 45 deg beam: no figure, exit 1} -body {
+    set folder [harness::folder sparam_short]
+    benchgen::sparam $folder {0.0 1.0 2.0 3.0}
+    lassign [harness::post sparam.tcl $folder] code output errors
+    list $code [harness::figures $output] [string match {*no setting reaches*} $errors]
+} -result {1 {} 1}
 
 test sparam-2.1 {one setting missing: no figure, exit 1} -body {
     set folder [fresh sparam_missing]

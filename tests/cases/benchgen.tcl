@@ -14,7 +14,10 @@ namespace eval ::benchgen {
 # frequency at +-0.02 ps/GHz, and at -0.05 ps/GHz at code 1 step 5. With
 # the default coarse steps the figures are delay_range_ps 10.46,
 # fine_range_ps 2.72, overlap_ps 0.3, delay_var_ps 0.9875,
-# delay_var_narrow_ps 0.5, gain_spread_db 2.75 and s11_max_db -13.5.
+# delay_var_narrow_ps 0.5, gain_spread_db 2.75 and s11_max_db -13.5, S21
+# from -4.25 to -1.5 dB, and only code 3 reaches the 8.84495 ps of a 45 deg
+# beam, 0.90875 of the way from step 3 to step 4, which squints by
+# 0.0591387 deg through the 0.04 ps/GHz slope difference of step 3.
 proc ::benchgen::sparam {folder {coarse {0.0 2.5 5.0 7.5}}} {
     variable ps
     variable ps_per_ghz
