@@ -1,0 +1,61 @@
+* powerup: channel state after both supply orders, and with the logic supply off
+
+* ramp timing
+.param t_ramp=10u t_vcc=1u t_logic=11u logic_on=1
+.param t_release={max(t_vcc, t_logic) + t_ramp + 2u}
+.include ip/ttd_channel.sp
+
+* supplies
+Vcc vcc 0 pwl(0 0 {t_vcc} 0 {t_vcc + t_ramp} {vdd})
+Vlog vdd_logic 0 pwl(0 0 {t_logic} 0 {t_logic + t_ramp} {vdd_logic * logic_on})
+
+* control inputs through 100 ohm from drivers on vdd_logic, code 2
+* Reset is held until 2 us after the later supply is up, and the latch
+* is transparent throughout.
+Vrelease release 0 pwl(0 0 {t_release} 0 {t_release + 100p} 1)
+Brst rsts 0 V=v(vdd_logic) * v(release)
+Rc0 0 coarse0 100
+Rc1 vdd_logic coarse1 100
+Rup vdd_logic upd 100
+Rrst rsts rst_n 100
+Vvt vts 0 0.6
+Rvt vts vtune 100
+
+* 100 ohm differential ports, no drive
+Vsp sp 0 0
+Vsn sn 0 0
+Rsp sp inp 50
+Rsn sn inn 50
+Rload outp outn 100
+
+Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channel
+
+.control
+set num_threads=1
+save vcc vdd_logic xch.h1 xch.h2
+save xch.xcell1.gmain xch.xcell1.ctp xch.xcell1.ctn
+save xch.xcell2.gmain xch.xcell2.ctp xch.xcell2.ctn
+save xch.xcell3.gmain xch.xcell3.ctp xch.xcell3.ctn
+shell rm -f powerup_*.raw
+
+* VCC first, logic first, logic supply off
+set runs = ( vcc_first logic_first logic_off )
+set vcc_starts = ( 1u 11u 1u )
+set logic_starts = ( 11u 1u 11u )
+set logic_on = ( 1 1 0 )
+foreach index 1 2 3
+  set run = $runs[$index]
+  alterparam t_vcc=$vcc_starts[$index]
+  alterparam t_logic=$logic_starts[$index]
+  alterparam logic_on=$logic_on[$index]
+  reset
+  tran 20n 30u 0 50n
+  let last = time[length(time) - 1]
+  if last lt 29.99u
+    echo "powerup: $run run stopped at $&last s"
+    quit 3
+  end
+  write powerup_{$run}.raw vcc vdd_logic xch.h1 xch.h2 xch.xcell1.gmain xch.xcell1.ctp xch.xcell1.ctn xch.xcell2.gmain xch.xcell2.ctp xch.xcell2.ctn xch.xcell3.gmain xch.xcell3.ctp xch.xcell3.ctn
+end
+.endc
+.end
