@@ -39,37 +39,15 @@ else
   quit 3
 end
 
-* supply power over the last half
+* supply power over the last half, averaged by meas/power.tcl
+save vcc vdd_logic vcc#branch vlog#branch
 tran 0.1n 100n
 let last = time[length(time)-1]
 if last lt 99.9n
   echo "transient stopped at $&last s"
   quit 3
 end
-let pcc = -v(vcc)*i(vcc)
-let plog = -v(vdd_logic)*i(vlog)
-let icc = -i(vcc)
-let ilog = -i(vlog)
-
-* A failed meas keeps the value it had, so each starts from a sentinel.
-let pcc_avg = -1e9
-let plog_avg = -1e9
-let icc_avg = -1e9
-let ilog_avg = -1e9
-meas tran pcc_avg avg pcc from=50n to=100n
-meas tran plog_avg avg plog from=50n to=100n
-meas tran icc_avg avg icc from=50n to=100n
-meas tran ilog_avg avg ilog from=50n to=100n
-if (pcc_avg gt -1e8) and (plog_avg gt -1e8) and (icc_avg gt -1e8) and (ilog_avg gt -1e8)
-  let power_mw = 1e3*(pcc_avg + plog_avg)
-  let vcc_ma = 1e3*icc_avg
-  let logic_ua = 1e6*ilog_avg
-  echo "power_mw = $&power_mw"
-  echo "vcc_ma = $&vcc_ma"
-  echo "logic_ua = $&logic_ua"
-else
-  echo "a supply measure failed"
-  quit 3
-end
+shell rm -f power.raw
+write power.raw v(vcc) v(vdd_logic) i(vcc) i(vlog)
 .endc
 .end

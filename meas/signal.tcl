@@ -1,4 +1,4 @@
-# Group delay, worst-case picks, single-frequency DFT and compression point
+# Group delay, worst-case picks, single-frequency DFT, time average and compression point
 
 namespace eval ::meas {
     variable pi [expr {acos(-1.0)}]
@@ -227,6 +227,39 @@ proc ::meas::dft {times values f0 start {minimum 1}} {
     }
     set scale [expr {2.0 / ($end - $begin)}]
     return [list [expr {$scale * $re}] [expr {$scale * $im}]]
+}
+
+# time average
+
+# Mean of values from start to stop by the trapezoidal rule over the
+# samples, with the window's ends interpolated.
+proc ::meas::average {times values start stop} {
+    set count [llength $times]
+    if {$count < 2 || [llength $values] != $count} {
+        error "an average needs at least two samples and one value per time"
+    }
+    CheckIncreasing $times time
+    CheckValues $values
+    if {$stop <= $start} {
+        error "average window from $start to $stop is empty"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "average window $start to $stop lies outside the samples, [lindex $times 0] to [lindex $times end]"
+    }
+    set points [list [list $start [interpolate $times $values $start]]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend points [list $time $value]
+        }
+    }
+    lappend points [list $stop [interpolate $times $values $stop]]
+    set area 0.0
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] t0 v0
+        lassign [lindex $points $index] t1 v1
+        set area [expr {$area + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
+    }
+    return [expr {$area / ($stop - $start)}]
 }
 
 # compression point
