@@ -41,70 +41,16 @@ if ptat_ua < 100 or ptat_ua > 400 or ref_ua < 25 or ref_ua > 100 or core_offset 
   quit 1
 end
 
-* voltage injection
+* voltage and current injection, combined by meas/stability.tcl
+shell rm -f stability_*.raw
 alter Vprobe acmag=1
 alter Iprobe acmag=0
 ac dec 40 10 100g
-let vx1 = v(lpa)
-let vy1 = v(lpb)
-set voltage_plot = $curplot
-
-* current injection
+write stability_voltage.raw v(lpa) v(lpb)
 alter Vprobe acmag=0
 alter Iprobe acmag=1
 ac dec 40 10 100g
-let jx2 = -i(Vprobe)
-
-* Middlebrook combination of the two return ratios
-let tv = -{$voltage_plot}.vx1 / {$voltage_plot}.vy1
-let ti = (1 - jx2) / jx2
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop) * 180 / pi
-
-* negative feedback at low frequency is required before margins mean anything
-let dc_gain_db = loop_db[0]
-let dc_deg = loop_deg[0]
-if dc_gain_db < 20 or abs(dc_deg) > 30
-  echo "stability: loop is not negative feedback at 10 Hz, $&dc_gain_db dB, $&dc_deg deg"
-  quit 1
-end
-
-* unity-gain crossing and phase margin
-let f_unity = -1
-meas ac f_unity when loop_db=0 fall=1
-if f_unity < 0
-  echo "stability: no unity-gain crossing below 100 GHz"
-  quit 1
-end
-let deg_unity = 1
-meas ac deg_unity find loop_deg at=f_unity
-if deg_unity > 0
-  echo "stability: phase at crossover not measured"
-  quit 1
-end
-let pm = 180 + deg_unity
-
-* gain margin at the first -180 deg crossing
-let f_180 = -1
-meas ac f_180 when loop_deg=-180 cross=1
-if f_180 < 0
-  echo "stability: phase never reaches -180 deg below 100 GHz, gain margin not measured"
-  quit 1
-end
-let db_180 = 100
-meas ac db_180 find loop_db at=f_180
-if db_180 > 99
-  echo "stability: gain at -180 deg not measured"
-  quit 1
-end
-let gm = -db_180
-
-echo "dc_loop_gain_db = $&dc_gain_db"
-let f_unity_mhz = f_unity / 1e6
-echo "unity_gain_mhz = $&f_unity_mhz"
-echo "phase_margin_deg = $&pm"
-echo "gain_margin_db = $&gm"
+write stability_current.raw i(vprobe)
 .endc
 
 .end
