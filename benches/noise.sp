@@ -23,7 +23,9 @@ Esp sp 0 vin 0 0.5
 Esn sn 0 vin 0 -0.5
 Rsp sp inp 50
 Rsn sn inn 50
-Rload outp outn 100
+Rlp outp lmid 50
+Rln outn lmid 50
+Clmid lmid 0 100p
 
 Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channel
 

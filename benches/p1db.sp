@@ -22,7 +22,9 @@ Vsp sp 0 dc 0 sin(0 0.01 30e9)
 Vsn sn 0 dc 0 sin(0 -0.01 30e9)
 Rsp sp inp 50
 Rsn sn inn 50
-Rload outp outn 100
+Rlp outp lmid 50
+Rln outn lmid 50
+Clmid lmid 0 100p
 
 Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channel
 

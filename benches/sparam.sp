@@ -17,12 +17,14 @@ Rrst vdd_logic rst_n 100
 Vvt vts 0 0
 Rvt vts vtune 100
 
-* 100 ohm differential ports
+* 100 ohm differential ports, load centre-tapped to an AC ground
 Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac -0.5
 Rsp sp inp 50
 Rsn sn inn 50
-Rload outp outn 100
+Rlp outp lmid 50
+Rln outn lmid 50
+Clmid lmid 0 100p
 
 Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channel
 
