@@ -116,9 +116,11 @@ First review
      - A transient operating point or an unpowered logic supply can leave
        the latch at mid-rail and the cells undefined.
      - Logic outputs at 0 V select code 0 with cells 2 and 3 bypassed. Every
-       transient holds upd and rst_n from t = 0. The startup bench ramps both
-       supply orders.
-     - startup bench in both orders; logic reset test (row logic_reset)
+       transient holds upd and rst_n from t = 0.
+     - powerup bench (project row powerup_state): the whole channel with its
+       logic on transistors ramps VCC and vdd_logic in both orders and once
+       with vdd_logic off, and h1, h2 and the tail and thru state of every
+       cell are checked at the end; logic reset test (row logic_reset)
 
 Second review
 -------------
