@@ -20,8 +20,8 @@ XM1n e1n bias gnd gnd sg13_lv_nmos w=41u l=0.25u ng=14 as=12p ad=12p ps=86u pd=8
 XQ2p outn inp e2p gnd npn13G2 Nx=1          ; 0.9 mA a side, 0.445 of slice 1
 XQ2n outp inn e2n gnd npn13G2 Nx=1
 XRe2 e2p e2n gnd rppd w=2u l=3.3u           ; 2 x 221 ohm
-XS2p e2p g1 t2p gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1         ; enable switch, tens of mV at 0.9 mA
-XS2n e2n g1 t2n gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1
+XS2p e2p g1f t2p gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1         ; enable switch, tens of mV at 0.9 mA
+XS2n e2n g1f t2n gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1
 XM2p t2p bias gnd gnd sg13_lv_nmos w=18u l=0.25u ng=6 as=5.4p ad=5.4p ps=38u pd=38u rfmode=1       ; 4.5 x diode
 XM2n t2n bias gnd gnd sg13_lv_nmos w=18u l=0.25u ng=6 as=5.4p ad=5.4p ps=38u pd=38u rfmode=1
 XK2p e2p bias gnd gnd sg13_lv_nmos w=0.4u l=0.25u as=0.12p ad=0.12p ps=1.4u pd=1.4u rfmode=1       ; keep-alive, 20 uA
@@ -31,12 +31,20 @@ XK2n e2n bias gnd gnd sg13_lv_nmos w=0.4u l=0.25u as=0.12p ad=0.12p ps=1.4u pd=1
 XQ3p outn inp e3p gnd npn13G2 Nx=1          ; 1.3 mA a side, 0.645 of slice 1
 XQ3n outp inn e3n gnd npn13G2 Nx=1
 XRe3 e3p e3n gnd rppd w=2u l=2.2u           ; 2 x 153 ohm
-XS3p e3p g2 t3p gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1         ; enable switch, tens of mV at 1.3 mA
-XS3n e3n g2 t3n gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1
+XS3p e3p g2f t3p gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1         ; enable switch, tens of mV at 1.3 mA
+XS3n e3n g2f t3n gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1
 XM3p t3p bias gnd gnd sg13_lv_nmos w=26u l=0.25u ng=9 as=7.8p ad=7.8p ps=55u pd=55u rfmode=1       ; 6.55 x diode
 XM3n t3n bias gnd gnd sg13_lv_nmos w=26u l=0.25u ng=9 as=7.8p ad=7.8p ps=55u pd=55u rfmode=1
 XK3p e3p bias gnd gnd sg13_lv_nmos w=0.4u l=0.25u as=0.12p ad=0.12p ps=1.4u pd=1.4u rfmode=1
 XK3n e3n bias gnd gnd sg13_lv_nmos w=0.4u l=0.25u as=0.12p ad=0.12p ps=1.4u pd=1.4u rfmode=1
+
+* switch gate drive
+* The gates sit at 0.9 of the logic level behind a divider, so a logic
+* edge that overshoots vdd_logic at 1.32 V stays under the lv limit.
+XRa1 g1 g1f gnd rppd w=0.5u l=3.8u          ; 2 kohm, with the gates a 50 ps filter
+XRb1 g1f gnd gnd rppd w=0.5u l=34u          ; 18 kohm, 66 uA from the logic at 1.32 V
+XRa2 g2 g2f gnd rppd w=0.5u l=3.8u
+XRb2 g2f gnd gnd rppd w=0.5u l=34u
 
 * tail mirror
 XMd ibias ibias gnd gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u          ; 200 uA reference diode
