@@ -59,9 +59,6 @@ meas::post::run {
             lappend squints [meas::array::squint $frequencies $curve 30e9]
         }
     }
-    if {[llength $squints] == 0} {
-        error "no setting reaches a relative phase delay of [format %.3f [expr {1e12 * $target}]] ps at 30 GHz"
-    }
 
     # range, fine range and overlap
     set coarse {}
@@ -121,5 +118,12 @@ meas::post::run {
     meas::post::figure s11_max_db [expr {20.0 * log10($s11_max)}]
     meas::post::figure s21_min_db [meas::smallest $gains]
     meas::post::figure s21_max_db [meas::largest $gains]
-    meas::post::figure squint_deg [meas::largest $squints]
+
+    # The squint exists only where a setting steers the beam to 45 deg.
+    if {[llength $squints] > 0} {
+        meas::post::figure squint_deg [meas::largest $squints]
+    } else {
+        meas::post::note [format "no setting reaches a relative phase delay of %.3f ps at 30 GHz, so the squint is not measured" \
+            [expr {1e12 * $target}]]
+    }
 }

@@ -54,12 +54,12 @@ test sparam-1.4 {delay range also when code 2 reaches further than code 3} -body
     list $code [harness::near [dict get [harness::figures $output] delay_range_ps] [expr {8.0 + 2.72}] 1e-4]
 } -result {0 ok}
 
-test sparam-1.5 {no setting reaches a 45 deg beam: no figure, exit 1} -body {
+test sparam-1.5 {no setting reaches a 45 deg beam: every figure but the squint} -body {
     set folder [harness::folder sparam_short]
     benchgen::sparam $folder {0.0 1.0 2.0 3.0}
     lassign [harness::post sparam.tcl $folder] code output errors
-    list $code [harness::figures $output] [string match {*no setting reaches*} $errors]
-} -result {1 {} 1}
+    list $code [lsort [dict keys [harness::figures $output]]] [string match {*no setting reaches*} $output]
+} -result {0 {delay_range_ps delay_var_narrow_ps delay_var_ps fine_range_ps gain_spread_db overlap_ps s11_max_db s21_max_db s21_min_db} 1}
 
 test sparam-2.1 {one setting missing: no figure, exit 1} -body {
     set folder [fresh sparam_missing]
