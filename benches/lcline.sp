@@ -1,67 +1,79 @@
-* lcline: LC line at least and most capacitance, terminated by RM and cell 1
+* lcline: LC line over vtune, with the channel's input coupling, terminated by RM and cell 1
 
-* supplies, control and bias
+* supplies and tuning
 Vcc vcc 0 {vdd}
 Von on 0 {vdd_logic}
 Voff off 0 0
-Vlo vlo 0 0
-Vhi vhi 0 1.2
-Iref1 vcc ir1 50u
-Iref2 vcc ir2 50u
-Bib1 vcc ib1 I=200u*(temper+273.15)/300.15
-Bib2 vcc ib2 I=200u*(temper+273.15)/300.15
+Vtune vtune 0 0
 
-* sources: 100 ohm differential through the input coupling
+* bias
+Xbias vcc 0 ip1 ip2 ip3 ip4 iref loop loop bias_banba
+XMd2 ip2 ip2 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u     ; cell 2 tail diode
+XMd3 ip3 ip3 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u     ; cell 3 tail diode
+XMd4 ip4 ip4 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u     ; out_gm reference diode
+
+* 100 ohm differential port
 Vap ap 0 dc 0 ac 0.5
 Van an 0 dc 0 ac -0.5
 Rap ap pap 50
 Ran an pan 50
-XCap pap lap cap_cmim w=60u l=60u
-XCan pan lan cap_cmim w=60u l=60u
-XRpap pap 0 0 rppd w=0.5u l=20u
-XRpan pan 0 0 rppd w=0.5u l=20u
-Vbp bp 0 dc 0 ac 0.5
-Vbn bn 0 dc 0 ac -0.5
-Rbp bp pbp 50
-Rbn bn pbn 50
-XCbp pbp lbp cap_cmim w=60u l=60u
-XCbn pbn lbn cap_cmim w=60u l=60u
-XRpbp pbp 0 0 rppd w=0.5u l=20u
-XRpbn pbn 0 0 rppd w=0.5u l=20u
 
-* lines at vtune 0 and 1.2 V
-XLlo lap lan oap oan vlo ir1 vcc 0 lc_line
-XLhi lbp lbn obp obn vhi ir2 vcc 0 lc_line
+* input coupling and pin bias, as in ttd_channel
+XCbp lap pap cap_cmim w=31u l=31u
+XCbn lan pan cap_cmim w=31u l=31u
+CBbp pap 0 10.2f
+CBbn pan 0 10.2f
+XRpp pap 0 0 rppd w=0.5u l=20u
+XRpn pan 0 0 rppd w=0.5u l=20u
+
+* line
+Xline lap lan oap oan vtune iref vcc 0 lc_line
 
 * next stage: RM and cell 1
-XRmap oap eap 0 rppd w=4.26u l=0.5u
-XRman oan ean 0 rppd w=4.26u l=0.5u
-XRmbp obp ebp 0 rppd w=4.26u l=0.5u
-XRmbn obn ebn 0 rppd w=4.26u l=0.5u
-XCa vcc 0 eap ean tap tan sap san on off ib1 gmrc_cell
-XCb vcc 0 ebp ebn tbp tbn sbp sbn on off ib2 gmrc_cell
+XRmp oap eap 0 rppd w=4.26u l=0.5u
+XRmn oan ean 0 rppd w=4.26u l=0.5u
+Xcell vcc 0 eap ean tap tan sap san on off ip1 gmrc_cell
 XRd1 tap 0 0 rppd w=5u l=0.5u
 XRd2 tan 0 0 rppd w=5u l=0.5u
-XRd3 tbp 0 0 rppd w=5u l=0.5u
-XRd4 tbn 0 0 rppd w=5u l=0.5u
 XRl1 vcc sap 0 rppd w=10u l=2.2u
 XRl2 vcc san 0 rppd w=10u l=2.2u
-XRl3 vcc sbp 0 rppd w=10u l=2.2u
-XRl4 vcc sbn 0 rppd w=10u l=2.2u
 
 .control
 set num_threads=1
-op
-let ok = (v(eap) gt 0.15) and (v(xllo.vref) gt 0.1) and (v(xllo.vref) lt 0.7)
-if ok
-  echo "line_bias_v = $&v(xllo.vref)"
-else
-  echo "operating point out of range"
-  quit 3
+let pi2f = 2*pi*30e9
+foreach k 0 1 2 3 4 5 6
+  alter vtune dc = 0.2*$k
+  op
+  let ok = (v(eap) gt 0.15) and (v(eap) lt 0.5) and (v(ip1) gt 0.4) and (v(iref) gt 0.2)
+  let ok = ok and (v(xline.vc1) gt 0.05) and (v(xline.vc1) lt 0.7)
+  if ok
+    echo "# vtune index $k operating point ok"
+  else
+    echo "operating point out of range at vtune index $k"
+    quit 3
+  end
+  if $k eq 0
+    echo "line_tap_v = $&v(xline.vc1)"
+  end
+  ac lin 81 20e9 40e9
+  let h = v(oap) - v(oan)
+  let g = 2*(v(sap) - v(san))
+  let s11 = 2*(v(pap) - v(pan)) - 1
+  write lcline_v{$k}.raw h g s11
+
+  * shunt admittance of the middle node n2p at 30 GHz, from its inductor currents
+  if ($k eq 0) or ($k eq 6)
+    let y = (l.xline.xl2p.l1#branch - l.xline.xl3p.l1#branch) / v(xline.n2p)
+    let cnode = imag(y[40]) / pi2f * 1e15
+    let qnode = imag(y[40]) / real(y[40])
+    if $k eq 0
+      echo "node_c_lo_ff = $&cnode"
+      echo "node_q_lo = $&qnode"
+    else
+      echo "node_c_hi_ff = $&cnode"
+      echo "node_q_hi = $&qnode"
+    end
+  end
 end
-ac lin 81 20e9 40e9
-let h_lo = v(oap) - v(oan)
-let h_hi = v(obp) - v(obn)
-write lcline.raw h_lo h_hi
 .endc
 .end

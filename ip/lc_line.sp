@@ -2,89 +2,161 @@
 .subckt lc_line inp inn outp outn vtune iref vcc gnd
 
 * series inductors
-XL1p inp n1p ind_q15 l=141p                 ; 50 ohm at the geometric mean of C
-XL2p n1p n2p ind_q15 l=141p
-XL3p n2p n3p ind_q15 l=141p
-XL1n inn n1n ind_q15 l=141p
-XL2n n1n n2n ind_q15 l=141p
-XL3n n2n n3n ind_q15 l=141p
+XL1p inp n1p ind_q15 l=128p                 ; 50 ohm at the geometric mean of C
+XL2p n1p n2p ind_q15 l=128p
+XL3p n2p n3p ind_q15 l=128p
+XL1n inn n1n ind_q15 l=128p
+XL2n n1n n2n ind_q15 l=128p
+XL3n n2n n3n ind_q15 l=128p
 
-* varactors: channel on the line, gates on four vtune taps
-* Each node's varactor is split over four gate taps of vtune, so the
-* steep C-V step of one device is spread over 0.5 to 0.9 V of vtune.
-XV0p1 inp vg1 inp gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u      ; half node
-XV0p2 inp vg2 inp gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV0p3 inp vg3 inp gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV0p4 inp vg4 inp gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV1p1 n1p vg1 n1p gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u      ; a quarter of 65 fF at Cmax
-XV1p2 n1p vg2 n1p gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV1p3 n1p vg3 n1p gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV1p4 n1p vg4 n1p gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV2p1 n2p vg1 n2p gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV2p2 n2p vg2 n2p gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV2p3 n2p vg3 n2p gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV2p4 n2p vg4 n2p gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV3p1 n3p vg1 n3p gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV3p2 n3p vg2 n3p gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV3p3 n3p vg3 n3p gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV3p4 n3p vg4 n3p gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV0n1 inn vg1 inn gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV0n2 inn vg2 inn gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV0n3 inn vg3 inn gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV0n4 inn vg4 inn gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV1n1 n1n vg1 n1n gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV1n2 n1n vg2 n1n gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV1n3 n1n vg3 n1n gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV1n4 n1n vg4 n1n gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV2n1 n2n vg1 n2n gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV2n2 n2n vg2 n2n gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV2n3 n2n vg3 n2n gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV2n4 n2n vg4 n2n gnd sg13_lv_nmos w=2.75u l=0.5u ng=3 as=0.83p ad=0.83p ps=6.7u pd=6.7u
-XV3n1 n3n vg1 n3n gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV3n2 n3n vg2 n3n gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV3n3 n3n vg3 n3n gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
-XV3n4 n3n vg4 n3n gnd sg13_lv_nmos w=1.38u l=0.5u ng=1 as=0.41p ad=0.41p ps=3.4u pd=3.4u
+* varactors: gate on the line, channel on four bias taps
+* Gate on the line keeps the source and drain junctions off the signal,
+* which gives a larger capacitance ratio and a higher Q than the channel
+* on the line. Each node has two instances on every tap, each with its own
+* gate resistance. The end nodes are full nodes, because tuned capacitance
+* there adds range at the least cost in section delay.
+XV0p1a vc1 inp vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1   ; 0.3 um follows 30 GHz at ss_hot, ratio near 2.9
+XV0p1b vc1 inp vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0p2a vc2 inp vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0p2b vc2 inp vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0p3a vc3 inp vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0p3b vc3 inp vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0p4a vc4 inp vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0p4b vc4 inp vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1p1a vc1 n1p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1p1b vc1 n1p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1p2a vc2 n1p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1p2b vc2 n1p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1p3a vc3 n1p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1p3b vc3 n1p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1p4a vc4 n1p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1p4b vc4 n1p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2p1a vc1 n2p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2p1b vc1 n2p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2p2a vc2 n2p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2p2b vc2 n2p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2p3a vc3 n2p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2p3b vc3 n2p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2p4a vc4 n2p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2p4b vc4 n2p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3p1a vc1 n3p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3p1b vc1 n3p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3p2a vc2 n3p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3p2b vc2 n3p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3p3a vc3 n3p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3p3b vc3 n3p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3p4a vc4 n3p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3p4b vc4 n3p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0n1a vc1 inn vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0n1b vc1 inn vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0n2a vc2 inn vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0n2b vc2 inn vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0n3a vc3 inn vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0n3b vc3 inn vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0n4a vc4 inn vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0n4b vc4 inn vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1n1a vc1 n1n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1n1b vc1 n1n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1n2a vc2 n1n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1n2b vc2 n1n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1n3a vc3 n1n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1n3b vc3 n1n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1n4a vc4 n1n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV1n4b vc4 n1n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2n1a vc1 n2n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2n1b vc1 n2n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2n2a vc2 n2n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2n2b vc2 n2n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2n3a vc3 n2n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2n3b vc3 n2n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2n4a vc4 n2n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV2n4b vc4 n2n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3n1a vc1 n3n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3n1b vc1 n3n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3n2a vc2 n3n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3n2b vc2 n3n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3n3a vc3 n3n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3n3b vc3 n3n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3n4a vc4 n3n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV3n4b vc4 n3n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
 
-* fixed shunt capacitance
-* Inverted gates cut the capacitance ratio of a node to 2.5, so Z0 stays
-* within 40 to 63 ohm over vtune. Being oxide like the varactors, they keep
-* the ratio, and with it the fine range, across the process corners.
-XF0p inp vfix inp gnd sg13_lv_nmos w=0.62u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.9u pd=1.9u   ; 4 fF, half node
-XF1p n1p vfix n1p gnd sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.38p ad=0.38p ps=3.1u pd=3.1u   ; 8 fF
-XF2p n2p vfix n2p gnd sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.38p ad=0.38p ps=3.1u pd=3.1u
-XF3p n3p vfix n3p gnd sg13_lv_nmos w=0.62u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.9u pd=1.9u
-XF0n inn vfix inn gnd sg13_lv_nmos w=0.62u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.9u pd=1.9u
-XF1n n1n vfix n1n gnd sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.38p ad=0.38p ps=3.1u pd=3.1u
-XF2n n2n vfix n2n gnd sg13_lv_nmos w=1.25u l=0.5u ng=1 as=0.38p ad=0.38p ps=3.1u pd=3.1u
-XF3n n3n vfix n3n gnd sg13_lv_nmos w=0.62u l=0.5u ng=1 as=0.19p ad=0.19p ps=1.9u pd=1.9u
-XRx1 vcc vfix gnd rppd w=0.5u l=19u         ; 10 kohm
-XRx2 vfix gnd gnd rppd w=0.5u l=27u         ; 14 kohm, gates and follower drain at 1.0 to 1.1 V
-XCx vfix gnd cap_cmim w=20u l=20u           ; 0.6 pF decoupling
+* fixed capacitance
+* Small, since every fixed femtofarad lowers the ratio. The bottom plate is
+* on ground.
+XC0p inp gnd cap_cmim w=1.2u l=1.2u           ; 2.4 fF
+XC1p n1p gnd cap_cmim w=1.2u l=1.2u
+XC2p n2p gnd cap_cmim w=1.2u l=1.2u
+XC3p n3p gnd cap_cmim w=1.2u l=1.2u
+XC0n inn gnd cap_cmim w=1.2u l=1.2u
+XC1n n1n gnd cap_cmim w=1.2u l=1.2u
+XC2n n2n gnd cap_cmim w=1.2u l=1.2u
+XC3n n3n gnd cap_cmim w=1.2u l=1.2u
 
-* vtune filter and taps
-XRt vtune vg1 gnd rppd w=1u l=8u            ; 2 kohm with 2 pF, pole near 40 MHz
-XCt1 vg1 gnd cap_cmim w=36u l=36u
-XRt1 vg1 vg2 gnd rppd w=0.5u l=22.8u        ; taps at 1, 0.88, 0.78 and 0.7 of vtune
-XRt2 vg2 vg3 gnd rppd w=0.5u l=19u
-XRt3 vg3 vg4 gnd rppd w=0.5u l=15.1u
-XRt4 vg4 gnd gnd rppd w=0.5u l=134u         ; 100 kohm string, 12 uA at 1.2 V
-XCt2 vg2 gnd cap_cmim w=36u l=36u
-XCt3 vg3 gnd cap_cmim w=36u l=36u
-XCt4 vg4 gnd cap_cmim w=36u l=36u
+* estimated wire loads
+* A node strap over its eight varactors is about 20 um of Metal2 (2 fF).
+* Each inductor lead is about 15 um of TopMetal2 out to the inductor, and its
+* 1.5 fF sits at the node it leaves. The kit has no wire model, so these are
+* plain capacitors.
+CWn0p inp gnd 2f
+CWn1p n1p gnd 2f
+CWn2p n2p gnd 2f
+CWn3p n3p gnd 2f
+CWl1pa inp gnd 1.5f
+CWl1pb n1p gnd 1.5f
+CWl2pa n1p gnd 1.5f
+CWl2pb n2p gnd 1.5f
+CWl3pa n2p gnd 1.5f
+CWl3pb n3p gnd 1.5f
+CWn0n inn gnd 2f
+CWn1n n1n gnd 2f
+CWn2n n2n gnd 2f
+CWn3n n3n gnd 2f
+CWl1na inn gnd 1.5f
+CWl1nb n1n gnd 1.5f
+CWl2na n1n gnd 1.5f
+CWl2nb n2n gnd 1.5f
+CWl3na n2n gnd 1.5f
+CWl3nb n3n gnd 1.5f
+
+* input equalizer
+* The line loses about 1.5 dB more at vtune 1.2 V than at 0. The line sits
+* at vtune, so this triode shunt across the input is strongest at vtune 0
+* and off from about 0.6 V. Its gate is two thresholds above the top tap,
+* so it turns off where the varactors turn on. At the output it would
+* spoil the match.
+XMeq inp vstk inn gnd sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.72p ad=0.72p ps=4.35u pd=4.35u rfmode=1  ; about 1.5 dB at vtune 0
+XRe vcc vstk gnd rppd w=0.5u l=100u          ; 50 kohm, about 12 uA
+XMe1 vstk vstk vd1 gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; vstk 1.14 to 1.20 V
+XMe2 vd1 vd1 vc1 gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XCe vstk gnd cap_cmim w=20u l=20u           ; 0.6 pF
+
+* vtune filter and line feed
+XRt vtune vtf gnd rppd w=1u l=8u            ; 2 kohm with 2 pF, pole near 40 MHz
+XCt vtf gnd cap_cmim w=36u l=36u
+XRbp vtf inp gnd rppd w=0.5u l=10u          ; 5 kohm line feed
+XRbn vtf inn gnd rppd w=0.5u l=10u
 
 * output coupling
-* The line sits at the threshold-tracking level, not at the emitter of the
-* first cell, so each side leaves through its own cap_cmim.
-XCop n3p outp cap_cmim w=45u l=45u          ; 3 pF, small high-pass delay
-XCon n3n outn cap_cmim w=45u l=45u
+* The bottom plate faces RM and the emitter of cell 1, away from the line.
+XCop n3p outp cap_cmim w=25.5u l=25.5u      ; 1 pF
+XCon n3n outn cap_cmim w=25.5u l=25.5u
+CBop outp gnd 7.4f                          ; bottom plate, 650 um2 and 102 um of edge
+CBon outn gnd 7.4f
 
-* threshold-tracking line bias
-* The line sits one NMOS threshold below a flat voltage, so the varactors
-* switch at the same vtune whatever the threshold does.
+* threshold-tracking tap bias
+* The taps sit one NMOS threshold below a flat voltage, so the varactors
+* switch at about the same vtune whatever the threshold does.
 XR0 iref gnd gnd rppd w=1u l=30u            ; 8 kohm, 0.4 V from 50 uA
-XMf vfix iref vref gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u  ; follower in weak inversion, body effect as the varactors
-XRf vref gnd gnd rppd w=1u l=76u            ; 20 kohm follower load
-XCf vref gnd cap_cmim w=20u l=20u           ; 0.6 pF, line bias decoupling
-XRbp vref inp gnd rppd w=0.5u l=10u         ; 5 kohm line feed
-XRbn vref inn gnd rppd w=0.5u l=10u
+XRx1 vcc vfix gnd rppd w=0.5u l=19u         ; 10 kohm
+XRx2 vfix gnd gnd rppd w=0.5u l=27u         ; 14 kohm, follower drain near 1 V
+XCx vfix gnd cap_cmim w=20u l=20u           ; 0.6 pF
+XMf vfix iref vc1 gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u  ; follower in weak inversion
+XRs1 vc1 vc2 gnd rppd w=1u l=9.1u           ; 8 kohm string, taps at 1, 0.7, 0.4 and 0.1
+XRs2 vc2 vc3 gnd rppd w=1u l=9.1u
+XRs3 vc3 vc4 gnd rppd w=1u l=9.1u
+XRs4 vc4 gnd gnd rppd w=1u l=3u
+XCt1 vc1 gnd cap_cmim w=36u l=36u           ; 2 pF, carries the varactor channel current
+XCt2 vc2 gnd cap_cmim w=36u l=36u
+XCt3 vc3 gnd cap_cmim w=36u l=36u
+XCt4 vc4 gnd cap_cmim w=36u l=36u
 .ends lc_line

@@ -2,8 +2,11 @@
 .subckt ttd_channel vcc vdd_logic gnd inp inn outp outn vtune coarse0 coarse1 upd rst_n selft=1
 
 * input coupling and pin bias
-XCbp inp lip cap_cmim w=60u l=60u           ; 5.4 pF, 1.5 ohm at 20 GHz
-XCbn inn lin cap_cmim w=60u l=60u
+* The bottom plate faces the 50 ohm pin, away from the line.
+XCbp lip inp cap_cmim w=31u l=31u           ; 1.45 pF, 5.5 ohm at 20 GHz
+XCbn lin inn cap_cmim w=31u l=31u
+CBbp inp gnd 10.2f                          ; bottom plate, 961 um2 and 124 um of edge
+CBbn inn gnd 10.2f
 XRpp inp gnd gnd rppd w=0.5u l=20u          ; 10 kohm holds the pins at ground
 XRpn inn gnd gnd rppd w=0.5u l=20u
 
