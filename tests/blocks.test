@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] cases harness.tcl]
 
-test lcline-1.1 {known section delay, range and variation} -body {
+test lcline-1.1 {known delay, range, variation, gain spread and match} -body {
     set folder [harness::folder lcline]
     benchgen::lcline $folder
     lassign [harness::post lcline.tcl $folder] code output errors
@@ -13,22 +13,33 @@ test lcline-1.1 {known section delay, range and variation} -body {
         line_range_ps 5.4
         line_var_lo_ps 0.1975
         line_var_hi_ps 0.79
+        gain_spread_db 1.2
+        s11_max_db -12.0
     } 1e-4] [harness::stray $output] $errors
 } -result {0 ok {} {}}
 
-test lcline-2.1 {file missing: no figure, exit 1} -body {
+test lcline-2.1 {no raw file: no figure, exit 1} -body {
     lassign [harness::post lcline.tcl [harness::folder lcline_missing]] code output errors
-    list $code [harness::figures $output] [string match *lcline.raw* $errors]
+    list $code [harness::figures $output] [string match *lcline_v0.raw* $errors]
 } -result {1 {} 1}
 
-test lcline-2.2 {h_hi missing: no figure, exit 1} -body {
+test lcline-2.2 {last vtune step missing: no figure, exit 1} -body {
+    set folder [harness::folder lcline_step]
+    benchgen::lcline $folder
+    file delete [file join $folder lcline_v6.raw]
+    lassign [harness::post lcline.tcl $folder] code output errors
+    list $code [harness::figures $output] [string match *lcline_v6.raw* $errors]
+} -result {1 {} 1}
+
+test lcline-2.3 {gain vector missing in one step: no figure, exit 1} -body {
     set folder [harness::folder lcline_vector]
     set frequencies [rawgen::grid 20e9 40e9 0.25e9]
     set response [rawgen::response $frequencies 6e-12 0.0 30e9 -1.0]
-    rawgen::write [file join $folder lcline.raw] binary {AC Analysis} 1 \
-        {frequency h_lo h_high} [list $frequencies $response $response]
+    benchgen::lcline $folder
+    rawgen::write [file join $folder lcline_v3.raw] binary {AC Analysis} 1 \
+        {frequency h gain s11} [list $frequencies $response $response $response]
     lassign [harness::post lcline.tcl $folder] code output errors
-    list $code [harness::figures $output] [string match *h_hi* $errors]
+    list $code [harness::figures $output] [string match {*lcline_v3.raw*s11*} $errors]
 } -result {1 {} 1}
 
 test gmrc-1.1 {known hop delay, compression and loss} -body {

@@ -62,16 +62,29 @@ proc ::benchgen::drift {folder offsets} {
     }
 }
 
-# lcline: 6.0 ps at least and 11.4 ps at most capacitance, expanding by
-# 0.01 and 0.04 ps/GHz
+# lcline: seven vtune steps from 6.0 to 11.4 ps, expanding by 0.01 ps/GHz
+# at the first and 0.04 ps/GHz at the last. The gain at 30 GHz is lowest at
+# step 4 and highest at step 2, 1.2 dB apart. S11 is -13 dB at 40 GHz on
+# every step but step 4, which reaches -12 dB at 20 GHz.
 proc ::benchgen::lcline {folder} {
     variable ps
     variable ps_per_ghz
     set frequencies [rawgen::grid 20e9 40e9 0.25e9]
-    set low [rawgen::response $frequencies [expr {6.0 * $ps}] [expr {0.01 * $ps_per_ghz}] 30e9 -0.8 -0.02e-9]
-    set high [rawgen::response $frequencies [expr {11.4 * $ps}] [expr {0.04 * $ps_per_ghz}] 30e9 -1.4 -0.04e-9]
-    rawgen::write [file join $folder lcline.raw] binary {AC Analysis} 1 \
-        {frequency h_lo h_hi} [list $frequencies $low $high]
+    set delays {6.0 6.2 6.8 8.0 9.6 10.8 11.4}
+    set slopes {0.01 0.02 -0.02 0.03 0.02 0.03 0.04}
+    set gains {-1.5 -1.1 -0.9 -1.7 -2.1 -1.9 -1.8}
+    foreach step {0 1 2 3 4 5 6} delay $delays slope $slopes gain $gains {
+        set h [rawgen::response $frequencies [expr {$delay * $ps}] [expr {$slope * $ps_per_ghz}] 30e9 -0.5 -0.02e-9]
+        set g [rawgen::response $frequencies [expr {($delay + 30.0) * $ps}] 0.0 30e9 $gain -0.03e-9]
+        if {$step == 4} {
+            set s11 [rawgen::response $frequencies [expr {40.0 * $ps}] 0.0 30e9 -12.5 -0.05e-9 0.3]
+        } else {
+            set s11 [rawgen::response $frequencies [expr {40.0 * $ps}] 0.0 30e9 -14.0 0.1e-9 0.3]
+        }
+        set format [expr {$step % 2 ? "ascii" : "binary"}]
+        rawgen::write [file join $folder lcline_v$step.raw] $format {AC Analysis} 1 \
+            {frequency h g s11} [list $frequencies $h $g $s11]
+    }
 }
 
 # gmrc: the reference path is 12 ps, the hop adds 3.4 ps compressing by
