@@ -19,10 +19,10 @@ Rap ap pap 50
 Ran an pan 50
 
 * input coupling and pin bias, as in ttd_channel
-XCbp lap pap cap_cmim w=31u l=31u
-XCbn lan pan cap_cmim w=31u l=31u
-CBbp pap 0 10.2f
-CBbn pan 0 10.2f
+XCbp lap pap cap_cmim w=36u l=36u
+XCbn lan pan cap_cmim w=36u l=36u
+CBbp pap 0 13.1f
+CBbn pan 0 13.1f
 XRpp pap 0 0 rppd w=0.5u l=20u
 XRpn pan 0 0 rppd w=0.5u l=20u
 
@@ -54,6 +54,7 @@ foreach k 0 1 2 3 4 5 6
   end
   if $k eq 0
     echo "line_tap_v = $&v(xline.vc1)"
+    echo "# vstk $&v(xline.vstk)"
   end
   ac lin 81 20e9 40e9
   let h = v(oap) - v(oan)

@@ -2,12 +2,12 @@
 .subckt lc_line inp inn outp outn vtune iref vcc gnd
 
 * series inductors
-XL1p inp n1p ind_q15 l=128p                 ; 50 ohm at the geometric mean of C
-XL2p n1p n2p ind_q15 l=128p
-XL3p n2p n3p ind_q15 l=128p
-XL1n inn n1n ind_q15 l=128p
-XL2n n1n n2n ind_q15 l=128p
-XL3n n2n n3n ind_q15 l=128p
+XL1p inp n1p ind_q15 l=126p                 ; 50 ohm at the geometric mean of C
+XL2p n1p n2p ind_q15 l=126p
+XL3p n2p n3p ind_q15 l=126p
+XL1n inn n1n ind_q15 l=126p
+XL2n n1n n2n ind_q15 l=126p
+XL3n n2n n3n ind_q15 l=126p
 
 * varactors: gate on the line, channel on four bias taps
 * Gate on the line keeps the source and drain junctions off the signal,
@@ -138,10 +138,10 @@ XRbn vtf inn gnd rppd w=0.5u l=10u
 
 * output coupling
 * The bottom plate faces RM and the emitter of cell 1, away from the line.
-XCop n3p outp cap_cmim w=25.5u l=25.5u      ; 1 pF
-XCon n3n outn cap_cmim w=25.5u l=25.5u
-CBop outp gnd 7.4f                          ; bottom plate, 650 um2 and 102 um of edge
-CBon outn gnd 7.4f
+XCop n3p outp cap_cmim w=36u l=36u          ; 2 pF, 0.15 ps of high-pass delay slope
+XCon n3n outn cap_cmim w=36u l=36u
+CBop outp gnd 13.1f                         ; bottom plate, 1296 um2 and 144 um of edge
+CBon outn gnd 13.1f
 
 * threshold-tracking tap bias
 * The taps sit one NMOS threshold below a flat voltage, so the varactors

@@ -3,10 +3,10 @@
 
 * input coupling and pin bias
 * The bottom plate faces the 50 ohm pin, away from the line.
-XCbp lip inp cap_cmim w=31u l=31u           ; 1.45 pF, 5.5 ohm at 20 GHz
-XCbn lin inn cap_cmim w=31u l=31u
-CBbp inp gnd 10.2f                          ; bottom plate, 961 um2 and 124 um of edge
-CBbn inn gnd 10.2f
+XCbp lip inp cap_cmim w=36u l=36u           ; 2 pF, 0.15 ps of high-pass delay slope
+XCbn lin inn cap_cmim w=36u l=36u
+CBbp inp gnd 13.1f                          ; bottom plate, 1296 um2 and 144 um of edge
+CBbn inn gnd 13.1f
 XRpp inp gnd gnd rppd w=0.5u l=20u          ; 10 kohm holds the pins at ground
 XRpn inn gnd gnd rppd w=0.5u l=20u
 
