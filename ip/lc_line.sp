@@ -121,14 +121,16 @@ CWl3nb n3n gnd 1.5f
 * input equalizer
 * The line loses about 1.5 dB more at vtune 1.2 V than at 0. The line sits
 * at vtune, so this triode shunt across the input is strongest at vtune 0
-* and off from about 0.6 V. Its gate is two thresholds above the top tap,
-* so it turns off where the varactors turn on. At the output it would
-* spoil the match.
+* and off from about 0.6 V. Its gate is two thresholds above a copy of the
+* top tap, so it turns off about where the varactors turn on. At the output
+* it would spoil the match.
 XMeq inp vstk inn gnd sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.72p ad=0.72p ps=4.35u pd=4.35u rfmode=1  ; about 1.5 dB at vtune 0
 XRe vcc vstk gnd rppd w=0.5u l=100u          ; 50 kohm, about 12 uA
-XMe1 vstk vstk vd1 gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; vstk 1.14 to 1.20 V
-XMe2 vd1 vd1 vc1 gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMe1 vstk vstk vd1 gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; vstk 1.15 to 1.21 V
+XMe2 vd1 vd1 vse gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XCe vstk gnd cap_cmim w=20u l=20u           ; 0.6 pF
+XMf5 vfix iref vse gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u  ; copy of the top tap, so the stack current stays off the taps
+XRse vse gnd gnd rppd w=1u l=30u            ; 8 kohm
 
 * vtune filter and line feed
 XRt vtune vtf gnd rppd w=1u l=8u            ; 2 kohm with 2 pF, pole near 40 MHz
@@ -144,17 +146,26 @@ CBop outp gnd 13.1f                         ; bottom plate, 1296 um2 and 144 um 
 CBon outn gnd 13.1f
 
 * threshold-tracking tap bias
-* The taps sit one NMOS threshold below a flat voltage, so the varactors
-* switch at about the same vtune whatever the threshold does.
-XR0 iref gnd gnd rppd w=1u l=30u            ; 8 kohm, 0.4 V from 50 uA
+* Each tap sits one NMOS threshold below its own flat voltage, so the
+* varactors switch at the same vtune whatever the threshold does. Every tap
+* has its own follower: taps divided down from one follower would carry
+* only part of its temperature slope, and the mid-setting delay would rise
+* with temperature.
+XR01 iref g2 gnd rppd w=1u l=7.6u           ; 2 kohm steps, gates at 0.40, 0.30, 0.20 and 0.10 V, wide for a gentle C-V slope
+XR02 g2 g3 gnd rppd w=1u l=7.6u
+XR03 g3 g4 gnd rppd w=1u l=7.6u
+XR04 g4 gnd gnd rppd w=1u l=7.6u
 XRx1 vcc vfix gnd rppd w=0.5u l=19u         ; 10 kohm
-XRx2 vfix gnd gnd rppd w=0.5u l=27u         ; 14 kohm, follower drain near 1 V
+XRx2 vfix gnd gnd rppd w=0.5u l=27u         ; 14 kohm, follower drains at 0.78 to 0.97 V
 XCx vfix gnd cap_cmim w=20u l=20u           ; 0.6 pF
-XMf vfix iref vc1 gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u  ; follower in weak inversion
-XRs1 vc1 vc2 gnd rppd w=1u l=9.1u           ; 8 kohm string, taps at 1, 0.7, 0.4 and 0.1
-XRs2 vc2 vc3 gnd rppd w=1u l=9.1u
-XRs3 vc3 vc4 gnd rppd w=1u l=9.1u
-XRs4 vc4 gnd gnd rppd w=1u l=3u
+XMf1 vfix iref vc1 gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u  ; followers in weak inversion
+XMf2 vfix g2 vc2 gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u
+XMf3 vfix g3 vc3 gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u
+XMf4 vfix g4 vc4 gnd sg13_lv_nmos w=128u l=1u ng=16 as=38p ad=38p ps=160u pd=160u
+XRs1 vc1 gnd gnd rppd w=0.5u l=60u          ; 30 kohm
+XRs2 vc2 gnd gnd rppd w=0.5u l=60u
+XRs3 vc3 gnd gnd rppd w=0.5u l=60u
+XRs4 vc4 gnd gnd rppd w=0.5u l=60u
 XCt1 vc1 gnd cap_cmim w=36u l=36u           ; 2 pF, carries the varactor channel current
 XCt2 vc2 gnd cap_cmim w=36u l=36u
 XCt3 vc3 gnd cap_cmim w=36u l=36u
