@@ -82,30 +82,34 @@ Common path compressed too much
 LC line
 -------
 
+The entries up to "Follower drain over the lv limit" were met on the
+quasi-static MOS model with the varactor channel on the line. The line was
+then redesigned on the kit's RF MOS model, as the later entries describe.
+
 Input match at least capacitance
    With the varactor's own capacitance ratio of about 3.9, Z0 moved from
    about 40 to 76 ohm over vtune and S11 reached -6.9 dB at vtune 0
-   (sparam, tt). Inverted lv gates on a fixed bias now make part of each
-   node's capacitance, which cuts the ratio, and the inductors were raised
-   to keep Z0 near 50 ohm at the geometric mean. Being oxide like the
-   varactors, the fixed part keeps the ratio across process, where fixed
-   cap_cmim had spread the fine range by -11 to +11% (lcline bench). RM went
-   from 40 to 47 ohm, because with the Nx=8 cell the line end needed more
-   resistance at least capacitance.
+   (sparam, tt). Inverted lv gates on a fixed bias were added to each node,
+   which cut the ratio, and the inductors were raised to keep Z0 near
+   50 ohm at the geometric mean. Being oxide like the varactors, the fixed
+   part kept the ratio across process, where fixed cap_cmim had spread the
+   fine range by -11 to +11% (lcline bench). RM went from 40 to 47 ohm,
+   because with the Nx=8 cell the line end needed more resistance at least
+   capacitance.
 
 Fine range, overlap and input match traded at the corners
    The hop moves from about 2.6 ps (ff_cold) to 3.9 ps (ss_hot), so the
    overlap is tightest at ss_hot and the total range at ff_cold, and both
    need the fine range to grow. A larger fine range means more inductance
    or capacitance and a longer section at ff_cold (limit 4 ps), and less
-   fixed capacitance means a worse match at vtune 0. The kept point is
-   141 pH with 8 fF of fixed gate a node: 3.92 ps a section at ff_cold,
+   fixed capacitance means a worse match at vtune 0. The quasi-static point
+   was 141 pH with 8 fF of fixed gate a node: 3.92 ps a section at ff_cold,
    overlap 0.59 ps at ss_hot, range 10.57 ps at ff_cold and S11 -10.4 dB
    at worst (sparam and lcline benches, four corners).
 
 Varactor bias could not track the threshold
    The line sat at the emitter level of cell 1, so nothing could move the
-   varactor bias with the NMOS threshold. The line is now AC coupled to RM
+   varactor bias with the NMOS threshold. The line was AC coupled to RM
    and biased one NMOS threshold below a flat voltage, made from the flat
    reference current of the bias block by an lv NMOS follower whose body
    bias equals the varactors'.
@@ -116,19 +120,149 @@ Mid-setting drift from the steep C-V step
    delay then moved by 2.3 ps at tt from -40 to 105 C (drift bench), most of
    it from the line, because the follower (2 um wide at 24 uA) ran near its
    zero-TC current and did not follow the threshold. Each node's varactor
-   is now split over four gate taps at 1, 0.88, 0.78 and 0.7 of vtune,
-   which spreads the step over about 0.5 to 0.9 V. The follower is 128 um
-   wide at about 10 uA, in weak inversion, so the line bias rises a little
-   faster than the threshold falls. The line's mid-setting delay then drops
-   slightly with temperature and cancels most of the hop and common-path
-   drift (about +0.33 ps each). The drift is now 0.53 to 0.85 ps.
+   was split over four gate taps, which spread the step over about 0.5 to
+   0.9 V, and the follower went to 128 um at about 10 uA, in weak
+   inversion, so the bias rose a little faster than the threshold fell. The
+   line's mid-setting delay then dropped slightly with temperature and
+   cancelled most of the hop and common-path drift. The drift was 0.53 to
+   0.85 ps.
 
 Follower drain over the lv limit
    At 10 uA the wide follower dropped only 0.26 V across its 26 kohm drain
    resistor, so its drain sat near 1.6 V and the stress row read 1.64 V at
-   ff_cold (full sign-off run). The drain now hangs on the fixed-gate bias
-   (1.0 to 1.1 V), and the drain resistor is gone. The row reads 1.32 V,
-   set by vdd_logic on the logic-driven gates.
+   ff_cold (full sign-off run). The drain now hangs on the 1.0 V divider
+   and the drain resistor is gone.
+
+Fine range lost on the RF model
+   With ``rfmode=1`` on the varactors and fixed gates and nothing else
+   changed, the fine range fell to 2.65 ps at ss_hot (3.91 ps at tt,
+   4.95 ps at ff_cold) and the magnitude of S21 moved by about 3.4 dB over
+   vtune (lcline, schematic). The 0.5 um channel on the line does not follow 30 GHz, most
+   of all at ss_hot, and its channel resistance sets a Q of about 1.6 at
+   full capacitance. The line was resized on the RF model as below.
+
+Varactor orientation and length
+   We measured single varactors of four 1 um fingers at 30 GHz and ss_hot,
+   with the RF model, from vtune 0 to 1.2 V:
+
+   =================  ======  =============  ===========  ===============
+   Orientation        Length  C (fF)         Ratio        Q at most C
+   =================  ======  =============  ===========  ===============
+   channel on line    0.2 um  6.0 to 13.3    2.2          3.7
+   channel on line    0.3 um  6.2 to 18.7    3.0          2.8
+   channel on line    0.5 um  6.2 to 24.1    3.9          1.6
+   gate on line       0.2 um  5.1 to 12.5    2.4          6.2
+   gate on line       0.3 um  5.3 to 18.4    3.5          3.7
+   =================  ======  =============  ===========  ===============
+
+   With the gate on the line, the source and drain junctions sit on the
+   AC-grounded bias side, so the ratio and the Q are both better. The gate
+   is therefore on the line and the channels on four bias taps. The line's
+   DC level is vtune itself (fed through 5 kohm at the input), so vtune 0
+   still gives the least capacitance, and no inverted copy of vtune is
+   needed. Each node has two instances of two 0.34 um fingers on every tap.
+
+Resizing attempts on the RF model
+   Every attempt below was run on the lcline bench (schematic) with the
+   line between the input coupling and RM with cell 1. The fine range is at
+   ss_hot, the section delay is the worst over the corners run (ff_cold in
+   every case) and S11 is the worst seen. Attempts a to o had no equalizer.
+   Widths are per instance, with two instances on each of four taps.
+
+   ===  =========================================================  ========  =======  ========
+   #    Change                                                     Range     Section  S11
+   ===  =========================================================  ========  =======  ========
+   a    l 0.3 um, 2 um, 141 pH, 3 um cap_cmim                      6.12 ps   5.38 ps  -7.3 dB
+   b    1.5 um, 2 um cap_cmim, 125 pH                              5.66 ps   4.78 ps  -8.8 dB
+   c    1.0 um, 1.2 um cap_cmim, 125 pH                            4.55 ps   4.13 ps  -10.4 dB
+   d    l 0.25 um, 1.2 um                                          4.37 ps   4.06 ps  -10.5 dB
+   e    l 0.35 um, 0.9 um                                          4.52 ps   4.20 ps  -10.2 dB
+   f    l 0.2 um, 1.5 um                                           3.85 ps   3.95 ps  -10.7 dB
+   g    l 0.28 um, 1.1 um, taps 0.1 V lower                        4.81 ps   4.18 ps  -10.1 dB
+   h    g at 1.0 um and 114 pH                                     4.26 ps   3.88 ps  -9.3 dB
+   i    end nodes at half size, 125 pH                             3.12 ps   3.34 ps  -11.7 dB
+   j    end nodes at 0.75 and 1.25 of a full node                  3.92 ps   3.74 ps  -10.0 dB
+   k    l 0.3 um, 0.8 um, 121 pH                                   4.22 ps   3.85 ps  -10.1 dB
+   l    0.7 um, 135 pH                                             4.22 ps   3.90 ps  -10.3 dB
+   m    k at 124 pH with the equalizer                             4.07 ps   3.84 ps  -10.4 dB
+   n    m without any wire load                                    4.22 ps   3.71 ps  -11.2 dB
+   o    0.68 um, 130 pH, equalizer                                 3.97 ps   3.83 ps  -11.5 dB
+   p    o with 2 pF coupling at both ends, 126 pH                  3.78 ps   3.84 ps  -11.2 dB
+   q    p with a follower on every tap (kept)                      3.72 ps   3.84 ps  -11.1 dB
+   ===  =========================================================  ========  =======  ========
+
+   The ratio of fine range at ss_hot to the worst section delay stays near
+   1.1 for any length from 0.25 to 0.35 um, and the targets (4.2 ps against
+   3.85 ps) need 1.09 with no margin. Full-size end nodes give the most
+   range for a given section delay (i and j), at the cost of match at most
+   capacitance. The fine range at ss_hot is lowest because the channel
+   follows 30 GHz least there: the node capacitance at vtune 1.2 V is
+   54 fF at ss_hot against 61 fF at ff_cold. The estimated wire loads cost
+   about 0.15 ps of range and 0.13 ps of section delay (m against n). The
+   kept line misses the 4.2 ps fine range at ss_hot (3.72 ps) and the
+   3.9 ps floor there, and meets it at every other corner.
+
+Input match at most capacitance
+   With full end nodes and 114 to 122 pH, S11 was worst at vtune 1.2 V and
+   20 GHz (-9.3 to -10.4 dB, lcline, ss_cold), where the line's Z0 falls to
+   about 42 ohm behind the series reactance of the coupling capacitors. The
+   inductors went up to 126 pH with less varactor width, which gives
+   -11.1 dB at ss_cold and better elsewhere.
+
+Equalizer
+   Without an equalizer the line with RM and cell 1 lost 0.3 dB at vtune 0
+   and 1.8 dB at 1.2 V (lcline, ss_hot). A triode lv NMOS across the line
+   input, with its channel at the line's DC level (vtune) and its gate at a
+   fixed voltage, is strongest at vtune 0 and needs no inverted vtune. Its
+   turn-off has to sit where the varactors turn on:
+
+   - gate on the 1.0 V divider: off by 0.4 V, sweep spread 1.46 dB (ss_hot)
+   - gate at 0.69 of VCC: 1.05 dB at ss_hot but 1.24 dB at ff_cold, where
+     the gate is highest and the threshold lowest
+   - two weak-inversion diodes above the top tap: gate only 0.83 V
+   - three weak-inversion diodes: 1.36 to 1.45 V at ss_cold, over the lv
+     limit at vtune 0
+   - 80 ohm in series with a wider shunt: no flatter
+   - two 2/1 um diodes at about 12 uA above a copy of the top tap (kept):
+     1.15 to 1.21 V
+
+   A triode shunt falls linearly with vtune while the line loss steps up
+   between 0.4 and 0.8 V, so a dip remains at vtune 0.4 V. Over the seven
+   vtune steps the gain moves by 0.81 dB at tt, 1.21 dB at ss_hot,
+   1.33 dB at ss_cold, 0.63 dB at ff_cold and 0.65 dB at ff_hot, while
+   vtune 0 and 1.2 V differ by 0.01 to 0.54 dB (lcline). At ss_cold the
+   shunt is off by 0.4 V and the varactors turn on only above 0.6 V.
+
+Taps held by the equalizer bias
+   When the diode stack of the equalizer returned its 12 uA into the top
+   tap, that current set the tap and the follower was off (tap 0.21 V with
+   the gate at only 0.225 V). The stack now sits on its own follower.
+
+Mid-setting drift with the gate on the line
+   With the four taps divided from one follower, each tap took only part of
+   the follower's temperature slope, and the drift bench read 1.25 ps at
+   ss_hot (0.85 ps at tt) against 1.0 ps, with the delay rising 1.0 ps from
+   -40 to 105 C. Every tap now has its own weak-inversion follower from a
+   string on iref, which gives 0.84 ps at ss_hot and 0.42 ps at tt. Wider
+   steps between the tap gates (0.10 V against 0.06 V) also gave a gentler
+   C-V slope at mid-setting, 0.1 ps more fine range and a flatter gain.
+
+Coupling capacitors and delay slope
+   At 1 pF (output) and 1.45 pF (input) the high-pass of the coupling
+   capacitors made the line's delay fall by 0.57 ps from 20 to 40 GHz at
+   vtune 0 (lcline, tt), and the channel's delay variation reached 2.18 ps
+   (sparam, tt). At 2 pF at both ends it is 0.16 ps, and the channel reads
+   1.66 ps. At 3 pF the bottom plates (19 fF each) took the section delay
+   at ss_cold to 4.01 ps. The 2 pF capacitors carry 13.1 fF of bottom plate
+   on their pin and RM sides.
+
+Capacitance roll-off toward 40 GHz
+   The RF model's channel does not follow fully at 40 GHz, most of all in
+   moderate inversion. At vtune 0.6 to 0.8 V the line's delay falls by 0.5
+   to 0.8 ps from 30 to 40 GHz, and at 1.2 V it peaks at 30 GHz (lcline,
+   tt). The channel's worst delay variation, 1.66 ps at code 0 and
+   vtune 0.75 V (sparam, tt), sits there. A 0.22 um channel halves the
+   fall but costs 0.7 ps of fine range at the same section delay.
 
 Channel
 -------
