@@ -54,7 +54,6 @@ foreach k 0 1 2 3 4 5 6
   end
   if $k eq 0
     echo "line_tap_v = $&v(xline.vc1)"
-    echo "# vstk $&v(xline.vstk)"
   end
   ac lin 81 20e9 40e9
   let h = v(oap) - v(oan)
