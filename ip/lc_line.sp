@@ -15,70 +15,70 @@ XL3n n2n n3n ind_q15 l=126p
 * on the line. Each node has two instances on every tap, each with its own
 * gate resistance. The end nodes are full nodes, because tuned capacitance
 * there adds range at the least cost in section delay.
-XV0p1a vc1 inp vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1   ; 0.3 um follows 30 GHz at ss_hot, ratio near 2.9
-XV0p1b vc1 inp vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0p2a vc2 inp vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0p2b vc2 inp vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0p3a vc3 inp vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0p3b vc3 inp vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0p4a vc4 inp vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0p4b vc4 inp vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1p1a vc1 n1p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1p1b vc1 n1p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1p2a vc2 n1p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1p2b vc2 n1p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1p3a vc3 n1p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1p3b vc3 n1p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1p4a vc4 n1p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1p4b vc4 n1p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2p1a vc1 n2p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2p1b vc1 n2p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2p2a vc2 n2p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2p2b vc2 n2p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2p3a vc3 n2p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2p3b vc3 n2p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2p4a vc4 n2p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2p4b vc4 n2p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3p1a vc1 n3p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3p1b vc1 n3p vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3p2a vc2 n3p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3p2b vc2 n3p vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3p3a vc3 n3p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3p3b vc3 n3p vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3p4a vc4 n3p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3p4b vc4 n3p vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0n1a vc1 inn vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0n1b vc1 inn vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0n2a vc2 inn vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0n2b vc2 inn vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0n3a vc3 inn vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0n3b vc3 inn vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0n4a vc4 inn vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV0n4b vc4 inn vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1n1a vc1 n1n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1n1b vc1 n1n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1n2a vc2 n1n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1n2b vc2 n1n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1n3a vc3 n1n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1n3b vc3 n1n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1n4a vc4 n1n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV1n4b vc4 n1n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2n1a vc1 n2n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2n1b vc1 n2n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2n2a vc2 n2n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2n2b vc2 n2n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2n3a vc3 n2n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2n3b vc3 n2n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2n4a vc4 n2n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV2n4b vc4 n2n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3n1a vc1 n3n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3n1b vc1 n3n vc1 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3n2a vc2 n3n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3n2b vc2 n3n vc2 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3n3a vc3 n3n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3n3b vc3 n3n vc3 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3n4a vc4 n3n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
-XV3n4b vc4 n3n vc4 gnd sg13_lv_nmos w=0.68u l=0.3u ng=2 as=0.2p ad=0.2p ps=1.62u pd=1.62u rfmode=1
+XV0p1a vc1 inp vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1   ; 0.25 um keeps the 40 GHz roll-off small, ratio near 2.8
+XV0p1b vc1 inp vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0p2a vc2 inp vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0p2b vc2 inp vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0p3a vc3 inp vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0p3b vc3 inp vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0p4a vc4 inp vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0p4b vc4 inp vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1p1a vc1 n1p vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1p1b vc1 n1p vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1p2a vc2 n1p vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1p2b vc2 n1p vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1p3a vc3 n1p vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1p3b vc3 n1p vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1p4a vc4 n1p vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1p4b vc4 n1p vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2p1a vc1 n2p vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2p1b vc1 n2p vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2p2a vc2 n2p vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2p2b vc2 n2p vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2p3a vc3 n2p vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2p3b vc3 n2p vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2p4a vc4 n2p vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2p4b vc4 n2p vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3p1a vc1 n3p vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3p1b vc1 n3p vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3p2a vc2 n3p vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3p2b vc2 n3p vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3p3a vc3 n3p vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3p3b vc3 n3p vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3p4a vc4 n3p vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3p4b vc4 n3p vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0n1a vc1 inn vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0n1b vc1 inn vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0n2a vc2 inn vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0n2b vc2 inn vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0n3a vc3 inn vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0n3b vc3 inn vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0n4a vc4 inn vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV0n4b vc4 inn vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1n1a vc1 n1n vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1n1b vc1 n1n vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1n2a vc2 n1n vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1n2b vc2 n1n vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1n3a vc3 n1n vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1n3b vc3 n1n vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1n4a vc4 n1n vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV1n4b vc4 n1n vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2n1a vc1 n2n vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2n1b vc1 n2n vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2n2a vc2 n2n vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2n2b vc2 n2n vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2n3a vc3 n2n vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2n3b vc3 n2n vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2n4a vc4 n2n vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV2n4b vc4 n2n vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3n1a vc1 n3n vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3n1b vc1 n3n vc1 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3n2a vc2 n3n vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3n2b vc2 n3n vc2 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3n3a vc3 n3n vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3n3b vc3 n3n vc3 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3n4a vc4 n3n vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
+XV3n4b vc4 n3n vc4 gnd sg13_lv_nmos w=0.88u l=0.25u ng=2 as=0.26p ad=0.26p ps=1.92u pd=1.92u rfmode=1
 
 * fixed capacitance
 * Small, since every fixed femtofarad lowers the ratio. The bottom plate is
