@@ -119,12 +119,12 @@ CWl3na n2n gnd 1.5f
 CWl3nb n3n gnd 1.5f
 
 * input equalizer
-* The line loses about 1.5 dB more at vtune 1.2 V than at 0. The line sits
+* The line loses about 1 dB more at vtune 1.2 V than at 0. The line sits
 * at vtune, so this triode shunt across the input is strongest at vtune 0
 * and off from about 0.6 V. Its gate is two thresholds above a copy of the
 * top tap, so it turns off about where the varactors turn on. At the output
 * it would spoil the match.
-XMeq inp vstk inn gnd sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.72p ad=0.72p ps=4.35u pd=4.35u rfmode=1  ; about 1.5 dB at vtune 0
+XMeq inp vstk inn gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=3.6u pd=3.6u rfmode=1  ; about 1.3 dB at vtune 0
 XRe vcc vstk gnd rppd w=0.5u l=100u          ; 50 kohm, about 12 uA
 XMe1 vstk vstk vd1 gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; vstk 1.15 to 1.21 V
 XMe2 vd1 vd1 vse gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
