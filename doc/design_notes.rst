@@ -160,7 +160,8 @@ Varactor orientation and length
    is therefore on the line and the channels on four bias taps. The line's
    DC level is vtune itself (fed through 5 kohm at the input), so vtune 0
    still gives the least capacitance, and no inverted copy of vtune is
-   needed. Each node has two instances of two 0.34 um fingers on every tap.
+   needed. Each node has two instances of two 0.44 um fingers, 0.25 um
+   long, on every tap (see the roll-off entry for the length).
 
 Resizing attempts on the RF model
    Every attempt below was run on the lcline bench (schematic) with the
@@ -188,7 +189,10 @@ Resizing attempts on the RF model
    n    m without any wire load                                    4.22 ps   3.71 ps  -11.2 dB
    o    0.68 um, 130 pH, equalizer                                 3.97 ps   3.83 ps  -11.5 dB
    p    o with 2 pF coupling at both ends, 126 pH                  3.78 ps   3.84 ps  -11.2 dB
-   q    p with a follower on every tap (kept)                      3.72 ps   3.84 ps  -11.1 dB
+   q    p with a follower on every tap                             3.72 ps   3.84 ps  -11.1 dB
+   r    q at l 0.25 um, 0.88 um, 128 pH                            3.75 ps   3.87 ps  -11.5 dB
+   s    r at 126 pH, 2 um equalizer (kept)                         3.72 ps   3.82 ps  -11.2 dB
+   t    s at l 0.22 um, 1.0 um                                     3.44 ps   3.76 ps  -11.5 dB
    ===  =========================================================  ========  =======  ========
 
    The ratio of fine range at ss_hot to the worst section delay stays near
@@ -200,7 +204,21 @@ Resizing attempts on the RF model
    54 fF at ss_hot against 61 fF at ff_cold. The estimated wire loads cost
    about 0.15 ps of range and 0.13 ps of section delay (m against n). The
    kept line misses the 4.2 ps fine range at ss_hot (3.72 ps) and the
-   3.9 ps floor there, and meets it at every other corner.
+   3.9 ps floor there, and meets the floor at every other corner.
+
+   The kept line reads as follows (lcline, schematic). Node C and Q are
+   the shunt admittance of the middle node at 30 GHz (varactors, cap_cmim
+   and wire load), at vtune 0 and 1.2 V.
+
+   =======  ========  =======  ===============  ==========  ===========  ========
+   Corner   Range     Section  Node C (fF)      Node Q      Gain spread  S11
+   =======  ========  =======  ===============  ==========  ===========  ========
+   tt       4.15 ps   3.76 ps  22.2 to 56.3     8.5, 6.2    0.59 dB      -12.4 dB
+   ss_hot   3.72 ps   3.72 ps  21.9 to 53.5     8.5, 5.7    0.89 dB      -11.9 dB
+   ss_cold  4.09 ps   3.82 ps  22.3 to 55.9     9.0, 6.8    1.03 dB      -11.2 dB
+   ff_cold  4.45 ps   3.82 ps  22.5 to 59.0     8.4, 6.4    0.53 dB      -12.4 dB
+   ff_hot   4.10 ps   3.68 ps  22.0 to 56.4     8.1, 5.5    0.48 dB      -13.1 dB
+   =======  ========  =======  ===============  ==========  ===========  ========
 
 Input match at most capacitance
    With full end nodes and 114 to 122 pH, S11 was worst at vtune 1.2 V and
@@ -227,11 +245,14 @@ Equalizer
      1.15 to 1.21 V
 
    A triode shunt falls linearly with vtune while the line loss steps up
-   between 0.4 and 0.8 V, so a dip remains at vtune 0.4 V. Over the seven
-   vtune steps the gain moves by 0.81 dB at tt, 1.21 dB at ss_hot,
-   1.33 dB at ss_cold, 0.63 dB at ff_cold and 0.65 dB at ff_hot, while
-   vtune 0 and 1.2 V differ by 0.01 to 0.54 dB (lcline). At ss_cold the
-   shunt is off by 0.4 V and the varactors turn on only above 0.6 V.
+   between 0.4 and 0.8 V, so a dip remains at vtune 0.4 V. With the
+   0.25 um varactors the line alone moves by 1.26 to 1.41 dB over the
+   seven vtune steps. A 2.5 um shunt left 0.49 to 1.24 dB, and the kept
+   2 um shunt leaves 0.59 dB at tt, 0.89 dB at ss_hot, 1.03 dB at ss_cold,
+   0.53 dB at ff_cold and 0.48 dB at ff_hot, while vtune 0 and 1.2 V differ
+   by 0.01 to 0.53 dB (lcline). At ss_cold the shunt is off by 0.4 V and
+   the varactors turn on only above 0.6 V. The shunt costs about 0.07 ps
+   of fine range.
 
 Taps held by the equalizer bias
    When the diode stack of the equalizer returned its 12 uA into the top
@@ -243,7 +264,8 @@ Mid-setting drift with the gate on the line
    the follower's temperature slope, and the drift bench read 1.25 ps at
    ss_hot (0.85 ps at tt) against 1.0 ps, with the delay rising 1.0 ps from
    -40 to 105 C. Every tap now has its own weak-inversion follower from a
-   string on iref, which gives 0.84 ps at ss_hot and 0.42 ps at tt. Wider
+   string on iref, which gives 0.84 ps at ss_hot and 0.42 ps at tt
+   (0.83 and 0.44 ps with the 0.25 um varactors). Wider
    steps between the tap gates (0.10 V against 0.06 V) also gave a gentler
    C-V slope at mid-setting, 0.1 ps more fine range and a flatter gain.
 
@@ -254,15 +276,28 @@ Coupling capacitors and delay slope
    (sparam, tt). At 2 pF at both ends it is 0.16 ps, and the channel reads
    1.66 ps. At 3 pF the bottom plates (19 fF each) took the section delay
    at ss_cold to 4.01 ps. The 2 pF capacitors carry 13.1 fF of bottom plate
-   on their pin and RM sides.
+   on their pin and RM sides, which is why they stop short of 1 pF.
 
 Capacitance roll-off toward 40 GHz
    The RF model's channel does not follow fully at 40 GHz, most of all in
    moderate inversion. At vtune 0.6 to 0.8 V the line's delay falls by 0.5
    to 0.8 ps from 30 to 40 GHz, and at 1.2 V it peaks at 30 GHz (lcline,
-   tt). The channel's worst delay variation, 1.66 ps at code 0 and
-   vtune 0.75 V (sparam, tt), sits there. A 0.22 um channel halves the
-   fall but costs 0.7 ps of fine range at the same section delay.
+   tt). With 0.3 um varactors the channel's worst delay variation, 1.66 ps
+   at tt and 1.96 ps at ff_hot (code 0, vtune 0.75 V, sparam), sat there.
+   At 0.25 um, resized to the same section delay, the fine range at ss_hot
+   is about the same (3.72 ps) and the channel reads 1.23 ps at tt and
+   1.51 ps at worst (ff_hot), with the gain spread at ss_hot down from 3.18
+   to 2.94 dB. At 0.22 um the fine range falls to 3.44 ps at ss_hot.
+
+Channel with the resized line
+   With the present Gm-RC cell, the channel reads a fine range of 3.70 ps
+   at ss_hot and 4.05 to 4.41 ps elsewhere, a delay variation of at most
+   1.51 ps (ff_hot), S11 of at most -11.40 dB (ss_cold), a gain spread of
+   at most 2.94 dB (ss_hot) and a mid-setting drift of 0.44 ps at tt and
+   0.83 ps at ss_hot (sparam at five corners, drift at tt and ss_hot,
+   schematic). The range misses 10 ps at ff_cold (9.30 ps) and ff_hot, and
+   the overlap misses at ss_hot (-0.56 ps) and ss_cold (0.30 ps), because
+   the hop on the RF model spans about 2.45 to 4.1 ps over the corners.
 
 Channel
 -------
