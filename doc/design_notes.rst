@@ -265,9 +265,23 @@ Mid-setting drift with the gate on the line
    ss_hot (0.85 ps at tt) against 1.0 ps, with the delay rising 1.0 ps from
    -40 to 105 C. Every tap now has its own weak-inversion follower from a
    string on iref, which gives 0.84 ps at ss_hot and 0.42 ps at tt
-   (0.83 and 0.44 ps with the 0.25 um varactors). Wider
-   steps between the tap gates (0.10 V against 0.06 V) also gave a gentler
-   C-V slope at mid-setting, 0.1 ps more fine range and a flatter gain.
+   (0.83 and 0.44 ps with the 0.25 um varactors). Wider steps between the
+   tap gates gave a gentler C-V slope at mid-setting, more fine range and a
+   flatter gain, until the lowest followers switched off and stopped
+   tracking. The steps were tried with 0.3 um varactors (lcline and drift,
+   ss_hot, schematic):
+
+   ==============================================  ========  =======  ======
+   Tap bias                                        Range     Section  Drift
+   ==============================================  ========  =======  ======
+   one follower, taps at 1, 0.7, 0.4, 0.1 of it    3.78 ps   3.84 ps  1.25 ps
+   four 64 um followers, gates 0.45 to 0.27 V      3.64 ps   3.83 ps  1.01 ps
+   four 128 um followers, gates 0.40 to 0.22 V     3.65 ps   3.83 ps  0.87 ps
+   gates 0.40 to 0.16 V                            3.69 ps   3.84 ps  0.82 ps
+   gates 0.40 to 0.10 V (kept)                     3.72 ps   3.84 ps  0.84 ps
+   gates 0.40 to 0.04 V                            3.75 ps   3.84 ps  0.89 ps
+   gates 0.40 to 0.01 V                            3.76 ps   3.85 ps  0.92 ps
+   ==============================================  ========  =======  ======
 
 Coupling capacitors and delay slope
    At 1 pF (output) and 1.45 pF (input) the high-pass of the coupling
