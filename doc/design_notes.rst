@@ -312,6 +312,9 @@ Channel with the resized line
    schematic). The range misses 10 ps at ff_cold (9.30 ps) and ff_hot, and
    the overlap misses at ss_hot (-0.56 ps) and ss_cold (0.30 ps), because
    the hop on the RF model spans about 2.45 to 4.1 ps over the corners.
+   The triode equalizer leaves the input P1dB at 1.46 dBm at ss_cold and
+   4.55 dBm at tt (p1db), since it is off at vtune 1.2 V where the bench
+   drives the channel.
 
 Channel
 -------
