@@ -2,7 +2,7 @@
 .subckt lc_line inp inn outp outn vtune iref vcc gnd
 
 * series inductors
-XL1p inp n1p ind_q15 l=126p                 ; Z0 47 ohm at most C, 79 ohm at least
+XL1p inp n1p ind_q15 l=126p                 ; Z0 47 ohm at most C, 75 ohm at least
 XL2p n1p n2p ind_q15 l=126p
 XL3p n2p n3p ind_q15 l=126p
 XL1n inn n1n ind_q15 l=126p
