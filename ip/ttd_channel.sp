@@ -2,8 +2,11 @@
 .subckt ttd_channel vcc vdd_logic gnd inp inn outp outn vtune coarse0 coarse1 upd rst_n selft=1
 
 * input coupling and pin bias
-XCbp inp lip cap_cmim w=60u l=60u           ; 5.4 pF, 1.5 ohm at 20 GHz
-XCbn inn lin cap_cmim w=60u l=60u
+* The bottom plate faces the 50 ohm pin, away from the line.
+XCbp lip inp cap_cmim w=36u l=36u           ; 2 pF, 0.15 ps of high-pass delay slope
+XCbn lin inn cap_cmim w=36u l=36u
+CBbp inp gnd 13.1f                          ; bottom plate, 1296 um2 and 144 um of edge
+CBbn inn gnd 13.1f
 XRpp inp gnd gnd rppd w=0.5u l=20u          ; 10 kohm holds the pins at ground
 XRpn inn gnd gnd rppd w=0.5u l=20u
 

@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] cases harness.tcl]
 
-test lcline-1.1 {known section delay, range and variation} -body {
+test lcline-1.1 {known delay, range, variation, gain spread and match} -body {
     set folder [harness::folder lcline]
     benchgen::lcline $folder
     lassign [harness::post lcline.tcl $folder] code output errors
@@ -13,23 +13,96 @@ test lcline-1.1 {known section delay, range and variation} -body {
         line_range_ps 5.4
         line_var_lo_ps 0.1975
         line_var_hi_ps 0.79
+        gain_spread_db 1.2
+        s11_max_db -12.0
     } 1e-4] [harness::stray $output] $errors
 } -result {0 ok {} {}}
 
-test lcline-2.1 {file missing: no figure, exit 1} -body {
+test lcline-2.1 {no raw file: no figure, exit 1} -body {
     lassign [harness::post lcline.tcl [harness::folder lcline_missing]] code output errors
-    list $code [harness::figures $output] [string match *lcline.raw* $errors]
+    list $code [harness::figures $output] [string match *lcline_v0.raw* $errors]
 } -result {1 {} 1}
 
-test lcline-2.2 {h_hi missing: no figure, exit 1} -body {
+test lcline-2.2 {last vtune step missing: no figure, exit 1} -body {
+    set folder [harness::folder lcline_step]
+    benchgen::lcline $folder
+    file delete [file join $folder lcline_v6.raw]
+    lassign [harness::post lcline.tcl $folder] code output errors
+    list $code [harness::figures $output] [string match *lcline_v6.raw* $errors]
+} -result {1 {} 1}
+
+test lcline-2.3 {gain vector missing in one step: no figure, exit 1} -body {
     set folder [harness::folder lcline_vector]
     set frequencies [rawgen::grid 20e9 40e9 0.25e9]
     set response [rawgen::response $frequencies 6e-12 0.0 30e9 -1.0]
-    rawgen::write [file join $folder lcline.raw] binary {AC Analysis} 1 \
-        {frequency h_lo h_high} [list $frequencies $response $response]
+    benchgen::lcline $folder
+    rawgen::write [file join $folder lcline_v3.raw] binary {AC Analysis} 1 \
+        {frequency h gain s11} [list $frequencies $response $response $response]
     lassign [harness::post lcline.tcl $folder] code output errors
-    list $code [harness::figures $output] [string match *h_hi* $errors]
+    list $code [harness::figures $output] [string match {*lcline_v3.raw*s11*} $errors]
 } -result {1 {} 1}
+
+# device lines of lc_line: {name nodes model parameters}
+proc lcline_devices {} {
+    set handle [open [file join $::harness::root ip lc_line.sp]]
+    set inside 0
+    set devices {}
+    foreach line [split [read $handle] \n] {
+        set line [string tolower [string trim [lindex [split $line ";"] 0]]]
+        if {[string match ".subckt lc_line *" $line]} {
+            set inside 1
+        } elseif {[string match ".ends*" $line]} {
+            set inside 0
+        } elseif {$inside && [string index $line 0] eq "x"} {
+            set words [regexp -all -inline {\S+} $line]
+            set bare [lsearch -all -inline -not $words *=*]
+            lappend devices [list [lindex $bare 0] [lrange $bare 1 end-1] [lindex $bare end] \
+                [lsearch -all -inline $words *=*]]
+        }
+    }
+    close $handle
+    return $devices
+}
+
+set lcline_nodes {inp n1p n2p n3p inn n1n n2n n3n}
+
+test lcline-3.1 {every line node carries a cap_cmim to ground} -body {
+    set missing {}
+    foreach node $lcline_nodes {
+        set found 0
+        foreach device [lcline_devices] {
+            lassign $device name nodes model
+            if {$model eq "cap_cmim" && [lsort $nodes] eq [lsort [list $node gnd]]} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend missing $node
+        }
+    }
+    set missing
+} -result {}
+
+test lcline-3.2 {every MOS with a terminal on the line runs the RF model} -body {
+    set quasi_static {}
+    set count 0
+    foreach device [lcline_devices] {
+        lassign $device name nodes model parameters
+        if {![string match sg13_* $model]} continue
+        set signal 0
+        foreach node [lrange $nodes 0 2] {
+            if {$node in $lcline_nodes} {
+                set signal 1
+            }
+        }
+        if {!$signal} continue
+        incr count
+        if {"rfmode=1" ni $parameters} {
+            lappend quasi_static $name
+        }
+    }
+    list [expr {$count > 0}] $quasi_static
+} -result {1 {}}
 
 test gmrc-1.1 {known hop delay, compression and loss} -body {
     set folder [harness::folder gmrc]
