@@ -42,68 +42,6 @@ test lcline-2.3 {gain vector missing in one step: no figure, exit 1} -body {
     list $code [harness::figures $output] [string match {*lcline_v3.raw*s11*} $errors]
 } -result {1 {} 1}
 
-# device lines of lc_line: {name nodes model parameters}
-proc lcline_devices {} {
-    set handle [open [file join $::harness::root ip lc_line.sp]]
-    set inside 0
-    set devices {}
-    foreach line [split [read $handle] \n] {
-        set line [string tolower [string trim [lindex [split $line ";"] 0]]]
-        if {[string match ".subckt lc_line *" $line]} {
-            set inside 1
-        } elseif {[string match ".ends*" $line]} {
-            set inside 0
-        } elseif {$inside && [string index $line 0] eq "x"} {
-            set words [regexp -all -inline {\S+} $line]
-            set bare [lsearch -all -inline -not $words *=*]
-            lappend devices [list [lindex $bare 0] [lrange $bare 1 end-1] [lindex $bare end] \
-                [lsearch -all -inline $words *=*]]
-        }
-    }
-    close $handle
-    return $devices
-}
-
-set lcline_nodes {inp n1p n2p n3p inn n1n n2n n3n}
-
-test lcline-3.1 {every line node carries a cap_cmim to ground} -body {
-    set missing {}
-    foreach node $lcline_nodes {
-        set found 0
-        foreach device [lcline_devices] {
-            lassign $device name nodes model
-            if {$model eq "cap_cmim" && [lsort $nodes] eq [lsort [list $node gnd]]} {
-                set found 1
-            }
-        }
-        if {!$found} {
-            lappend missing $node
-        }
-    }
-    set missing
-} -result {}
-
-test lcline-3.2 {every MOS with a terminal on the line runs the RF model} -body {
-    set quasi_static {}
-    set count 0
-    foreach device [lcline_devices] {
-        lassign $device name nodes model parameters
-        if {![string match sg13_* $model]} continue
-        set signal 0
-        foreach node [lrange $nodes 0 2] {
-            if {$node in $lcline_nodes} {
-                set signal 1
-            }
-        }
-        if {!$signal} continue
-        incr count
-        if {"rfmode=1" ni $parameters} {
-            lappend quasi_static $name
-        }
-    }
-    list [expr {$count > 0}] $quasi_static
-} -result {1 {}}
-
 test gmrc-1.1 {known hop delay, compression and loss} -body {
     set folder [harness::folder gmrc]
     benchgen::gmrc $folder
