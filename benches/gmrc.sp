@@ -1,14 +1,23 @@
 * gmrc: one Gm-RC hop against a direct path, with next-stage loads
 
-* supplies, control and PTAT bias
+* bias block
+* signoff drops this include where bias_banba is a listed cell and inlines
+* the file where it is not, so the deck runs under both configurations.
+.include ip/bias_banba.sp
+
+* supplies and control
 Vcc vcc 0 {vdd}
 Von on 0 {vdd_logic}
 Voff off 0 0
-Bib1 vcc ib1 I=200u*(temper+273.15)/300.15
-Bib2 vcc ib2 I=200u*(temper+273.15)/300.15
-Bib3 vcc ib3 I=200u*(temper+273.15)/300.15
-Bib4 vcc ib4 I=200u*(temper+273.15)/300.15
-Bib5 vcc ib5 I=200u*(temper+273.15)/300.15
+
+* PTAT bias: the hop, reference and bypassed cells from one block
+Xbias1 vcc 0 ib1 ib2 ib3 ib4 ir1 lp1 lp1 bias_banba
+Xbias2 vcc 0 ib5 ix2 ix3 ix4 ir2 lp2 lp2 bias_banba
+XRr1 ir1 0 0 rppd w=1u l=14u
+XRr2 ir2 0 0 rppd w=1u l=14u
+XMx2 ix2 ix2 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u
+XMx3 ix3 ix3 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u
+XMx4 ix4 ix4 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u
 
 * sources: 100 ohm differential, line termination as in the channel
 Vsp sp 0 dc 0 ac 0.5
@@ -58,7 +67,7 @@ XRl10 vcc sr2n 0 rppd w=10u l=2.2u
 .control
 set num_threads=1
 op
-let ok = (v(xp) gt 0.15) and (v(xp) lt 0.5) and (v(tp) gt 0.15) and (v(xrp) gt 0.15)
+let ok = (v(xp) gt 0.15) and (v(xp) lt 0.5) and (v(tp) gt 0.15) and (v(xrp) gt 0.15) and (v(ib1) gt 0.4) and (v(ib5) gt 0.4)
 if ok
   echo "emitter_a_v = $&v(xp)"
   echo "emitter_b_v = $&v(tp)"

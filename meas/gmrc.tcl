@@ -1,4 +1,4 @@
-# Delay, compression and loss of one Gm-RC hop
+# Delay, compression, variation and loss of one Gm-RC hop
 
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
@@ -26,5 +26,6 @@ meas::post::run {
 
     meas::post::figure hop_delay_ps $delay(30e9)
     meas::post::figure hop_compression_ps [expr {$delay(20e9) - $delay(40e9)}]
+    meas::post::figure hop_delay_var_ps [expr {1e12 * [meas::band_spread $frequencies $tau 20e9 40e9]}]
     meas::post::figure hop_loss_db [meas::interpolate $frequencies $loss 30e9]
 }

@@ -31,7 +31,7 @@ test lcline-2.2 {h_hi missing: no figure, exit 1} -body {
     list $code [harness::figures $output] [string match *h_hi* $errors]
 } -result {1 {} 1}
 
-test gmrc-1.1 {known hop delay, compression and loss} -body {
+test gmrc-1.1 {known hop delay, compression, variation and loss} -body {
     set folder [harness::folder gmrc]
     benchgen::gmrc $folder
     lassign [harness::post gmrc.tcl $folder] code output errors
@@ -40,6 +40,20 @@ test gmrc-1.1 {known hop delay, compression and loss} -body {
     list $code [harness::check_figures [harness::figures $output] {
         hop_delay_ps 3.4
         hop_compression_ps 0.49375
+        hop_delay_var_ps 0.49375
+        hop_loss_db 2.0
+    } 1e-4] [harness::stray $output] $errors
+} -result {0 ok {} {}}
+
+test gmrc-1.2 {expanding hop: variation positive, compression negative} -body {
+    set folder [harness::folder gmrc_expanding]
+    benchgen::gmrc $folder 0.02
+    lassign [harness::post gmrc.tcl $folder] code output errors
+    # 0.02 ps/GHz * 19.75 GHz
+    list $code [harness::check_figures [harness::figures $output] {
+        hop_delay_ps 3.4
+        hop_compression_ps -0.395
+        hop_delay_var_ps 0.395
         hop_loss_db 2.0
     } 1e-4] [harness::stray $output] $errors
 } -result {0 ok {} {}}

@@ -74,14 +74,14 @@ proc ::benchgen::lcline {folder} {
         {frequency h_lo h_hi} [list $frequencies $low $high]
 }
 
-# gmrc: the reference path is 12 ps, the hop adds 3.4 ps compressing by
-# 0.025 ps/GHz and loses 2 dB
-proc ::benchgen::gmrc {folder} {
+# gmrc: the reference path is 12 ps, the hop adds 3.4 ps with a slope of
+# -0.025 ps/GHz unless given (ps/GHz), and loses 2 dB
+proc ::benchgen::gmrc {folder {slope -0.025}} {
     variable ps
     variable ps_per_ghz
     set frequencies [rawgen::grid 20e9 40e9 0.25e9]
     set reference [rawgen::response $frequencies [expr {12.0 * $ps}] [expr {0.01 * $ps_per_ghz}] 30e9 -3.0 -0.05e-9 1.0]
-    set hop [rawgen::response $frequencies [expr {3.4 * $ps}] [expr {-0.025 * $ps_per_ghz}] 30e9 -2.0]
+    set hop [rawgen::response $frequencies [expr {3.4 * $ps}] [expr {$slope * $ps_per_ghz}] 30e9 -2.0]
     set through {}
     foreach a $reference b $hop {
         lassign $a ar ai
