@@ -66,10 +66,9 @@ Hop delay spread over the corners
    cje, rcx and rbx. Moving more of the hop onto MOS capacitance (gates from
    base to emitter) narrowed the spread to -14 to +20% but made the hop
    compress by up to 0.38 ps, and the channel then missed its delay
-   variation and input match, so that version was not kept. The project row
-   hop_delay (3.06 to 3.74 ps) stays open. The range and overlap rows hold
-   at every corner because the fine range was sized for this spread (see
-   the line entries).
+   variation and input match, so that version was not kept. These figures
+   are from the quasi-static MOS models, and the entries below redo the
+   work on the RF models.
 
 Common path compressed too much
    After the change to Nx=8 the channel varied by 1.63 ps at ss_hot. Code 0
@@ -78,6 +77,119 @@ Common path compressed too much
    vtune. Most of it was the summing-node pole (33 to 40 ohm against the
    out collectors of three cells and out_gm's inputs). The summing loads
    went from 40 to 33 ohm, and the worst variation is now about 1.07 ps.
+
+Hop bench on ideal currents
+   The hop bench fed its cells from B-source PTAT currents, which ignore the
+   resistor corner. It now takes them from two bias_banba blocks. On the
+   landed cell the hop moved by less than 0.05 ps (4.07 ps at ss_hot,
+   2.55 ps at ff_cold, gmrc bench, schematic). The deck includes
+   ip/bias_banba.sp itself: ``signoff sim`` drops that include where
+   bias_banba is a listed cell and writes the file into run.sp where it is
+   not, so the same deck runs under a configuration that lists gmrc_cell
+   alone. The bench also prints hop_delay_var_ps, the spread of the hop's
+   group delay over 20 to 40 GHz.
+
+Quasi-static tail and hop capacitor
+   With ``rfmode=1`` on the hop capacitor alone the hop read 2.84 ps at tt.
+   With it also on the tail and keep-alive devices, whose drains sit on the
+   emitters, it fell to 2.34 ps at tt (1.96 ps at ff_cold, 2.83 ps at
+   ss_hot) and compressed by 0.21 to 0.47 ps, because the quasi-static
+   model had overstated the tail's drain capacitance and the inverted gate's
+   capacitance at 30 GHz (gmrc bench, schematic). The hop capacitor is now a
+   cap_cmim with its bottom plate on ground, and every MOS on the emitters
+   carries ``rfmode=1``. The cell's differential input resistance at 30 GHz
+   went from 13.4 to 12.2 ohm at tt and from 10.9 to 10.0 ohm at ff_hot
+   with the out path selected (AC deck of one cell on bias_banba,
+   schematic), so RM with cell 1 terminates the line about 1% lower.
+
+Coupling capacitor without its bottom plate
+   The 2.4 pF cap_cmim had no bottom-plate load. It is now a cap_rfcmim,
+   whose model holds the bottom plate, the substrate under it and the plate
+   inductance, with the bottom plate toward the series resistor. At 1 pF
+   the cap_rfcmim gave 0.5 ps more hop at tt than a plain cap_cmim of the
+   same size, mostly from its inductance. A 12 ohm series resistor then
+   cost about 3.2 dB at tt, and 4 ohm cut that to 2.4 dB. At 0.5 ohm the
+   pole pair is underdamped and the hop compresses by 0.75 ps at ss_hot.
+   2 ohm saves another 0.2 dB but needs a 98 um wide rppd, so 4 ohm was
+   kept.
+
+Hop spread from correlated corners
+   The hop is still 1.41 times longer at ss_hot than at ff_cold, against the
+   1.22 that the project row (3.06 to 3.74 ps) allows. At ss_hot the kit
+   moves nearly everything the same way: rppd is 10% high, cap_cmim 10%
+   high, the HBT's junctions 13 to 17% and its transit time 11% high, and
+   the PTAT current falls 10% with the rppd in bias_banba, which raises re.
+   Only the gate oxide (4% thinner capacitance at ss), the channel
+   resistance of a MOS capacitor at 30 GHz and geometric inductance do not
+   follow. A larger passive share therefore helps little, and the tail
+   current is a weak lever (20% more current shortens the hop by 2.5%).
+   The attempts, all schematic from the gmrc bench at the five corners:
+
+   =====================================  =====  ======  =======  =======  ======  ===========  =========
+   Hop capacitance and coupling           tt     ss_hot  ss_cold  ff_cold  ff_hot  compression  loss
+   =====================================  =====  ======  =======  =======  ======  ===========  =========
+   landed cell, quasi-static, ideal bias  3.24   4.06    3.64     2.60     2.86    0.02..0.41   2.6..3.5
+   landed cell on bias_banba              3.24   4.07    3.67     2.55     2.82    -0.02..0.44  2.5..3.5
+   RF models, 35 fF hv gate, 2.4 pF       2.34   2.83    2.69     1.96     2.02    0.21..0.47   3.2..4.3
+   35 fF cap_cmim, 2.4 pF                 2.92   3.60    3.38     2.28     2.48    -0.09..0.28  2.8..4.0
+   no hop capacitor, 1 pF, 12 ohm         2.74   3.33    3.06     2.26     2.46    0.11..0.25   2.8..3.8
+   32 fF cap_cmim, 1 pF rfcmim, 4 ohm     3.31   3.95    3.73     2.70     2.91    -0.04..0.29  2.1..3.2
+   hv gate 10/0.5 um, 1 pF, 4 ohm         3.10   3.58    3.41     2.62     2.80    0.16..0.46   2.2..3.3
+   hv gate 10/1 um, 1 pF, 4 ohm           2.97   3.37    3.26     2.64     2.70    0.35..0.67   2.6..3.6
+   18 fF cap_cmim, 0.79 pF 7x75 um        3.33   3.93    3.69     2.79     3.01    0.07..0.26   2.1..3.1
+   hv gate 8/0.5 um, 0.79 pF 7x75 um      3.36   3.84    3.65     2.90     3.09    0.15..0.41   2.2..3.2
+   =====================================  =====  ======  =======  =======  ======  ===========  =========
+
+   Delays and compression are in ps and the loss in dB. The series resistor
+   is 12 ohm unless a row names 4 ohm, and the last two rows have 4 ohm too.
+   Neither a smaller
+   nor a larger switch pair changed the ratio (1.45 to 1.47 at Nx 5, 6 and
+   10). The kept version is the cap_cmim with the long coupling capacitor,
+   whose plate inductance (about 35 pH) has no corner and moves against the
+   resistor corner in the hop's L/R. The RF-model hv gate narrows the spread
+   to 0.94 ps, because its 30 GHz capacitance drops at ss and at 105 C, but
+   it compresses more (0.41 against 0.26 ps at ss_hot), and netgen drops
+   ``rfmode`` when it
+   compares a drawn MOS, so the extracted cell could lose the RF model. The
+   project row hop_delay stays open.
+
+Current law, tried on ideal sources
+   PTAT currents hold gm over temperature, but the hop still grows by 0.2
+   to 0.25 ps from -40 to 105 C at either process corner. Ideal tail currents
+   growing as the square of absolute temperature give 2.85 ps at ff_cold and
+   3.80 ps at ss_hot instead of 2.74 and 3.91 ps (gmrc bench with B
+   sources, schematic), at 0.2 dB more loss at ss_hot and 26% more cell
+   current at 105 C. bias_banba also feeds out_gm, so its law was not
+   changed.
+
+Emitter dip on a code change
+   On a change from out to thru the out base fell through 1.04 kohm into
+   0.94 pF while the thru base rose through 1.5 kohm into the same
+   capacitance, so both bases were low together and the emitter fell by
+   0.18 V. An npn13G2 then saw 1.642 V at ff_cold and 1.551 V at ff_hot
+   (switching transient of cells 1 to 3 with out_gm and bias_banba, 75 ps
+   logic edges, schematic). Smaller base bypass capacitors with a filtered
+   select node gave 1.652 V, because once both bases were up the replica
+   lost its lowering load and vbr rose to 1.44 V. An RC ladder in the
+   lowering path slowed the rising base as well (1.669 V). The lowering of the
+   out base now waits for a 13.6 kohm and 24 fF filter on the cascode gate
+   in its path, the thru base lowering waits for the filtered select
+   inverter, and the bypass capacitors are 0.15 pF, so the rising base
+   settles with a 0.23 ns time constant. The largest npn13G2 Vce over every
+   code change is now 1.496 V at ff_cold (also with 50 ps edges) and
+   1.455 V at ff_hot.
+
+Enable node over the lv limit
+   The select and enable inverters pulled up to vbr, 1.29 V at ff_cold, and
+   the logic edge coupled through the inverter's gate-drain capacitance and
+   took the power-down switch to 1.349 V. The open lowering switches sat at
+   the base level, 1.29 V at ff_cold, and at 1.43 V once both bases were up
+   during a change. The
+   inverter outputs now reach 0.85 of vbr through a 571 kohm divider and
+   carry 13 fF each, and an hv NMOS cascode with its gate on vbr holds each
+   lowering switch drain under 0.9 V. The largest span of an sg13_lv device
+   in the cells is now 1.113 V at ff_cold and 1.077 V at ff_hot, apart from
+   the gates that the logic drives to vdd_logic (1.32 V).
 
 LC line
 -------
