@@ -69,7 +69,7 @@ XCgo go gnd cap_cmim w=4u l=4u             ; 24 fF beside the cascode gate
 * control inverters
 * Logic at 0 V must select the out collector and power the tail down, so the
 * thru base and the tail switch take inverted copies made here. Their high
-* level is a divided vbr, because vbr reaches 1.44 V at ff_cold while both
+* level is a divided vbr, because vbr reaches 1.43 V at ff_cold while both
 * bases are up during a code change.
 XRsi vbr seln gnd rhigh w=0.5u l=37u       ; 100 kohm pull-up
 XRsd seln gnd gnd rhigh w=0.5u l=210u      ; 571 kohm, high level 0.85 of vbr
