@@ -97,10 +97,13 @@ Quasi-static tail and hop capacitor
    model had overstated the tail's drain capacitance and the inverted gate's
    capacitance at 30 GHz (gmrc bench, schematic). The hop capacitor is now a
    cap_cmim with its bottom plate on ground, and every MOS on the emitters
-   carries ``rfmode=1``. The cell's differential input resistance at 30 GHz
-   went from 13.4 to 12.2 ohm at tt and from 10.9 to 10.0 ohm at ff_hot
-   with the out path selected (AC deck of one cell on bias_banba,
-   schematic), so RM with cell 1 terminates the line about 1% lower.
+   carries ``rfmode=1``. The RF model also lowered the cell's differential
+   input resistance at 30 GHz from 13.4 to 12.2 ohm at tt and from 10.9 to
+   10.0 ohm at ff_hot with the out path selected (AC deck of one cell on
+   bias_banba, schematic), because the tail's gate resistance lets its
+   drain load the emitter. The tail in 90 fingers of 1 um instead of 30 of
+   3 um brought it back to 12.95 ohm at tt, 10.4 ohm at ff_hot and 15.5 ohm
+   at ss_hot, against 13.4, 10.9 and 16.4 ohm before.
 
 Coupling capacitor without its bottom plate
    The 2.4 pF cap_cmim had no bottom-plate load. It is now a cap_rfcmim,
@@ -114,7 +117,7 @@ Coupling capacitor without its bottom plate
    kept.
 
 Hop spread from correlated corners
-   The hop is still 1.41 times longer at ss_hot than at ff_cold, against the
+   The hop is still 1.40 times longer at ss_hot than at ff_cold, against the
    1.22 that the project row (3.06 to 3.74 ps) allows. At ss_hot the kit
    moves nearly everything the same way: rppd is 10% high, cap_cmim 10%
    high, the HBT's junctions 13 to 17% and its transit time 11% high, and
@@ -138,15 +141,18 @@ Hop spread from correlated corners
    hv gate 10/1 um, 1 pF, 4 ohm           2.97   3.37    3.26     2.64     2.70    0.35..0.67   2.6..3.6
    18 fF cap_cmim, 0.79 pF 7x75 um        3.33   3.93    3.69     2.79     3.01    0.07..0.26   2.1..3.1
    hv gate 8/0.5 um, 0.79 pF 7x75 um      3.36   3.84    3.65     2.90     3.09    0.15..0.41   2.2..3.2
+   11 fF cap_cmim, 7x75 um, 1 um tail     3.31   3.91    3.70     2.80     2.98    0.10..0.26   2.1..3.1
    =====================================  =====  ======  =======  =======  ======  ===========  =========
 
    Delays and compression are in ps and the loss in dB. The series resistor
-   is 12 ohm unless a row names 4 ohm, and the last two rows have 4 ohm too.
-   Neither a smaller
+   is 12 ohm unless a row names 4 ohm, and the last three rows have 4 ohm
+   too. Base resistors of 12 and 6 ohm instead of 24 ohm gave ratios of 1.38
+   and 1.35, but compressed by up to 0.51 ps at ff_cold and would move the
+   emitter resistance, so they stay at 24 ohm. Neither a smaller
    nor a larger switch pair changed the ratio (1.45 to 1.47 at Nx 5, 6 and
-   10). The kept version is the cap_cmim with the long coupling capacitor,
-   whose plate inductance (about 35 pH) has no corner and moves against the
-   resistor corner in the hop's L/R. The RF-model hv gate narrows the spread
+   10). The kept version is the last row, a cap_cmim with the long coupling
+   capacitor, whose plate inductance (about 35 pH) has no corner and moves
+   against the resistor corner in the hop's L/R. The RF-model hv gate narrows the spread
    to 0.94 ps, because its 30 GHz capacitance drops at ss and at 105 C, but
    it compresses more (0.41 against 0.26 ps at ss_hot), and netgen drops
    ``rfmode`` when it
