@@ -144,20 +144,20 @@ Hop spread from correlated corners
    11 fF cap_cmim, 7x75 um, 1 um tail     3.31   3.91    3.70     2.80     2.98    0.10..0.26   2.1..3.1
    =====================================  =====  ======  =======  =======  ======  ===========  =========
 
-   Delays and compression are in ps and the loss in dB. The series resistor
-   is 12 ohm unless a row names 4 ohm, and the last three rows have 4 ohm
-   too. Base resistors of 12 and 6 ohm instead of 24 ohm gave ratios of 1.38
-   and 1.35, but compressed by up to 0.51 ps at ff_cold and would move the
-   emitter resistance, so they stay at 24 ohm. Neither a smaller
-   nor a larger switch pair changed the ratio (1.45 to 1.47 at Nx 5, 6 and
-   10). The kept version is the last row, a cap_cmim with the long coupling
-   capacitor, whose plate inductance (about 35 pH) has no corner and moves
-   against the resistor corner in the hop's L/R. The RF-model hv gate narrows the spread
-   to 0.94 ps, because its 30 GHz capacitance drops at ss and at 105 C, but
-   it compresses more (0.41 against 0.26 ps at ss_hot), and netgen drops
-   ``rfmode`` when it
-   compares a drawn MOS, so the extracted cell could lose the RF model. The
-   project row hop_delay stays open.
+   Delays and compression are in ps and the loss in dB. The series
+   resistor is 12 ohm unless a row names 4 ohm, and the last three rows
+   have 4 ohm too. Base resistors of 12 and 6 ohm instead of 24 ohm gave
+   ratios of 1.38 and 1.35, but compressed by up to 0.51 ps at ff_cold
+   and would move the emitter resistance, so they stay at 24 ohm.
+   Neither a smaller nor a larger switch pair changed the ratio (1.45 to
+   1.47 at Nx 5, 6 and 10). The kept version is the last row, a cap_cmim
+   with the long coupling capacitor, whose plate inductance (about 35
+   pH) has no corner and moves against the resistor corner in the hop's
+   L/R. The RF-model hv gate narrows the spread to 0.94 ps, because its
+   30 GHz capacitance drops at ss and at 105 C, but it compresses more
+   (0.41 against 0.26 ps at ss_hot), and netgen drops ``rfmode`` when it
+   compares a drawn MOS, so the extracted cell could lose the RF model.
+   The project row hop_delay stays open.
 
 Current law, tried on ideal sources
    PTAT currents hold gm over temperature, but the hop still grows by 0.2
@@ -173,28 +173,28 @@ Emitter dip on a code change
    0.94 pF while the thru base rose through 1.5 kohm into the same
    capacitance, so both bases were low together and the emitter fell by
    0.18 V. An npn13G2 then saw 1.642 V at ff_cold and 1.551 V at ff_hot
-   (switching transient of cells 1 to 3 with out_gm and bias_banba, 75 ps
-   logic edges, schematic). Smaller base bypass capacitors with a filtered
-   select node gave 1.652 V, because once both bases were up the replica
-   lost its lowering load and vbr rose to 1.44 V. An RC ladder in the
-   lowering path slowed the rising base as well (1.669 V). The lowering of the
-   out base now waits for a 13.6 kohm and 24 fF filter on the cascode gate
-   in its path, the thru base lowering waits for the filtered select
-   inverter, and the bypass capacitors are 0.15 pF, so the rising base
-   settles with a 0.23 ns time constant. The largest npn13G2 Vce over every
-   code change is now 1.496 V at ff_cold (also with 50 ps edges) and
-   1.455 V at ff_hot.
+   (switching transient of cells 1 to 3 with out_gm and bias_banba, 75
+   ps logic edges, schematic). Smaller base bypass capacitors with a
+   filtered select node gave 1.652 V, because once both bases were up
+   the replica lost its lowering load and vbr rose to 1.44 V. An RC
+   ladder in the lowering path slowed the rising base as well (1.669 V).
+   The lowering of the out base now waits for a 13.6 kohm and 24 fF
+   filter on the cascode gate in its path, the thru base lowering waits
+   for the filtered select inverter, and the bypass capacitors are 0.15
+   pF, so the rising base settles with a 0.23 ns time constant. The
+   largest npn13G2 Vce over every code change is now 1.492 V at ff_cold
+   (also with 50 ps edges) and 1.453 V at ff_hot.
 
 Enable node over the lv limit
-   The select and enable inverters pulled up to vbr, 1.29 V at ff_cold, and
-   the logic edge coupled through the inverter's gate-drain capacitance and
-   took the power-down switch to 1.349 V. The open lowering switches sat at
-   the base level, 1.29 V at ff_cold, and at 1.43 V once both bases were up
-   during a change. The
-   inverter outputs now reach 0.85 of vbr through a 571 kohm divider and
-   carry 13 fF each, and an hv NMOS cascode with its gate on vbr holds each
-   lowering switch drain under 0.9 V. The largest span of an sg13_lv device
-   in the cells is now 1.113 V at ff_cold and 1.077 V at ff_hot, apart from
+   The select and enable inverters pulled up to vbr, 1.29 V at ff_cold,
+   and the logic edge coupled through the inverter's gate-drain
+   capacitance and took the power-down switch to 1.349 V. The open
+   lowering switches sat at the base level, 1.29 V at ff_cold, and at
+   1.43 V once both bases were up during a change. The inverter outputs
+   now reach 0.85 of vbr through a 571 kohm divider and carry 13 fF
+   each, and an hv NMOS cascode with its gate on vbr holds each lowering
+   switch drain under 0.9 V. The largest span of an sg13_lv device in
+   the cells is now 1.113 V at ff_cold and 1.077 V at ff_hot, apart from
    the gates that the logic drives to vdd_logic (1.32 V).
 
 LC line
