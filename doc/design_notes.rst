@@ -99,11 +99,13 @@ Quasi-static tail and hop capacitor
    cap_cmim with its bottom plate on ground, and every MOS on the emitters
    carries ``rfmode=1``. The RF model also lowered the cell's differential
    input resistance at 30 GHz from 13.4 to 12.2 ohm at tt and from 10.9 to
-   10.0 ohm at ff_hot with the out path selected (AC deck of one cell on
-   bias_banba, schematic), because the tail's gate resistance lets its
-   drain load the emitter. The tail in 90 fingers of 1 um instead of 30 of
-   3 um brought it back to 12.95 ohm at tt, 10.4 ohm at ff_hot and 15.5 ohm
-   at ss_hot, against 13.4, 10.9 and 16.4 ohm before.
+   10.0 ohm at ff_hot with the out path selected and the same tail current
+   (AC deck of one cell on bias_banba, schematic). The tail now runs at 20
+   times the diode instead of 22.5, in fingers as wide as the diode's, so
+   it carries 3.6 mA at tt instead of 4.2 mA. That brings the resistance
+   back to 13.3 ohm at tt, 10.9 ohm at ff_hot and 15.9 ohm at ss_hot,
+   against 13.4, 10.9 and 16.4 ohm before. At ss_cold the tail carries
+   2.4 mA.
 
 Coupling capacitor without its bottom plate
    The 2.4 pF cap_cmim had no bottom-plate load. It is now a cap_rfcmim,
@@ -141,7 +143,7 @@ Hop spread from correlated corners
    hv gate 10/1 um, 1 pF, 4 ohm           2.97   3.37    3.26     2.64     2.70    0.35..0.67   2.6..3.6
    18 fF cap_cmim, 0.79 pF 7x75 um        3.33   3.93    3.69     2.79     3.01    0.07..0.26   2.1..3.1
    hv gate 8/0.5 um, 0.79 pF 7x75 um      3.36   3.84    3.65     2.90     3.09    0.15..0.41   2.2..3.2
-   11 fF cap_cmim, 7x75 um, 1 um tail     3.31   3.91    3.70     2.80     2.98    0.10..0.26   2.1..3.1
+   14 fF cap_cmim, 7x75 um, 3.6 mA tail   3.29   3.88    3.65     2.77     2.96    0.16..0.32   2.1..3.0
    =====================================  =====  ======  =======  =======  ======  ===========  =========
 
    Delays and compression are in ps and the loss in dB. The series
@@ -155,7 +157,7 @@ Hop spread from correlated corners
    pH) has no corner and moves against the resistor corner in the hop's
    L/R. The RF-model hv gate narrows the spread to 0.94 ps, because its
    30 GHz capacitance drops at ss and at 105 C, but it compresses more
-   (0.41 against 0.26 ps at ss_hot), and netgen drops ``rfmode`` when it
+   (0.41 against 0.32 ps at ss_hot), and netgen drops ``rfmode`` when it
    compares a drawn MOS, so the extracted cell could lose the RF model.
    The project row hop_delay stays open.
 
@@ -182,8 +184,8 @@ Emitter dip on a code change
    filter on the cascode gate in its path, the thru base lowering waits
    for the filtered select inverter, and the bypass capacitors are 0.15
    pF, so the rising base settles with a 0.23 ns time constant. The
-   largest npn13G2 Vce over every code change is now 1.492 V at ff_cold
-   (also with 50 ps edges) and 1.453 V at ff_hot.
+   largest npn13G2 Vce over every code change is now 1.490 V at ff_cold
+   (also with 50 ps edges) and 1.444 V at ff_hot.
 
 Enable node over the lv limit
    The select and enable inverters pulled up to vbr, 1.29 V at ff_cold,
