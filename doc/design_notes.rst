@@ -97,15 +97,18 @@ Quasi-static tail and hop capacitor
    model had overstated the tail's drain capacitance and the inverted gate's
    capacitance at 30 GHz (gmrc bench, schematic). The hop capacitor is now a
    cap_cmim with its bottom plate on ground, and every MOS on the emitters
-   carries ``rfmode=1``. The RF model also lowered the cell's differential
-   input resistance at 30 GHz from 13.4 to 12.2 ohm at tt and from 10.9 to
-   10.0 ohm at ff_hot with the out path selected and the same tail current
-   (AC deck of one cell on bias_banba, schematic). The tail now runs at 20
-   times the diode instead of 22.5, in fingers as wide as the diode's, so
-   it carries 3.6 mA at tt instead of 4.2 mA. That brings the resistance
-   back to 13.3 ohm at tt, 10.9 ohm at ff_hot and 15.9 ohm at ss_hot,
-   against 13.4, 10.9 and 16.4 ohm before. At ss_cold the tail carries
-   2.4 mA.
+   carries ``rfmode=1``. The RF model also lowered the cell's
+   differential input resistance at 30 GHz from 13.4 to 12.2 ohm at tt
+   and from 10.9 to 10.0 ohm at ff_hot with the out path selected and
+   the same tail current (AC deck of one cell on bias_banba, schematic).
+   A tail of 20 instead of 22.5 times the diode brought it back, but with
+   the long coupling capacitor below the hop then compressed by 0.30 ps at
+   ff_cold. Base resistors of 30
+   instead of 24 ohm do it at the landed tail current: 13.2 ohm at tt,
+   10.7 ohm at ff_hot and 15.8 ohm at ss_hot, against 13.4, 10.9 and
+   16.4 ohm before. The tail fingers are now as wide as the diode's (2
+   um), because 1 um fingers against the diode's 2 um had lowered the
+   tail current by 11% through the narrow-width shift of the threshold.
 
 Coupling capacitor without its bottom plate
    The 2.4 pF cap_cmim had no bottom-plate load. It is now a cap_rfcmim,
@@ -119,7 +122,7 @@ Coupling capacitor without its bottom plate
    kept.
 
 Hop spread from correlated corners
-   The hop is still 1.40 times longer at ss_hot than at ff_cold, against the
+   The hop is still 1.46 times longer at ss_hot than at ff_cold, against the
    1.22 that the project row (3.06 to 3.74 ps) allows. At ss_hot the kit
    moves nearly everything the same way: rppd is 10% high, cap_cmim 10%
    high, the HBT's junctions 13 to 17% and its transit time 11% high, and
@@ -144,22 +147,27 @@ Hop spread from correlated corners
    18 fF cap_cmim, 0.79 pF 7x75 um        3.33   3.93    3.69     2.79     3.01    0.07..0.26   2.1..3.1
    hv gate 8/0.5 um, 0.79 pF 7x75 um      3.36   3.84    3.65     2.90     3.09    0.15..0.41   2.2..3.2
    14 fF cap_cmim, 7x75 um, 3.6 mA tail   3.29   3.88    3.65     2.77     2.96    0.16..0.32   2.1..3.0
+   20 fF cap_cmim, 1 pF, 30 ohm bases     3.35   3.97    3.76     2.72     2.95    -0.01..0.40  2.0..3.1
    =====================================  =====  ======  =======  =======  ======  ===========  =========
 
    Delays and compression are in ps and the loss in dB. The series
-   resistor is 12 ohm unless a row names 4 ohm, and the last three rows
-   have 4 ohm too. Base resistors of 12 and 6 ohm instead of 24 ohm gave
-   ratios of 1.38 and 1.35, but compressed by up to 0.51 ps at ff_cold
-   and would move the emitter resistance, so they stay at 24 ohm.
-   Neither a smaller nor a larger switch pair changed the ratio (1.45 to
-   1.47 at Nx 5, 6 and 10). The kept version is the last row, a cap_cmim
-   with the long coupling capacitor, whose plate inductance (about 35
-   pH) has no corner and moves against the resistor corner in the hop's
-   L/R. The RF-model hv gate narrows the spread to 0.94 ps, because its
-   30 GHz capacitance drops at ss and at 105 C, but it compresses more
-   (0.41 against 0.32 ps at ss_hot), and netgen drops ``rfmode`` when it
-   compares a drawn MOS, so the extracted cell could lose the RF model.
-   The project row hop_delay stays open.
+   resistor is 12 ohm unless a row names 4 ohm, and the last four rows
+   have 4 ohm too. Neither a smaller nor a larger switch pair changed
+   the ratio (1.45 to 1.47 at Nx 5, 6 and 10). Base resistors of 12 and
+   6 ohm gave ratios of 1.38 and 1.35 with the long coupling capacitor,
+   but compressed by up to 0.51 ps at ff_cold. The long narrow
+   cap_rfcmim (7 by 75 um) brings about 35 pH of plate inductance, which
+   has no corner and moves against the resistor corner in the hop's L/R,
+   and it narrowed the ratio to 1.40. The hop then compressed by 0.22 to
+   0.30 ps at ff_cold, where the landed hop was flat, and the channel's
+   delay variation at ff_cold rose from 0.99 to 1.55 ps (sparam, landed
+   line, schematic). The kept version is therefore the last row, with
+   the square 1 pF capacitor and 30 ohm base resistors, which leaves the
+   channel at 1.09 ps there. The RF-model hv gate narrows the spread to
+   0.94 ps, because its 30 GHz capacitance drops at ss and at 105 C, but
+   it compresses more at ff_cold (0.21 against 0.04 ps), and netgen
+   drops ``rfmode`` when it compares a drawn MOS, so the extracted cell
+   could lose the RF model. The project row hop_delay stays open.
 
 Current law, tried on ideal sources
    PTAT currents hold gm over temperature, but the hop still grows by 0.2
@@ -184,8 +192,8 @@ Emitter dip on a code change
    filter on the cascode gate in its path, the thru base lowering waits
    for the filtered select inverter, and the bypass capacitors are 0.15
    pF, so the rising base settles with a 0.23 ns time constant. The
-   largest npn13G2 Vce over every code change is now 1.490 V at ff_cold
-   (also with 50 ps edges) and 1.444 V at ff_hot.
+   largest npn13G2 Vce over every code change is now 1.494 V at ff_cold
+   (also with 50 ps edges) and 1.453 V at ff_hot.
 
 Enable node over the lv limit
    The select and enable inverters pulled up to vbr, 1.29 V at ff_cold,
@@ -198,6 +206,14 @@ Enable node over the lv limit
    switch drain under 0.9 V. The largest span of an sg13_lv device in
    the cells is now 1.113 V at ff_cold and 1.077 V at ff_hot, apart from
    the gates that the logic drives to vdd_logic (1.32 V).
+
+Floating lowering node
+   In a cell whose select input is tied low (cell 3 of the channel) the
+   node between the out lowering cascode and its lv switch had no DC path,
+   because both devices were off. The channel's operating point at ss_hot
+   then failed with a singular matrix, and the transient operating point
+   stopped on a time step too small (sparam, ss_hot, schematic). A 100 kohm rhigh now holds that
+   node at ground, and the sparam bench converges at every corner.
 
 LC line
 -------
