@@ -2,7 +2,7 @@
 .subckt gmrc_cell vcc gnd inp inn thrup thrun outp outn en sel_thru ibias
 
 * common-base switch pairs
-XQtp ctp btp inp gnd npn13G2 Nx=8          ; 4.5 mA at a quarter of ikf, no high injection at 105 C
+XQtp ctp btp inp gnd npn13G2 Nx=8          ; 4 mA at tt, a third of ikf at 105 C
 XQop outp bop inp gnd npn13G2 Nx=8
 XQtn ctn btn inn gnd npn13G2 Nx=8
 XQon outn bon inn gnd npn13G2 Nx=8
@@ -10,32 +10,34 @@ XQon outn bon inn gnd npn13G2 Nx=8
 * base resistors
 * They make the next cell's emitter look inductive (about rb/wT), which gives
 * the hop its complex pole pair and keeps its delay flat to 40 GHz.
-XRBtp bt btp gnd rppd w=8.3u l=0.5u        ; about 24 ohm, flat hop with Nx=8
-XRBtn bt btn gnd rppd w=8.3u l=0.5u
-XRBop bo bop gnd rppd w=8.3u l=0.5u
-XRBon bo bon gnd rppd w=8.3u l=0.5u
+XRBtp bt btp gnd rppd w=6.6u l=0.5u        ; about 30 ohm, hop flat at ff and under 0.4 ps compression at ss_hot
+XRBtn bt btn gnd rppd w=6.6u l=0.5u
+XRBop bo bop gnd rppd w=6.6u l=0.5u
+XRBon bo bon gnd rppd w=6.6u l=0.5u
 
 * thru loads
-XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.35 V drop at 4.5 mA
+XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.31 V drop at 4 mA
 XRln vcc ctn gnd rppd w=10u l=3u
 
 * delay capacitance
-XMcp gnd ctp gnd gnd sg13_hv_nmos w=7.5u l=1u ng=5 as=2.3p ad=2.3p ps=16u pd=16u   ; 35 fF inverted gate sets R'C'
-XMcn gnd ctn gnd gnd sg13_hv_nmos w=7.5u l=1u ng=5 as=2.3p ad=2.3p ps=16u pd=16u
+XCdp ctp gnd cap_cmim w=3.6u l=3.6u        ; 20 fF sets R'C', bottom plate on ground
+XCdn ctn gnd cap_cmim w=3.6u l=3.6u
 
 * coupling to the next cell
-XCcp ctp cxp cap_cmim w=40u l=40u          ; 2.4 pF, HPF delay under 0.1 ps at 20 GHz
-XCcn ctn cxn cap_cmim w=40u l=40u
-XRsp cxp thrup gnd rppd w=16.4u l=0.5u     ; 12 ohm, sets the hop resistance with re
-XRsn cxn thrun gnd rppd w=16.4u l=0.5u
+* cap_rfcmim carries the bottom plate and the substrate under it. The bottom
+* plate faces the series resistor, the low-impedance side.
+XCcp ctp cxp gnd cap_rfcmim w=26u l=26u    ; 1 pF
+XCcn ctn cxn gnd cap_rfcmim w=26u l=26u
+XRsp cxp thrup gnd rppd w=49u l=0.5u       ; 4 ohm, damps the hop's pole pair
+XRsn cxn thrun gnd rppd w=49u l=0.5u
 
 * tail mirror
 XMd ibias ibias gnd gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u          ; 200 uA reference diode
 XRg ibias gmain gnd rppd w=0.5u l=20u      ; isolates the diode from the power-down switch
-XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 as=27p ad=27p ps=186u pd=186u      ; 22.5 x diode, 4.5 mA
-XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 as=27p ad=27p ps=186u pd=186u
-XMkp inp ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; keep-alive, 1% of the tail
-XMkn inn ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=45 rfmode=1 as=27p ad=27p ps=189u pd=189u      ; 22.5 x diode, 4 mA at tt, fingers as wide as the diode's
+XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=45 rfmode=1 as=27p ad=27p ps=189u pd=189u
+XMkp inp ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; keep-alive, 1% of the tail
+XMkn inn ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMoff gmain enb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u       ; only holds a gate line low
 
 * base replica
@@ -47,18 +49,33 @@ XCr vbr gnd cap_cmim w=10u l=10u           ; 150 fF replica decoupling
 * base feeds and lowering
 XRbt vbr bt gnd rppd w=1u l=5.5u           ; 1.5 kohm
 XRbo vbr bo gnd rppd w=1u l=5.5u
-XCbt bt gnd cap_cmim w=25u l=25u           ; 0.94 pF common-mode bypass
-XCbo bo gnd cap_cmim w=25u l=25u
-XRpt bt pdt gnd rppd w=1u l=13u            ; 3.4 kohm, lowers a base by about 0.35 V
-XRpo bo pdo gnd rppd w=1u l=13u
-XMlt pdt seln gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u         ; switch well below 3.4 kohm
+XCbt bt gnd cap_cmim w=10u l=10u           ; 0.15 pF common-mode bypass, 0.23 ns rise
+XCbo bo gnd cap_cmim w=10u l=10u
+XRpt bt ct gnd rppd w=1u l=12u             ; 3.1 kohm with the cascode lowers a base by about 0.35 V
+XRpo bo co gnd rppd w=1u l=12u
+XMct ct vbr pdt gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=34u pd=34u     ; cascode, holds the lv switch drain under 0.9 V
+XMco co go pdo gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
+XMlt pdt seln gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u         ; switch well below 3.1 kohm
 XMlo pdo sel_thru gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XRdo pdo gnd gnd rhigh w=0.5u l=37u        ; 100 kohm, holds pdo while both switches are off
+
+* switching order
+* The lowering of a base starts only after the other base has risen, so the
+* emitters never follow two lowered bases down.
+XRgo sel_thru go gnd rhigh w=0.5u l=5u     ; 13.6 kohm, delays the out base lowering by about 0.5 ns
+XCgo go gnd cap_cmim w=4u l=4u             ; 24 fF beside the cascode gate
 
 * control inverters
 * Logic at 0 V must select the out collector and power the tail down, so the
-* thru base and the tail switch take inverted copies made here.
-XRsi vbr seln gnd rhigh w=0.5u l=37u       ; 100 kohm pull-up below 1.3 V
+* thru base and the tail switch take inverted copies made here. Their high
+* level is a divided vbr, because vbr reaches 1.43 V at ff_cold while both
+* bases are up during a code change.
+XRsi vbr seln gnd rhigh w=0.5u l=37u       ; 100 kohm pull-up
+XRsd seln gnd gnd rhigh w=0.5u l=210u      ; 571 kohm, high level 0.85 of vbr
+XCs seln gnd cap_cmim w=3u l=3u            ; 13 fF, filters the logic edge and delays the thru base lowering
 XMsi seln sel_thru gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; 12 uA inverter, a few fF on the logic
 XRei vbr enb gnd rhigh w=0.5u l=37u
+XRed enb gnd gnd rhigh w=0.5u l=210u
+XCe enb gnd cap_cmim w=3u l=3u
 XMei enb en gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends gmrc_cell

@@ -42,7 +42,7 @@ test lcline-2.3 {gain vector missing in one step: no figure, exit 1} -body {
     list $code [harness::figures $output] [string match {*lcline_v3.raw*s11*} $errors]
 } -result {1 {} 1}
 
-test gmrc-1.1 {known hop delay, compression and loss} -body {
+test gmrc-1.1 {known hop delay, compression, variation and loss} -body {
     set folder [harness::folder gmrc]
     benchgen::gmrc $folder
     lassign [harness::post gmrc.tcl $folder] code output errors
@@ -51,6 +51,20 @@ test gmrc-1.1 {known hop delay, compression and loss} -body {
     list $code [harness::check_figures [harness::figures $output] {
         hop_delay_ps 3.4
         hop_compression_ps 0.49375
+        hop_delay_var_ps 0.49375
+        hop_loss_db 2.0
+    } 1e-4] [harness::stray $output] $errors
+} -result {0 ok {} {}}
+
+test gmrc-1.2 {expanding hop: variation positive, compression negative} -body {
+    set folder [harness::folder gmrc_expanding]
+    benchgen::gmrc $folder 0.02
+    lassign [harness::post gmrc.tcl $folder] code output errors
+    # 0.02 ps/GHz * 19.75 GHz
+    list $code [harness::check_figures [harness::figures $output] {
+        hop_delay_ps 3.4
+        hop_compression_ps -0.395
+        hop_delay_var_ps 0.395
         hop_loss_db 2.0
     } 1e-4] [harness::stray $output] $errors
 } -result {0 ok {} {}}
@@ -73,5 +87,26 @@ test gmrc-2.2 {reference path zero: no figure, exit 1} -body {
     lassign [harness::post gmrc.tcl $folder] code output errors
     list $code [harness::figures $output] [string match *zero* $errors]
 } -result {1 {} 1}
+
+# MOS devices of gmrc_cell with a terminal on a 30 GHz net: {name rfmode}
+proc gmrc_signal_mos {} {
+    set signal {inp inn ctp ctn cxp cxn thrup thrun outp outn}
+    set handle [open [file join $::harness::root ip gmrc_cell.sp]]
+    set result {}
+    foreach line [split [read $handle] \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
+        if {![string match -nocase x* [lindex $words 0]] || ![string match sg13_* [lindex $words 5]]} continue
+        set nodes [lrange $words 1 4]
+        if {[llength [lmap node $nodes {expr {$node in $signal ? $node : [continue]}}]] == 0} continue
+        lappend result [list [lindex $words 0] [expr {"rfmode=1" in $words}]]
+    }
+    close $handle
+    return $result
+}
+
+test gmrc-3.1 {every MOS on a signal net of the cell has the RF model} -body {
+    set devices [gmrc_signal_mos]
+    list [llength $devices] [lmap device $devices {expr {[lindex $device 1] ? [continue] : [lindex $device 0]}}]
+} -match glob -result {[1-9]* {}}
 
 cleanupTests
