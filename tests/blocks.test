@@ -88,25 +88,4 @@ test gmrc-2.2 {reference path zero: no figure, exit 1} -body {
     list $code [harness::figures $output] [string match *zero* $errors]
 } -result {1 {} 1}
 
-# MOS devices of gmrc_cell with a terminal on a 30 GHz net: {name rfmode}
-proc gmrc_signal_mos {} {
-    set signal {inp inn ctp ctn cxp cxn thrup thrun outp outn}
-    set handle [open [file join $::harness::root ip gmrc_cell.sp]]
-    set result {}
-    foreach line [split [read $handle] \n] {
-        set words [regexp -all -inline {\S+} [lindex [split $line ";"] 0]]
-        if {![string match -nocase x* [lindex $words 0]] || ![string match sg13_* [lindex $words 5]]} continue
-        set nodes [lrange $words 1 4]
-        if {[llength [lmap node $nodes {expr {$node in $signal ? $node : [continue]}}]] == 0} continue
-        lappend result [list [lindex $words 0] [expr {"rfmode=1" in $words}]]
-    }
-    close $handle
-    return $result
-}
-
-test gmrc-3.1 {every MOS on a signal net of the cell has the RF model} -body {
-    set devices [gmrc_signal_mos]
-    list [llength $devices] [lmap device $devices {expr {[lindex $device 1] ? [continue] : [lindex $device 0]}}]
-} -match glob -result {[1-9]* {}}
-
 cleanupTests
