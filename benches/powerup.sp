@@ -1,8 +1,8 @@
 * powerup: channel state after both supply orders, and with the logic supply off
 
 * ramp timing
-.param t_ramp=10u t_vcc=1u t_logic=11u logic_on=1
-.param t_release={max(t_vcc, t_logic) + t_ramp + 2u}
+.param t_ramp=2u t_vcc=0.2u t_logic=2.4u logic_on=1
+.param t_release={max(t_vcc, t_logic) + t_ramp + 1u}
 .include ip/ttd_channel.sp
 
 * supplies
@@ -10,7 +10,7 @@ Vcc vcc 0 pwl(0 0 {t_vcc} 0 {t_vcc + t_ramp} {vdd})
 Vlog vdd_logic 0 pwl(0 0 {t_logic} 0 {t_logic + t_ramp} {vdd_logic * logic_on})
 
 * control inputs through 100 ohm from drivers on vdd_logic, code 2
-* Reset is held until 2 us after the later supply is up, and the latch
+* Reset is held until 1 us after the later supply is up, and the latch
 * is transparent throughout.
 Vrelease release 0 pwl(0 0 {t_release} 0 {t_release + 100p} 1)
 Brst rsts 0 V=v(vdd_logic) * v(release)
@@ -42,8 +42,8 @@ shell rm -f powerup_*.raw
 
 * VCC first, logic first, logic supply off
 set runs = ( vcc_first logic_first logic_off )
-set vcc_starts = ( 1u 11u 1u )
-set logic_starts = ( 11u 1u 11u )
+set vcc_starts = ( 0.2u 2.4u 0.2u )
+set logic_starts = ( 2.4u 0.2u 2.4u )
 set logic_on = ( 1 1 0 )
 foreach index 1 2 3
   set run = $runs[$index]
@@ -51,9 +51,9 @@ foreach index 1 2 3
   alterparam t_logic=$logic_starts[$index]
   alterparam logic_on=$logic_on[$index]
   reset
-  tran 20n 30u 0 50n
+  tran 10n 8u 0 20n
   let last = time[length(time) - 1]
-  if last lt 29.99u
+  if last lt 7.99u
     echo "powerup: $run run stopped at $&last s"
     quit 3
   end
