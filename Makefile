@@ -7,12 +7,13 @@ PYTHON ?= /usr/bin/python3
 
 include mk/logic.mk
 include mk/meas.mk
+include mk/layout.mk
 
 .PHONY: all views figures test signoff plots clean
 
 all: views figures
 
-views: logic-netlist
+views: logic-netlist layout
 
 # channel figures at the typical corner
 figures: views
