@@ -20,22 +20,24 @@ XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.35 V drop at 4.5 mA
 XRln vcc ctn gnd rppd w=10u l=3u
 
 * delay capacitance
-XMcp gnd ctp gnd gnd sg13_hv_nmos w=7.5u l=1u ng=5 as=2.3p ad=2.3p ps=16u pd=16u   ; 35 fF inverted gate sets R'C'
-XMcn gnd ctn gnd gnd sg13_hv_nmos w=7.5u l=1u ng=5 as=2.3p ad=2.3p ps=16u pd=16u
+XCdp ctp gnd cap_cmim w=4.6u l=4.6u        ; 32 fF sets R'C', bottom plate on ground
+XCdn ctn gnd cap_cmim w=4.6u l=4.6u
 
 * coupling to the next cell
-XCcp ctp cxp cap_cmim w=40u l=40u          ; 2.4 pF, HPF delay under 0.1 ps at 20 GHz
-XCcn ctn cxn cap_cmim w=40u l=40u
-XRsp cxp thrup gnd rppd w=16.4u l=0.5u     ; 12 ohm, sets the hop resistance with re
-XRsn cxn thrun gnd rppd w=16.4u l=0.5u
+* cap_rfcmim carries the bottom plate and the substrate under it. The bottom
+* plate faces the series resistor, the low-impedance side.
+XCcp ctp cxp gnd cap_rfcmim w=26u l=26u    ; 1 pF
+XCcn ctn cxn gnd cap_rfcmim w=26u l=26u
+XRsp cxp thrup gnd rppd w=49u l=0.5u       ; 4 ohm, damps the hop's pole pair
+XRsn cxn thrun gnd rppd w=49u l=0.5u
 
 * tail mirror
 XMd ibias ibias gnd gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u          ; 200 uA reference diode
 XRg ibias gmain gnd rppd w=0.5u l=20u      ; isolates the diode from the power-down switch
-XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 as=27p ad=27p ps=186u pd=186u      ; 22.5 x diode, 4.5 mA
-XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 as=27p ad=27p ps=186u pd=186u
-XMkp inp ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; keep-alive, 1% of the tail
-XMkn inn ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 rfmode=1 as=27p ad=27p ps=186u pd=186u      ; 22.5 x diode, 4.5 mA
+XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 rfmode=1 as=27p ad=27p ps=186u pd=186u
+XMkp inp ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; keep-alive, 1% of the tail
+XMkn inn ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMoff gmain enb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u       ; only holds a gate line low
 
 * base replica
