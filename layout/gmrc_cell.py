@@ -9,9 +9,9 @@ SIZES = {
     "replica": {"Nx": 1},
     "base": {"w": "8.3u", "l": "0.5u"},
     "load": {"w": "10u", "l": "3u"},
-    "hop": {"w": "7.5u", "l": "1u", "ng": 5},
-    "coupling": {"w": "40u", "l": "40u"},
-    "series": {"w": "16.4u", "l": "0.5u"},
+    "hop": {"w": "4.6u", "l": "4.6u"},
+    "coupling": {"w": "26u", "l": "26u"},
+    "series": {"w": "49u", "l": "0.5u"},
     "diode": {"w": "4u", "l": "0.25u", "ng": 2},
     "gate_isolation": {"w": "0.5u", "l": "20u"},
     "tail_segment": {"w": "18u", "l": "0.25u", "ng": 6},
@@ -31,7 +31,7 @@ SIZES = {
 }
 
 # Kit cells of the capacitors: cmim, rfcmim or nmosHV (an inverted gate)
-KINDS = {"hop": "nmosHV", "coupling": "cmim"}
+KINDS = {"hop": "cmim", "coupling": "rfcmim"}
 
 OUTPUT = os.environ.get("GMRC_GDS", "build/layout/gmrc_cell.gds")
 
@@ -241,13 +241,13 @@ for side, sign in (("p", -1), ("n", 1)):
     for device, net in ((thru, "ct" + side), (out, "out" + side)):
         x, y = centre(device.collector)
         via(x, y, "Metal1", "Metal4", columns=6)
-        vwire("Metal4", x, y, lead_top, 2.0)
+        vwire("Metal4", x, y, lead_top, 1.0)
         via(x, lead_top, "Metal1", "Metal4", columns=6)
         if net.startswith("out"):
             label("Metal4", net, x, lead_top)
 
 # Emitter trunks sit in the gap between the thru and out transistors
-trunk_width = 2.1
+trunk_width = 1.0
 for side, sign in (("p", -1), ("n", 1)):
     thru, out = switch["t" + side], switch["o" + side]
     gap = (thru.bbox()[2] + out.bbox()[0]) / 2 if sign < 0 else (thru.bbox()[0] + out.bbox()[2]) / 2
@@ -279,7 +279,7 @@ order = ["dummy", "kp"] + ["tp", "tn"] * SIZES["tail_segments"] + ["kn", "dummy"
 params = {"dummy": SIZES["tail_dummy"], "kp": SIZES["keep_alive"], "kn": SIZES["keep_alive"],
           "tp": SIZES["tail_segment"], "tn": SIZES["tail_segment"]}
 probes = {kind: pcell_bbox("nmos", value)[2] - pcell_bbox("nmos", value)[0] for kind, value in params.items()}
-tail_gap = 1.6
+tail_gap = 1.0
 row_width = sum(probes[k] for k in order) + tail_gap * (len(order) - 1)
 x = -row_width / 2
 tail = []
@@ -287,17 +287,17 @@ for kind in order:
     tail.append((kind, Mos(params[kind], x, tail_y, dummy=(kind == "dummy"))))
     x += probes[kind] + tail_gap
 
-inp_bus, inn_bus = -10.6, -12.0
+inp_bus, inn_bus = -10.0, -12.6
 tail_left = tail[0][1].left - 0.5
 tail_right = tail[-1][1].right + 0.5
 for y, net in ((inp_bus, "inp"), (inn_bus, "inn")):
-    hwire("Metal3", min(tail_left, emitter_trunk["p"]), max(tail_right, emitter_trunk["n"]), y, 0.8)
+    hwire("Metal3", min(tail_left, emitter_trunk["p"]), max(tail_right, emitter_trunk["n"]), y, 0.5)
 for kind, device in tail:
     if kind == "dummy":
         continue
     y = inp_bus if kind in ("tp", "kp") else inn_bus
     via(device.drain_x, device.drain_y, "Metal2", "Metal4")
-    vwire("Metal4", device.drain_x, device.drain_y, y, 0.6)
+    vwire("Metal4", device.drain_x, device.drain_y, y, 0.4)
     via(device.drain_x, y, "Metal3", "Metal4", columns=2)
 
 # gate line across the tail segments
@@ -307,8 +307,8 @@ hwire("Metal1", first.left, last.right, first.gate_y, 0.26)
 
 # emitter trunks down to their tail buses
 for side, y in (("p", inp_bus), ("n", inn_bus)):
-    box("Metal2", emitter_trunk[side] - trunk_width / 2, y - 0.4, emitter_trunk[side] + trunk_width / 2, 0)
-    via(emitter_trunk[side], y, "Metal2", "Metal3", columns=4, rows=2)
+    box("Metal2", emitter_trunk[side] - trunk_width / 2, y - 0.25, emitter_trunk[side] + trunk_width / 2, 0)
+    via(emitter_trunk[side], y, "Metal2", "Metal3", columns=2)
     label("Metal2", "in" + side, emitter_trunk[side], -2.5)
 
 # ground bar with its substrate tap
@@ -373,7 +373,7 @@ for side, sign in (("p", -1), ("n", 1)):
         hop = Mos(SIZES["hop"], stack_x - (b[2] - b[0]) / 2 - b[0], lead_top + 3.5, shorted=True, kind=KINDS["hop"])
 
     # collector node to both top plates
-    hwire("Metal3", stack_x, lead_x, lead_top, 1.0)
+    hwire("Metal3", stack_x, lead_x, lead_top, 0.6)
     via(stack_x, lead_top, "Metal3", "TopMetal1", columns=2, rows=2)
     if KINDS["hop"] == "cmim":
         box("TopMetal1", stack_x - 0.82, lead_top, stack_x + 0.82, hop.plate[1] + 0.5)
@@ -516,8 +516,9 @@ riser("vbr", vbr_x)
 bypass = {}
 caps_top = row_bottom - 3.0
 for net, sign in (("bt", -1), ("bo", 1)):
-    x = sign * (max(-tail_left, tail_right) + 2.0)
     width = float(SIZES["base_bypass"]["w"][:-1])
+    clear = float(SIZES["replica_cap"]["w"][:-1]) / 2 + width + 6.0
+    x = sign * max(-tail_left + 2.0, tail_right + 2.0, clear)
     cap = Capacitor(SIZES["base_bypass"], x + 4.0 if sign < 0 else x - 4.0 - width, caps_top - width)
     plate_y = cap.plate[3] - 2.0
     hwire("Metal3", x, sign * bus_half, bus[net], 0.8)
@@ -549,7 +550,7 @@ vwire("Metal4", ground_x, ground_y, track["gnd"], 0.6)
 riser("gnd", ground_x)
 
 # tail gates, keep-alive gates and ground from the tracks
-for device, x in ((tail[1][1], tail[1][1].left - 0.8), (tail[-2][1], tail[-2][1].right + 0.8)):
+for device, x in ((tail[1][1], tail[1][1].left - 0.7), (tail[-2][1], tail[-2][1].right + 0.7)):
     device.gate_tap(x)
     drop("ibias", x, device.gate_y)
 for index in (4, 8):
