@@ -1,4 +1,4 @@
-# Plot of the drawn gmrc_cell for the documents
+# Plot of the drawn gmrc_cell for the documents, run as: klayout -zz -r layout/plot.py
 import os
 
 import pya
@@ -9,6 +9,7 @@ view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.l
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image("doc/gmrc_cell_layout.png", 900, 900)
+cell = view.active_cellview().cell.dbbox()
+width = 1000
+view.save_image("doc/gmrc_cell_layout.png", width, int(width * cell.height() / cell.width()) + 20)
