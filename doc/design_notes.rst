@@ -252,3 +252,101 @@ Weak test cases
    spans 20 to 1000 GHz and asserts at least three wraps. A synthetic
    sparam set whose largest delay was in code 3 let a range taken from
    code 3 alone pass, so a second set puts it in code 2.
+
+Layout
+------
+
+One gmrc_cell is drawn by ``layout/gmrc_cell.py`` from the kit's KLayout
+PCells (``make layout`` writes build/layout/gmrc_cell.gds, and ``make
+layout-plot`` renders doc/gmrc_cell_layout.png). Device sizes sit in one
+table at the top of the script and follow ip/gmrc_cell.sp. The four
+npn13G2 (Nx=8, the kit's PCell) form one row, mirrored about the cell's
+axis, with the out transistors inside and the thru transistors outside.
+Each side's emitters share one Metal2 strap, and a 1 um Metal2 trunk takes
+it down between the two transistors to the tail. Both collectors of a side
+rise on Metal4 leads of the same length. The thru lead ends on its load
+resistor, and a Metal3 line takes the collector node to the hop capacitor
+(cap_cmim) and the coupling capacitor (cap_rfcmim) at the outer edge. The
+series resistors hang below the coupling capacitors. The base resistors lie
+in one row under the switches, all in the same orientation, above the two
+Metal3 base buses. The tails are ten interleaved segments with a dummy at
+each end, and the bias devices hang in one row below a set of Metal3
+tracks, one a net. VCC and ground are TopMetal1 straps across the top and
+across the tail row.
+
+.. image:: gmrc_cell_layout.png
+
+The cell is 174.4 um by 98.8 um (17,229 um2). It is clean in the kit's DRC
+deck and matches the schematic in LVS (``signoff run
+signoff/gmrc_cell.toml``). Every port and the probed inner nets (ctp, ctn,
+vbr, er, gmain, enb, seln, pdt, pdo, bt, bo) are labelled on metal in the
+top cell.
+
+The wiring capacitance below is from ``signoff extract`` (Magic,
+capacitance only), summed over every coupling of the net.
+
+========== ========== ========== =============================================
+Net        Extracted  To ground  Schematic estimate in ttd_channel
+========== ========== ========== =============================================
+inp, inn   29.0 fF    15.2 fF    5 fF (e1p) or 10 fF (e2p, e3p)
+ctp, ctn   13.6 fF    8.8 fF     none
+cxp, cxn   23.1 fF    17.7 fF    none (the cap_rfcmim model holds the plate)
+thrup      9.5 fF     6.2 fF     part of the next cell's emitter estimate
+outp, outn 4.1 fF     2.1 fF     30 fF on each summing net, for three cells
+========== ========== ========== =============================================
+
+Hop on the extracted cell
+   With the extracted netlist the gmrc bench gives a group-delay
+   variation of 0.36 ps at tt, 1.45 ps at ss_hot, 1.03 ps at ss_cold,
+   0.14 ps at ff_cold and 0.13 ps at ff_hot, against 1.6 ps. The hop itself
+   grows from 3.31 to 4.62 ps at tt and from 3.95 to 5.19 ps at ss_hot
+   (schematic against extracted), and its compression at ss_hot from 0.29
+   to 1.45 ps. Loads added to the schematic one group at a time (gmrc
+   bench, tt) show where it comes from: 24 fF on each emitter adds 0.26 ps,
+   13.6 fF on each thru collector 0.27 ps, and the extracted loads on cxp
+   and thrup 0.53 ps. The hop capacitor and the base resistors should
+   therefore be sized against the extracted cell, not the schematic.
+
+Gates of the kit's MOS PCell
+   The nmos PCell draws separate poly fingers with no gate contact and no
+   source or drain strap, so the script draws a poly bar with contacts
+   above the fingers, a Metal1 source bar below them and a Metal2 drain
+   strap across. The first bar ended at the outer fingers and broke the
+   poly enclosure of the contacts (Cnt.d). It now reaches 0.1 um past them.
+
+Bias ground shorted to ibias
+   LVS first found gnd and ibias shorted. A Metal2 riser from a bias
+   device to the ground track crossed the Metal2 drop from the keep-alive
+   gate to the ibias track. Every connection from the tail row down to the
+   tracks is now on Metal4 and every device riser on Metal2, so the two
+   kinds never meet.
+
+Coupled emitter buses
+   The inp and inn buses ran 0.6 um apart over the 66 um tail row, which
+   gave 6.4 fF between the emitters and 33.4 fF on each. Buses 0.5 um wide
+   with 2.1 um between them, a 1 um trunk and a tighter tail row bring this to
+   2.3 fF and 29.0 fF.
+
+Bent resistors
+   A rhigh drawn by its PCell with three bends (l=37u) was read by LVS as
+   151.5 um long, and an rppd with one bend (l=20u) as 41.2 um, although
+   the extracted netlist carries the PCell's lengths. Every resistor is
+   therefore drawn straight, which makes the two 37 um rhigh pull-ups set
+   the height of the bias row.
+
+Extracted plates of the cap_rfcmim
+   A lone 26 um cap_rfcmim gives 9.1 fF from its bottom plate and 4.2 fF
+   from its top plate to ground as extracted wiring, beside the device
+   whose model already holds its bottom plate and the substrate under it.
+   These loads are in the figures above, so they are probably counted
+   twice. The cell keeps the kit's device, and the question stays open.
+
+Models of the extracted devices
+   The extracted netlist gives every tail finger (sixty of w=3u l=0.25u)
+   and the keep-alive devices ``sg13_lv_nmos`` with ``rfmode=1``, as the
+   schematic does, and the switches and inverters of the control the
+   quasi-static model.
+   The mirror diode Md gets ``rfmode=1`` too, although its schematic line
+   has none. The four dummy fingers appear with every terminal on gnd. The
+   coupling capacitors come out as ``cap_rfcmim`` (w=l=26u, wfeed=2u) and
+   the hop, bypass and replica capacitors as ``cap_cmim``.
