@@ -262,7 +262,7 @@ layout-plot`` renders doc/gmrc_cell_layout.png). Device sizes sit in one
 table at the top of the script and follow ip/gmrc_cell.sp. The four
 npn13G2 (Nx=8, the kit's PCell) form one row, mirrored about the cell's
 axis, with the out transistors inside and the thru transistors outside.
-Each side's emitters share one Metal2 strap, and a 1 um Metal2 trunk takes
+Each side's emitters share one Metal2 strap, and a 3 um Metal2 trunk takes
 it down between the two transistors to the tail. Both collectors of a side
 rise on Metal4 leads of the same length. The thru lead ends on its load
 resistor, and a Metal3 line takes the collector node to the hop capacitor
@@ -288,20 +288,20 @@ capacitance only), summed over every coupling of the net.
 ========== ========== ========== =============================================
 Net        Extracted  To ground  Schematic estimate in ttd_channel
 ========== ========== ========== =============================================
-inp, inn   29.0 fF    15.2 fF    5 fF (e1p) or 10 fF (e2p, e3p)
-ctp, ctn   13.6 fF    8.8 fF     none
+inp, inn   29.9 fF    15.5 fF    5 fF (e1p) or 10 fF (e2p, e3p)
+ctp, ctn   14.1 fF    9.4 fF     none
 cxp, cxn   23.1 fF    17.7 fF    none (the cap_rfcmim model holds the plate)
 thrup      9.5 fF     6.2 fF     part of the next cell's emitter estimate
-outp, outn 4.1 fF     2.1 fF     30 fF on each summing net, for three cells
+outp, outn 4.0 fF     2.2 fF     30 fF on each summing net, for three cells
 ========== ========== ========== =============================================
 
 Hop on the extracted cell
    With the extracted netlist the gmrc bench gives a group-delay
-   variation of 0.36 ps at tt, 1.45 ps at ss_hot, 1.03 ps at ss_cold,
-   0.14 ps at ff_cold and 0.13 ps at ff_hot, against 1.6 ps. The hop itself
-   grows from 3.31 to 4.62 ps at tt and from 3.95 to 5.19 ps at ss_hot
+   variation of 0.38 ps at tt, 1.48 ps at ss_hot, 1.06 ps at ss_cold,
+   0.14 ps at ff_cold and 0.12 ps at ff_hot, against 1.6 ps. The hop itself
+   grows from 3.31 to 4.64 ps at tt and from 3.95 to 5.20 ps at ss_hot
    (schematic against extracted), and its compression at ss_hot from 0.29
-   to 1.45 ps. Loads added to the schematic one group at a time (gmrc
+   to 1.48 ps. Loads added to the schematic one group at a time (gmrc
    bench, tt) show where it comes from: 24 fF on each emitter adds 0.26 ps,
    13.6 fF on each thru collector 0.27 ps, and the extracted loads on cxp
    and thrup 0.53 ps. The hop capacitor and the base resistors should
@@ -324,8 +324,19 @@ Bias ground shorted to ibias
 Coupled emitter buses
    The inp and inn buses ran 0.6 um apart over the 66 um tail row, which
    gave 6.4 fF between the emitters and 33.4 fF on each. Buses 0.5 um wide
-   with 2.1 um between them, a 1 um trunk and a tighter tail row bring this to
-   2.3 fF and 29.0 fF.
+   with 2.1 um between them and a tighter tail row bring this to 2.3 fF and
+   29.0 fF (with a 1 um trunk).
+
+Wider collector and emitter paths
+   Each switch carries up to 5.7 mA at 105 C. Collector leads and emitter
+   wiring 2 um wide, with 12 vias in every collector stack, took the
+   variation at ss_hot from 1.45 to 1.57 ps (gmrc bench, extracted), and
+   most of the rise came from the collector stacks sitting 0.27 um above
+   the emitter strap on Metal2. The stacks now sit 1 um higher on a Metal1
+   extension of the collector bar, the trunk is 3 um wide and the leads and
+   buses stay narrow, which gives 1.48 ps. The current density in the 1 um
+   Metal4 leads and the 0.5 um Metal3 emitter buses has not been checked
+   against the kit's limits, and it must be before tape-out.
 
 Bent resistors
    A rhigh drawn by its PCell with three bends (l=37u) was read by LVS as

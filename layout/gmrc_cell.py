@@ -229,9 +229,11 @@ for side, sign in SIDES:
         max(thru.emitter[2], out.emitter[2]), thru.emitter[3])
     for device in (thru, out):
         x, y = centre(device.collector)
-        via(x, y, "Metal1", "Metal4", columns=6)
+        y += 1.0
+        box("Metal1", x - 2.9, device.collector[1], x + 2.9, y + 0.2)
+        via(x, y, "Metal1", "Metal4", columns=12)
         vwire("Metal4", x, y, lead_top, 1.0)
-        via(x, lead_top, "Metal1", "Metal4", columns=6)
+    via(centre(thru.collector)[0], lead_top, "Metal1", "Metal4", columns=12)
     label("Metal4", "out" + side, centre(out.collector)[0], lead_top)
 
 # Base resistors, one under each switch, all in the same orientation
@@ -280,8 +282,8 @@ for side, sign in SIDES:
     thru, out = switch["t" + side], switch["o" + side]
     trunk[side] = (thru.bbox()[2] + out.bbox()[0]) / 2 if sign < 0 else (thru.bbox()[0] + out.bbox()[2]) / 2
     y = emitter_bus[side]
-    box("Metal2", trunk[side] - 0.5, y - 0.25, trunk[side] + 0.5, 0)
-    via(trunk[side], y, "Metal2", "Metal3", columns=2)
+    box("Metal2", trunk[side] - 1.5, y - 0.25, trunk[side] + 1.5, 0)
+    via(trunk[side], y, "Metal2", "Metal3", columns=5)
     label("Metal2", "in" + side, trunk[side], -2.5)
 for y in emitter_bus.values():
     hwire("Metal3", min(tail_left, trunk["p"]), max(tail_right, trunk["n"]), y, 0.5)
@@ -289,8 +291,8 @@ for kind, device in zip(order, tail):
     if kind != "dummy":
         y = emitter_bus[kind[1]]
         via(device.drain_x, device.drain_y, "Metal2", "Metal4")
-        vwire("Metal4", device.drain_x, device.drain_y, y, 0.4)
-        via(device.drain_x, y, "Metal3", "Metal4", columns=2)
+        vwire("Metal4", device.drain_x, device.drain_y, y, 0.6)
+        via(device.drain_x, y, "Metal3", "Metal4", columns=2, rows=2)
 
 # gate line and the ground bar on its substrate tap
 hwire("Metal1", tail[2].left, tail[-3].right, tail[2].gate_y, 0.26)
@@ -378,10 +380,10 @@ def stub(net, x, y, metal="Metal1"):
     reach[net].append(x)
 
 
-def drop(net, x, y, metal="Metal1"):
+def drop(net, x, y, metal="Metal1", width=0.6):
     if metal != "Metal4":
         via(x, y, *sorted((metal, "Metal4"), key=METALS.index))
-    vwire("Metal4", x, y, track[net], 0.6)
+    vwire("Metal4", x, y, track[net], width)
     via(x, track[net], "Metal3", "Metal4")
     reach[net].append(x)
 
@@ -482,7 +484,7 @@ for net, sign in (("bt", -1), ("bo", 1)):
 # Tail gates, keep-alive gates and ground from the tracks
 for device, x in ((tail[1], tail[1].left - 0.7), (tail[-2], tail[-2].right + 0.7)):
     device.gate_tap(x)
-    drop("ibias", x, device.gate_y, "Metal2")
+    drop("ibias", x, device.gate_y, "Metal2", width=0.4)
 for index in (4, 8):
     drop("gmain", (tail[index].right + tail[index + 1].left) / 2, tail[2].gate_y)
 for index in (1, 2, 10, 11):
