@@ -328,11 +328,11 @@ Coupled emitter buses
    29.0 fF (with a 1 um trunk).
 
 Wider collector and emitter paths
-   Each switch carries up to 5.7 mA at 105 C. Collector leads and emitter
-   wiring 2 um wide, with 12 vias in every collector stack, took the
-   variation at ss_hot from 1.45 to 1.57 ps (gmrc bench, extracted), and
-   most of the rise came from the collector stacks sitting 0.27 um above
-   the emitter strap on Metal2. The stacks now sit 1 um higher on a Metal1
+   Each switch carries up to 5.7 mA at 105 C. Collector leads 2 um wide,
+   emitter buses 1 um wide, a 3 um trunk and 12 vias in every collector
+   stack took the variation at ss_hot from 1.45 to 1.57 ps (gmrc bench,
+   extracted), and most of the rise came from the collector stacks sitting
+   0.27 um above the emitter strap on Metal2. The stacks now sit 1 um higher on a Metal1
    extension of the collector bar, the trunk is 3 um wide and the leads and
    buses stay narrow, which gives 1.48 ps. The current density in the 1 um
    Metal4 leads and the 0.5 um Metal3 emitter buses has not been checked
@@ -356,8 +356,7 @@ Models of the extracted devices
    The extracted netlist gives every tail finger (sixty of w=3u l=0.25u)
    and the keep-alive devices ``sg13_lv_nmos`` with ``rfmode=1``, as the
    schematic does, and the switches and inverters of the control the
-   quasi-static model.
-   The mirror diode Md gets ``rfmode=1`` too, although its schematic line
-   has none. The four dummy fingers appear with every terminal on gnd. The
+   quasi-static model. The mirror diode Md gets ``rfmode=1`` too, although
+   its schematic line has none. The four dummy fingers appear with every terminal on gnd. The
    coupling capacitors come out as ``cap_rfcmim`` (w=l=26u, wfeed=2u) and
    the hop, bypass and replica capacitors as ``cap_cmim``.
