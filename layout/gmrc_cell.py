@@ -257,6 +257,7 @@ for net, y in bus.items():
 # Segments of the two tails alternate, the keep-alive devices sit inside
 # the dummies, and each tail's drains meet on its own Metal3 bus.
 tail_y = -16.6
+assert SIZES["tail"]["ng"] % TAIL_SEGMENTS == 0, "tail fingers must split evenly into segments"
 finger = microns(SIZES["tail"]["w"]) / SIZES["tail"]["ng"]
 fingers = SIZES["tail"]["ng"] // TAIL_SEGMENTS
 kinds = {
