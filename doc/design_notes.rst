@@ -339,11 +339,12 @@ Wider collector and emitter paths
    against the kit's limits, and it must be before tape-out.
 
 Bent resistors
-   A rhigh drawn by its PCell with three bends (l=37u) was read by LVS as
-   151.5 um long, and an rppd with one bend (l=20u) as 41.2 um, although
-   the extracted netlist carries the PCell's lengths. Every resistor is
-   therefore drawn straight, which makes the two 37 um rhigh pull-ups set
-   the height of the bias row.
+   A rhigh drawn by its PCell with three bends and l=37u was read by LVS as
+   151.5 um long, and an rppd with one bend and l=20u as 41.2 um. The kit
+   takes l as the length of one leg (its model uses (b+1) l plus the
+   corners), so a bent resistor needs its bends and leg length in the
+   schematic too. Every resistor is drawn straight instead, and the two
+   37 um rhigh pull-ups set the height of the bias row.
 
 Extracted plates of the cap_rfcmim
    A lone 26 um cap_rfcmim gives 9.1 fF from its bottom plate and 4.2 fF
