@@ -49,18 +49,32 @@ XCr vbr gnd cap_cmim w=10u l=10u           ; 150 fF replica decoupling
 * base feeds and lowering
 XRbt vbr bt gnd rppd w=1u l=5.5u           ; 1.5 kohm
 XRbo vbr bo gnd rppd w=1u l=5.5u
-XCbt bt gnd cap_cmim w=25u l=25u           ; 0.94 pF common-mode bypass
-XCbo bo gnd cap_cmim w=25u l=25u
-XRpt bt pdt gnd rppd w=1u l=13u            ; 3.4 kohm, lowers a base by about 0.35 V
-XRpo bo pdo gnd rppd w=1u l=13u
-XMlt pdt seln gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u         ; switch well below 3.4 kohm
+XCbt bt gnd cap_cmim w=10u l=10u           ; 0.15 pF common-mode bypass, 0.23 ns rise
+XCbo bo gnd cap_cmim w=10u l=10u
+XRpt bt ct gnd rppd w=1u l=12u             ; 3.1 kohm with the cascode lowers a base by about 0.35 V
+XRpo bo co gnd rppd w=1u l=12u
+XMct ct vbr pdt gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=34u pd=34u     ; cascode, holds the lv switch drain under 0.9 V
+XMco co go pdo gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
+XMlt pdt seln gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u         ; switch well below 3.1 kohm
 XMlo pdo sel_thru gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* switching order
+* The lowering of a base starts only after the other base has risen, so the
+* emitters never follow two lowered bases down.
+XRgo sel_thru go gnd rhigh w=0.5u l=5u     ; 13.6 kohm, delays the out base lowering by about 0.5 ns
+XCgo go gnd cap_cmim w=4u l=4u             ; 24 fF beside the cascode gate
 
 * control inverters
 * Logic at 0 V must select the out collector and power the tail down, so the
-* thru base and the tail switch take inverted copies made here.
-XRsi vbr seln gnd rhigh w=0.5u l=37u       ; 100 kohm pull-up below 1.3 V
+* thru base and the tail switch take inverted copies made here. Their high
+* level is a divided vbr, because vbr reaches 1.44 V at ff_cold while both
+* bases are up during a code change.
+XRsi vbr seln gnd rhigh w=0.5u l=37u       ; 100 kohm pull-up
+XRsd seln gnd gnd rhigh w=0.5u l=210u      ; 571 kohm, high level 0.85 of vbr
+XCs seln gnd cap_cmim w=3u l=3u            ; 13 fF, filters the logic edge and delays the thru base lowering
 XMsi seln sel_thru gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u    ; 12 uA inverter, a few fF on the logic
 XRei vbr enb gnd rhigh w=0.5u l=37u
+XRed enb gnd gnd rhigh w=0.5u l=210u
+XCe enb gnd cap_cmim w=3u l=3u
 XMei enb en gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends gmrc_cell
