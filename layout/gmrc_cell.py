@@ -21,12 +21,20 @@ SIZES = {
     "replica_emitter": {"w": "2u", "l": "11u"},         # XRre
     "replica_cap": {"w": "10u", "l": "10u"},            # XCr
     "base_feed": {"w": "1u", "l": "5.5u"},              # XRbt XRbo
-    "base_bypass": {"w": "25u", "l": "25u"},            # XCbt XCbo
-    "lowering": {"w": "1u", "l": "13u"},                # XRpt XRpo
+    "base_bypass": {"w": "10u", "l": "10u"},            # XCbt XCbo
+    "lowering": {"w": "1u", "l": "12u"},                # XRpt XRpo
+    "cascode": {"w": "16u", "l": "0.45u", "ng": 4},     # XMct XMco, sg13_hv_nmos
     "lowering_switch": {"w": "2u", "l": "0.13u", "ng": 1},  # XMlt XMlo
+    "delay": {"w": "0.5u", "l": "5u"},                  # XRgo, rhigh
+    "delay_cap": {"w": "4u", "l": "4u"},                # XCgo
     "pull_up": {"w": "0.5u", "l": "37u"},               # XRsi XRei, rhigh
+    "pull_down": {"w": "0.5u", "l": "210u"},            # XRsd XRed, rhigh
+    "filter": {"w": "3u", "l": "3u"},                   # XCs XCe
     "inverter": {"w": "1u", "l": "0.13u", "ng": 1},     # XMsi XMei
 }
+
+# Longest straight resistor; a longer one is drawn as segments in series
+LONGEST = 37.0
 
 # Each tail is drawn as this many segments, interleaved with the other side's
 TAIL_SEGMENTS = 5
@@ -164,8 +172,8 @@ class Capacitor(Device):
 # poly bar with contacts above its fingers, a Metal1 source bar below, and
 # a Metal2 drain strap across the middle. Even strips are sources.
 class Mos(Device):
-    def __init__(self, params, x, y, dummy=False):
-        Device.__init__(self, "nmos", params, x, y)
+    def __init__(self, params, x, y, dummy=False, kind="nmos"):
+        Device.__init__(self, kind, params, x, y)
         strips = [s for s in self.shapes("Metal1") if s[3] - s[1] > 0.5]
         fingers = self.shapes("GatPoly")
         bottom, top_edge = strips[0][1], strips[0][3]
@@ -368,7 +376,7 @@ for side, sign in SIDES:
 # Bias tracks below the tail row, one Metal3 track a net
 # Device terminals rise to the tracks on Metal2, and the tail row and the
 # capacitors drop to them on Metal4, so the two never meet.
-nets = ["gnd", "gmain", "ibias", "vbr", "seln", "enb", "bt", "bo", "pdt", "pdo", "sel_thru", "en", "er"]
+nets = ["gnd", "gmain", "ibias", "vbr", "seln", "enb", "bt", "bo", "ct", "co", "go", "pdt", "pdo", "sel_thru", "en", "er"]
 track = {net: ground_bar[1] - 2.0 - 1.2 * index for index, net in enumerate(nets)}
 reach = {net: [] for net in nets}
 
@@ -392,10 +400,13 @@ def drop(net, x, y, metal="Metal1", width=0.6):
 # bias devices in one row, hanging from a common top edge
 row_top = track[nets[-1]] - 1.5
 row = [
-    ("rppd", "lowering", {"top": "pdt", "bottom": "bt"}),
+    ("rppd", "lowering", {"top": "ct", "bottom": "bt"}),
+    ("nmosHV", "cascode", {"d": "ct", "g": "vbr", "s": "pdt"}),
     ("nmos", "lowering_switch", {"d": "pdt", "g": "seln", "s": "gnd"}),
     ("rppd", "base_feed", {"top": "vbr", "bottom": "bt"}),
     ("rhigh", "pull_up", {"top": "seln", "bottom": "vbr"}),
+    ("rhigh", "pull_down", {"top": "seln", "bottom": "gnd"}),
+    ("cmim", "filter", {"top": "seln", "bottom": "gnd"}),
     ("nmos", "inverter", {"d": "seln", "g": "sel_thru", "s": "gnd"}),
     ("nmos", "diode", {"d": "ibias", "g": "ibias", "s": "gnd"}),
     ("rppd", "gate_isolation", {"top": "gmain", "bottom": "ibias"}),
@@ -404,15 +415,35 @@ row = [
     ("rppd", "replica_emitter", {"top": "er", "bottom": "gnd"}),
     ("nmos", "power_down", {"d": "gmain", "g": "enb", "s": "gnd"}),
     ("nmos", "inverter", {"d": "enb", "g": "en", "s": "gnd"}),
+    ("cmim", "filter", {"top": "enb", "bottom": "gnd"}),
+    ("rhigh", "pull_down", {"top": "enb", "bottom": "gnd"}),
     ("rhigh", "pull_up", {"top": "enb", "bottom": "vbr"}),
     ("rppd", "base_feed", {"top": "vbr", "bottom": "bo"}),
+    ("rhigh", "delay", {"top": "go", "bottom": "sel_thru"}),
+    ("cmim", "delay_cap", {"top": "go", "bottom": "gnd"}),
     ("nmos", "lowering_switch", {"d": "pdo", "g": "sel_thru", "s": "gnd"}),
-    ("rppd", "lowering", {"top": "pdo", "bottom": "bo"}),
+    ("nmosHV", "cascode", {"d": "co", "g": "go", "s": "pdo"}),
+    ("rppd", "lowering", {"top": "co", "bottom": "bo"}),
 ]
+
+
+def segments(kind, size):
+    # odd counts keep one end at the top and the other at the bottom
+    length = microns(SIZES[size]["l"])
+    count = 1
+    while length / count > LONGEST:
+        count += 2
+    return count, dict(SIZES[size], l="%gu" % (length / count))
+
+
 spans = []
 for kind, size, _ in row:
     if kind == "axis":
         spans.append(4.0)
+    elif kind in ("rppd", "rhigh"):
+        count, params = segments(kind, size)
+        b = kit_bbox(kind, params)
+        spans.append(count * (b[2] - b[0]) + (count - 1) * 1.1 + 1.6)
     else:
         b = kit_bbox(kind, SIZES[size])
         spans.append(b[2] - b[0] + (0.0 if kind == "npn13G2" else 1.6))
@@ -421,19 +452,38 @@ x = -sum(spans[:axis]) - spans[axis] / 2 - 1.2 * axis
 row_left = x
 for (kind, size, pins), span in zip(row, spans):
     if kind in ("rppd", "rhigh"):
-        resistor = Resistor(kind, SIZES[size], x + 0.8, row_top - microns(SIZES[size]["l"]) - 0.43)
-        stub(pins["top"], centre(resistor.top)[0], centre(resistor.top)[1])
-        side_x = resistor.bbox()[2] + 0.5
-        box("Metal1", resistor.bottom[0], resistor.bottom[1], side_x, resistor.bottom[3])
-        stub(pins["bottom"], side_x, centre(resistor.bottom)[1])
-    elif kind == "nmos":
-        height = kit_bbox("nmos", SIZES[size])[3] - 0.18
-        device = Mos(SIZES[size], x + 0.8, row_top - 0.6 - height)
+        count, params = segments(kind, size)
+        pitch = kit_bbox(kind, params)[2] - kit_bbox(kind, params)[0] + 1.1
+        parts = [Resistor(kind, params, x + 0.8 + index * pitch, row_top - microns(params["l"]) - 0.43)
+                 for index in range(count)]
+        for index in range(count - 1):
+            ends = (parts[index].top, parts[index + 1].top) if index % 2 == 0 else \
+                (parts[index].bottom, parts[index + 1].bottom)
+            box("Metal1", ends[0][0], ends[0][1], ends[1][2], ends[1][3])
+        stub(pins["top"], centre(parts[-1].top)[0], centre(parts[-1].top)[1])
+        end = parts[0].bottom
+        side_x = parts[0].bbox()[2] + 0.5 if count == 1 else parts[0].bbox()[0] - 0.4
+        box("Metal1", min(end[0], side_x), end[1], max(end[2], side_x), end[3])
+        stub(pins["bottom"], side_x, centre(end)[1])
+    elif kind in ("nmos", "nmosHV"):
+        height = kit_bbox(kind, SIZES[size])[3] - 0.18
+        device = Mos(SIZES[size], x + 0.8, row_top - 0.6 - height, kind=kind)
         device.gate_tap(device.left - 0.6)
         stub(pins["g"], device.left - 0.6, device.gate_y)
         stub(pins["d"], device.drain_x, device.drain_y, "Metal2")
         device.source_tap(device.right + 0.6)
         stub(pins["s"], device.right + 0.6, device.source_y)
+    elif kind == "cmim":
+        width = microns(SIZES[size]["w"])
+        cap = Capacitor(SIZES[size], x + 1.4, row_top - 2.0 - width)
+        cap_x, tab_y = centre(cap.plate)[0], cap.bottom[3] + 0.75
+        box("TopMetal1", cap_x - 0.82, cap.plate[3] - 0.5, cap_x + 0.82, tab_y)
+        via(cap_x, tab_y, "Metal2", "TopMetal1")
+        stub(pins["top"], cap_x, tab_y, "Metal2")
+        side_x, side_y = cap.bottom[2] + 0.5, centre(cap.bottom)[1]
+        box("Metal5", cap.bottom[2] - 0.5, side_y - 0.4, side_x, side_y + 0.4)
+        via(side_x, side_y, "Metal2", "Metal5")
+        stub(pins["bottom"], side_x, side_y, "Metal2")
     elif kind == "npn13G2":
         b = kit_bbox(kind, SIZES[size])
         replica = Bipolar(SIZES[size], x - b[0], row_top - b[3])
@@ -448,6 +498,11 @@ for (kind, size, pins), span in zip(row, spans):
         replica_bottom = replica.bbox()[1]
     x += span + 1.2
 row_right = x - 1.2
+
+# substrate tie along the row, so no device sits more than 20 um from one
+tie = kit_cell("ptap1", {"w": "%.2fu" % (row_right - row_left), "l": "0.78u"})
+top.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(um(row_left), um(row_top + 0.6))))
+stub("gnd", 1.0, row_top + 0.99)
 
 # Replica decoupling under the axis, fed by the replica node from above
 width = microns(SIZES["replica_cap"]["w"])
