@@ -276,10 +276,10 @@ across the tail row.
 
 .. image:: gmrc_cell_layout.png
 
-The cell is 174.4 um by 98.8 um (17,229 um2). It is clean in the kit's DRC
+The cell is 175.2 um by 102.4 um (17,937 um2). It is clean in the kit's DRC
 deck and matches the schematic in LVS (``signoff run
 signoff/gmrc_cell.toml``). Every port and the probed inner nets (ctp, ctn,
-vbr, er, gmain, enb, seln, pdt, pdo, bt, bo) are labelled on metal in the
+vbr, er, gmain, enb, seln, pdt, pdo, ct, co, go, bt, bo) are labelled on metal in the
 top cell.
 
 The wiring capacitance below is from ``signoff extract`` (Magic,
@@ -289,20 +289,21 @@ capacitance only), summed over every coupling of the net.
 Net        Extracted  To ground  Schematic estimate in ttd_channel
 ========== ========== ========== =============================================
 inp, inn   29.9 fF    15.5 fF    5 fF (e1p) or 10 fF (e2p, e3p)
-ctp, ctn   14.1 fF    9.4 fF     none
-cxp, cxn   23.1 fF    17.7 fF    none (the cap_rfcmim model holds the plate)
+ctp, ctn   14.2 fF    9.3 fF     none
+cxp, cxn   23.9 fF    17.4 fF    none (the cap_rfcmim model holds the plate)
 thrup      9.5 fF     6.2 fF     part of the next cell's emitter estimate
 outp, outn 4.0 fF     2.2 fF     30 fF on each summing net, for three cells
 ========== ========== ========== =============================================
 
 Hop on the extracted cell
    With the extracted netlist the gmrc bench gives a group-delay
-   variation of 0.38 ps at tt, 1.48 ps at ss_hot, 1.06 ps at ss_cold,
-   0.14 ps at ff_cold and 0.12 ps at ff_hot, against 1.6 ps. The hop itself
-   grows from 3.31 to 4.64 ps at tt and from 3.95 to 5.20 ps at ss_hot
-   (schematic against extracted), and its compression at ss_hot from 0.29
-   to 1.48 ps. Loads added to the schematic one group at a time (gmrc
-   bench, tt) show where it comes from: 24 fF on each emitter adds 0.26 ps,
+   variation of 0.39 ps at tt, 1.46 ps at ss_hot, 1.07 ps at ss_cold,
+   0.13 ps at ff_cold and 0.12 ps at ff_hot, against 1.6 ps. The hop itself
+   grows from 3.32 to 4.66 ps at tt and from 3.96 to 5.21 ps at ss_hot
+   (schematic against extracted), and its compression at ss_hot from 0.28
+   to 1.46 ps. Loads added to the schematic one group at a time (gmrc
+   bench, tt, before the base switching was reworked) show where it comes
+   from: 24 fF on each emitter adds 0.26 ps,
    13.6 fF on each thru collector 0.27 ps, and the extracted loads on cxp
    and thrup 0.53 ps. The hop capacitor and the base resistors should
    therefore be sized against the extracted cell, not the schematic.
@@ -345,6 +346,24 @@ Bent resistors
    corners), so a bent resistor needs its bends and leg length in the
    schematic too. Every resistor is drawn straight instead, and the two
    37 um rhigh pull-ups set the height of the bias row.
+
+Long resistors as segments
+   The 210 um rhigh pull-downs of the select and enable nodes are drawn as
+   seven straight 30 um segments in series, which LVS merges. The model
+   adds about 160 ohm at each end of a segment, so the twelve extra ends
+   add 1.9 kohm to 571 kohm (0.3%).
+
+Latch-up ties in the bias row
+   With the cascodes, delay and filter capacitors the bias row grew to
+   about 160 um, and the DRC deck reported n+ active more than 20 um from
+   a p-well tie (LU.b) at both ends of the row. A substrate tie now runs
+   along the top of the row on ground.
+
+Small capacitor plates
+   The cmim PCell insets the TopMetal1 plate of a small capacitor (0.11 um
+   at 4 um, 0.24 um at 3 um), so a tab measured from that plate put the via
+   stack's Metal5 pad 0.15 um from the bottom plate (M5.b). Tabs are now
+   placed from the bottom plate's edge.
 
 Extracted plates of the cap_rfcmim
    A lone 26 um cap_rfcmim gives 9.1 fF from its bottom plate and 4.2 fF
