@@ -355,7 +355,7 @@ Long resistors as segments
 
 Latch-up ties in the bias row
    With the cascodes, delay and filter capacitors the bias row grew to
-   about 160 um, and the DRC deck reported n+ active more than 20 um from
+   about 140 um, and the DRC deck reported n+ active more than 20 um from
    a p-well tie (LU.b) at both ends of the row. A substrate tie now runs
    along the top of the row on ground.
 
