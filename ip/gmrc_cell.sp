@@ -20,14 +20,16 @@ XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.35 V drop at 4.5 mA
 XRln vcc ctn gnd rppd w=10u l=3u
 
 * delay capacitance
-XCdp ctp gnd cap_cmim w=4.6u l=4.6u        ; 32 fF sets R'C', bottom plate on ground
-XCdn ctn gnd cap_cmim w=4.6u l=4.6u
+XCdp ctp gnd cap_cmim w=3.4u l=3.4u        ; 18 fF sets R'C', bottom plate on ground
+XCdn ctn gnd cap_cmim w=3.4u l=3.4u
 
 * coupling to the next cell
 * cap_rfcmim carries the bottom plate and the substrate under it. The bottom
-* plate faces the series resistor, the low-impedance side.
-XCcp ctp cxp gnd cap_rfcmim w=26u l=26u    ; 1 pF
-XCcn ctn cxn gnd cap_rfcmim w=26u l=26u
+* plate faces the series resistor, the low-impedance side. The long narrow
+* plate gives about 35 pH in series, which has no process corner and so
+* takes a share of the hop that the resistor and HBT corners do not move.
+XCcp ctp cxp gnd cap_rfcmim w=7u l=75u     ; 0.79 pF
+XCcn ctn cxn gnd cap_rfcmim w=7u l=75u
 XRsp cxp thrup gnd rppd w=49u l=0.5u       ; 4 ohm, damps the hop's pole pair
 XRsn cxn thrun gnd rppd w=49u l=0.5u
 
@@ -67,7 +69,7 @@ XCgo go gnd cap_cmim w=4u l=4u             ; 24 fF beside the cascode gate
 * control inverters
 * Logic at 0 V must select the out collector and power the tail down, so the
 * thru base and the tail switch take inverted copies made here. Their high
-* level is a divided vbr, because vbr reaches 1.44 V at ff_cold while both
+* level is a divided vbr, because vbr reaches 1.43 V at ff_cold while both
 * bases are up during a code change.
 XRsi vbr seln gnd rhigh w=0.5u l=37u       ; 100 kohm pull-up
 XRsd seln gnd gnd rhigh w=0.5u l=210u      ; 571 kohm, high level 0.85 of vbr
