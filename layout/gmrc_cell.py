@@ -8,8 +8,8 @@ SIZES = {
     "switch": {"Nx": 8},                                # XQtp XQop XQtn XQon
     "base": {"w": "8.3u", "l": "0.5u"},                 # XRBtp XRBtn XRBop XRBon
     "load": {"w": "10u", "l": "3u"},                    # XRlp XRln
-    "hop": {"w": "4.6u", "l": "4.6u"},                  # XCdp XCdn, cap_cmim
-    "coupling": {"w": "26u", "l": "26u"},               # XCcp XCcn, cap_rfcmim
+    "hop": {"w": "3.4u", "l": "3.4u"},                  # XCdp XCdn, cap_cmim
+    "coupling": {"w": "7u", "l": "75u"},                # XCcp XCcn, cap_rfcmim
     "series": {"w": "49u", "l": "0.5u"},                # XRsp XRsn
     "diode": {"w": "4u", "l": "0.25u", "ng": 2},        # XMd
     "gate_isolation": {"w": "0.5u", "l": "20u"},        # XRg
@@ -362,16 +362,18 @@ for side, sign in SIDES:
     hwire("Metal3", ground_x, bar_x, bar_y, 0.6)
     via(bar_x, bar_y, "Metal1", "Metal3")
 
-    # bottom plate tab to the series resistor
+    # bottom plate tab down to the series resistor, which starts at the cell's edge
     tab = coupling.shapes("Metal5", 2)[0]
-    middle = (ring[0] + ring[2]) / 2
-    series = Resistor("rppd", SIZES["series"], middle - microns(SIZES["series"]["w"]) / 2, ring[1] - 2.8)
+    series_width = microns(SIZES["series"]["w"])
+    edge = ring[0] if sign < 0 else ring[2]
+    series = Resistor("rppd", SIZES["series"], edge if sign < 0 else edge - series_width, ring[1] - 2.8)
     series_y = centre(series.top)[1]
+    landing = edge - sign * 3.2
     box("Metal5", tab[0], series_y, tab[2], tab[3])
-    hwire("Metal5", centre(tab)[0], middle, series_y, 0.6)
-    via(middle, series_y, "Metal1", "Metal5", columns=12)
+    hwire("Metal5", centre(tab)[0], landing, series_y, 0.6)
+    via(landing, series_y, "Metal1", "Metal5", columns=12)
     label("Metal5", "cx" + side, centre(tab)[0], series_y)
-    label("Metal1", "thru" + side, middle, centre(series.bottom)[1])
+    label("Metal1", "thru" + side, centre(series.bottom)[0], centre(series.bottom)[1])
 
 # Bias tracks below the tail row, one Metal3 track a net
 # Device terminals rise to the tracks on Metal2, and the tail row and the
