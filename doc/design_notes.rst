@@ -266,8 +266,9 @@ Each side's emitters share one Metal2 strap, and a 3 um Metal2 trunk takes
 it down between the two transistors to the tail. Both collectors of a side
 rise on Metal4 leads of the same length. The thru lead ends on its load
 resistor, and a Metal3 line takes the collector node to the hop capacitor
-(cap_cmim) and the coupling capacitor (cap_rfcmim) at the outer edge. The
-series resistors hang below the coupling capacitors. The base resistors lie
+(cap_cmim) and to the coupling capacitor (cap_rfcmim), which lies along the
+outer edge with its top-plate feed toward the collector. The series
+resistors sit under the bottom-plate feeds at the cell's edges. The base resistors lie
 in one row under the switches, all in the same orientation, above the two
 Metal3 base buses. The tails are ten interleaved segments with a dummy at
 each end, and the bias devices hang in one row below a set of Metal3
@@ -276,7 +277,7 @@ across the tail row.
 
 .. image:: gmrc_cell_layout.png
 
-The cell is 175.2 um by 102.4 um (17,937 um2). It is clean in the kit's DRC
+The cell is 260.7 um by 96.0 um (25,034 um2). It is clean in the kit's DRC
 deck and matches the schematic in LVS (``signoff run
 signoff/gmrc_cell.toml``). Every port and the probed inner nets (ctp, ctn,
 vbr, er, gmain, enb, seln, pdt, pdo, ct, co, go, bt, bo) are labelled on metal in the
@@ -289,21 +290,21 @@ capacitance only), summed over every coupling of the net.
 Net        Extracted  To ground  Schematic estimate in ttd_channel
 ========== ========== ========== =============================================
 inp, inn   29.9 fF    15.5 fF    5 fF (e1p) or 10 fF (e2p, e3p)
-ctp, ctn   14.2 fF    9.3 fF     none
-cxp, cxn   23.9 fF    17.4 fF    none (the cap_rfcmim model holds the plate)
-thrup      9.5 fF     6.2 fF     part of the next cell's emitter estimate
+ctp, ctn   17.3 fF    11.7 fF    none
+cxp, cxn   24.3 fF    18.0 fF    none (the cap_rfcmim model holds the plate)
+thrup      9.3 fF     6.0 fF     part of the next cell's emitter estimate
 outp, outn 4.0 fF     2.2 fF     30 fF on each summing net, for three cells
 ========== ========== ========== =============================================
 
 Hop on the extracted cell
    With the extracted netlist the gmrc bench gives a group-delay
-   variation of 0.39 ps at tt, 1.46 ps at ss_hot, 1.07 ps at ss_cold,
-   0.13 ps at ff_cold and 0.12 ps at ff_hot, against 1.6 ps. The hop itself
-   grows from 3.32 to 4.66 ps at tt and from 3.96 to 5.21 ps at ss_hot
-   (schematic against extracted), and its compression at ss_hot from 0.28
-   to 1.46 ps. Loads added to the schematic one group at a time (gmrc
-   bench, tt, before the base switching was reworked) show where it comes
-   from: 24 fF on each emitter adds 0.26 ps,
+   variation of 0.33 ps at tt, 1.33 ps at ss_hot, 0.93 ps at ss_cold,
+   0.14 ps at ff_cold and 0.10 ps at ff_hot, against 1.6 ps. The hop itself
+   grows from 3.33 to 4.54 ps at tt and from 3.93 to 5.12 ps at ss_hot
+   (schematic against extracted), and its compression at ss_hot from 0.26
+   to 1.33 ps. Loads added to the schematic one group at a time (gmrc
+   bench, tt, with the earlier 26 um square coupling capacitor) show where
+   it comes from: 24 fF on each emitter adds 0.26 ps,
    13.6 fF on each thru collector 0.27 ps, and the extracted loads on cxp
    and thrup 0.53 ps. The hop capacitor and the base resistors should
    therefore be sized against the extracted cell, not the schematic.
@@ -366,11 +367,28 @@ Small capacitor plates
    placed from the bottom plate's edge.
 
 Extracted plates of the cap_rfcmim
-   A lone 26 um cap_rfcmim gives 9.1 fF from its bottom plate and 4.2 fF
-   from its top plate to ground as extracted wiring, beside the device
-   whose model already holds its bottom plate and the substrate under it.
-   These loads are in the figures above, so they are probably counted
-   twice. The cell keeps the kit's device, and the question stays open.
+   A lone cap_rfcmim gives extracted wiring beside the device: 9.1 fF from
+   the bottom plate and 4.2 fF from the top plate to ground at 26 um
+   square, and 10.2 fF and 6.4 fF at 7 um by 75 um. The device's model
+   already holds its bottom plate and the substrate under it, so these
+   loads, which are in the figures above, are probably counted twice. The
+   cell keeps the kit's device, and the question stays open.
+
+Width and length of the extracted cap_rfcmim
+   The schematic's cap_rfcmim w=7u l=75u is drawn by the PCell 75 um long
+   between its feeds, but the extracted netlist reads it as l=7u w=75u. The
+   model's plate inductance grows with l and l/w, so the plate and feed
+   inductance falls from about 37 pH to about 13 pH. The same swap in the
+   schematic shortens the hop by 0.19 ps at tt (3.33 to 3.14 ps) and at
+   ss_hot (3.93 to 3.75 ps) in the gmrc bench, so the extracted figures
+   above miss that share of the hop. This stays open.
+
+Long coupling capacitor
+   The 7 um by 75 um coupling capacitor does not fit beside the bias row
+   when it stands on end, so it lies along the outer edge of each side,
+   with its top-plate feed next to the collector stack and the series
+   resistor under its bottom-plate feed. The cell grew from 17,937 to
+   25,034 um2.
 
 Models of the extracted devices
    The extracted netlist gives every tail finger (sixty of w=3u l=0.25u)
