@@ -8,12 +8,12 @@ SIZES = {
     "switch": {"Nx": 8},                                # XQtp XQop XQtn XQon
     "base": {"w": "8.3u", "l": "0.5u"},                 # XRBtp XRBtn XRBop XRBon
     "load": {"w": "10u", "l": "3u"},                    # XRlp XRln
-    "hop": {"w": "3.4u", "l": "3.4u"},                  # XCdp XCdn, cap_cmim
+    "hop": {"w": "2.7u", "l": "2.7u"},                  # XCdp XCdn, cap_cmim
     "coupling": {"w": "7u", "l": "75u"},                # XCcp XCcn, cap_rfcmim
     "series": {"w": "49u", "l": "0.5u"},                # XRsp XRsn
     "diode": {"w": "4u", "l": "0.25u", "ng": 2},        # XMd
     "gate_isolation": {"w": "0.5u", "l": "20u"},        # XRg
-    "tail": {"w": "90u", "l": "0.25u", "ng": 30},       # XMtp XMtn
+    "tail": {"w": "90u", "l": "0.25u", "ng": 90},       # XMtp XMtn
     "keep_alive": {"w": "1u", "l": "0.25u", "ng": 1},   # XMkp XMkn
     "power_down": {"w": "1u", "l": "0.13u", "ng": 1},   # XMoff
     "replica_load": {"w": "2u", "l": "8.2u"},           # XRrc
