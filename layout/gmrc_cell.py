@@ -36,8 +36,9 @@ SIZES = {
 # Longest straight resistor; a longer one is drawn as segments in series
 LONGEST = 37.0
 
-# Each tail is drawn as this many segments, interleaved with the other side's
-TAIL_SEGMENTS = 5
+# Each tail is drawn as this many segments, interleaved with the other
+# side's along two rows
+TAIL_SEGMENTS = 6
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -261,10 +262,11 @@ for net, y in bus.items():
     hwire("Metal3", -bus_half, bus_half, y, 0.8)
     label("Metal3", net, 0, y)
 
-# Tail row
-# Segments of the two tails alternate, the keep-alive devices sit inside
-# the dummies, and each tail's drains meet on its own Metal3 bus.
-tail_y = -16.6
+# Tail rows
+# Segments of the two tails alternate along each row and between the two
+# rows, the keep-alive devices sit inside the dummies of the upper row, and
+# each tail's drains rise on Metal4 to its own Metal3 bus above the rows.
+tail_y = (-15.0, -19.2)
 assert SIZES["tail"]["ng"] % TAIL_SEGMENTS == 0, "tail fingers must split evenly into segments"
 finger = microns(SIZES["tail"]["w"]) / SIZES["tail"]["ng"]
 fingers = SIZES["tail"]["ng"] // TAIL_SEGMENTS
@@ -274,15 +276,24 @@ kinds = {
     "kp": SIZES["keep_alive"],
 }
 kinds["tn"], kinds["kn"] = kinds["tp"], kinds["kp"]
-order = ["dummy", "kp"] + ["tp", "tn"] * TAIL_SEGMENTS + ["kn", "dummy"]
+pairs = TAIL_SEGMENTS // 2
+rows = (["dummy", "kp"] + ["tp", "tn"] * pairs + ["kn", "dummy"],
+        ["dummy", "kp"] + ["tn", "tp"] * pairs + ["kn", "dummy"])
 widths = {kind: kit_bbox("nmos", params)[2] - kit_bbox("nmos", params)[0] for kind, params in kinds.items()}
 tail_gap = 1.0
-x = -(sum(widths[kind] for kind in order) + tail_gap * (len(order) - 1)) / 2
-tail = []
-for kind in order:
-    tail.append(Mos(kinds[kind], x, tail_y, dummy=(kind == "dummy")))
+slots = []
+x = -(sum(widths[kind] for kind in rows[0]) + tail_gap * (len(rows[0]) - 1)) / 2
+for kind in rows[0]:
+    slots.append(x)
     x += widths[kind] + tail_gap
-tail_left, tail_right = tail[0].left - 0.5, tail[-1].right + 0.5
+gaps = [slots[index + 1] - tail_gap / 2 for index in range(len(slots) - 1)]
+
+# the keep-alive slots of the lower row stay empty
+tail = []
+for row, y in zip(rows, tail_y):
+    tail.append([Mos(kinds[kind], x, y, dummy=(kind == "dummy")) if kind in ("dummy", "tp", "tn") or y == tail_y[0]
+                 else None for kind, x in zip(row, slots)])
+tail_left, tail_right = tail[0][0].left - 0.5, tail[0][-1].right + 0.5
 
 # emitter trunks between the thru and out transistors, down to the tail buses
 emitter_bus = {"p": -10.0, "n": -12.6}
@@ -296,19 +307,26 @@ for side, sign in SIDES:
     label("Metal2", "in" + side, trunk[side], -2.5)
 for y in emitter_bus.values():
     hwire("Metal3", min(tail_left, trunk["p"]), max(tail_right, trunk["n"]), y, 0.5)
-for kind, device in zip(order, tail):
-    if kind != "dummy":
-        y = emitter_bus[kind[1]]
-        via(device.drain_x, device.drain_y, "Metal2", "Metal4")
-        vwire("Metal4", device.drain_x, device.drain_y, y, 0.6)
-        via(device.drain_x, y, "Metal3", "Metal4", columns=2, rows=2)
+# drain risers, offset between the rows so that they pass each other
+for row, devices, shift in zip(rows, tail, (-1.5, 1.5)):
+    for kind, device in zip(row, devices):
+        if device and kind != "dummy":
+            x = device.drain_x + (shift if kind in ("tp", "tn") else 0.0)
+            y = emitter_bus[kind[1]]
+            via(x, device.drain_y, "Metal2", "Metal4")
+            vwire("Metal4", x, device.drain_y, y, 0.6)
+            via(x, y, "Metal3", "Metal4", columns=2, rows=2)
 
-# gate line and the ground bar on its substrate tap
-hwire("Metal1", tail[2].left, tail[-3].right, tail[2].gate_y, 0.26)
-ground_bar = (tail_left, tail_y - 1.9, tail_right, tail_y - 0.30)
-tap = kit_cell("ptap1", {"w": "%.2fu" % (tail_right - tail_left), "l": "0.8u"})
-top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(um(tail_left), um(ground_bar[1]))))
-box("Metal1", *ground_bar)
+# gate lines and the ground bars on their substrate taps
+ground_bars = []
+for devices, y in zip(tail, tail_y):
+    hwire("Metal1", devices[2].left, devices[-3].right, devices[2].gate_y, 0.26)
+    bar = (tail_left, y - 1.9, tail_right, y - 0.30)
+    tap = kit_cell("ptap1", {"w": "%.2fu" % (tail_right - tail_left), "l": "0.8u"})
+    top.insert(pya.CellInstArray(tap.cell_index(), pya.Trans(um(tail_left), um(bar[1]))))
+    box("Metal1", *bar)
+    ground_bars.append(bar)
+ground_bar = ground_bars[0]
 bar_y = centre(ground_bar)[1]
 
 # Loads and replica load under the supply strap
@@ -379,7 +397,7 @@ for side, sign in SIDES:
 # Device terminals rise to the tracks on Metal2, and the tail row and the
 # capacitors drop to them on Metal4, so the two never meet.
 nets = ["gnd", "gmain", "ibias", "vbr", "seln", "enb", "bt", "bo", "ct", "co", "go", "pdt", "pdo", "sel_thru", "en", "er"]
-track = {net: ground_bar[1] - 2.0 - 1.2 * index for index, net in enumerate(nets)}
+track = {net: ground_bars[-1][1] - 2.0 - 1.2 * index for index, net in enumerate(nets)}
 reach = {net: [] for net in nets}
 
 
@@ -540,16 +558,19 @@ for net, sign in (("bt", -1), ("bo", 1)):
     drop("gnd", ground_x, ground_y, "Metal5")
 
 # Tail gates, keep-alive gates and ground from the tracks
-for device, x in ((tail[1], tail[1].left - 0.7), (tail[-2], tail[-2].right + 0.7)):
+upper, lower = tail
+for device, x in ((upper[1], upper[1].left - 0.7), (upper[-2], upper[-2].right + 0.7)):
     device.gate_tap(x)
     drop("ibias", x, device.gate_y, "Metal2", width=0.4)
-for index in (4, 8):
-    drop("gmain", (tail[index].right + tail[index + 1].left) / 2, tail[2].gate_y)
-for index in (1, 2, 10, 11):
-    x = (tail[index].right + tail[index + 1].left) / 2
-    via(x, bar_y, "Metal1", "TopMetal1", rows=2)
+middle = len(gaps) // 2
+for x in (gaps[middle - 1], gaps[middle + 1]):
+    via(x, lower[2].gate_y, "Metal1", "Metal4")
+    drop("gmain", x, upper[2].gate_y)
+for x in (gaps[1], gaps[2], gaps[-3], gaps[-2]):
+    for bar in ground_bars:
+        via(x, centre(bar)[1], "Metal1", "TopMetal1", rows=2)
     drop("gnd", x, bar_y, "Metal4")
-box("TopMetal1", ground_bar[0], bar_y - 2.0, ground_bar[2], bar_y + 2.0)
+box("TopMetal1", tail_left, ground_bars[-1][1] - 0.5, tail_right, ground_bar[3] + 0.5)
 label("TopMetal1", "gnd", 0, bar_y)
 
 # Tracks and their labels
