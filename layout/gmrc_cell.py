@@ -247,7 +247,7 @@ for side, sign in SIDES:
 
 # Base resistors, one under each switch, all in the same orientation
 base_y = q_bottom - 1.87
-bus = {"bo": -6.8, "bt": -8.2}
+bus = {"bo": -6.7, "bt": -7.9}
 bus_half = 0.0
 for name, device in switch.items():
     x = centre(device.base)[0]
@@ -259,7 +259,7 @@ for name, device in switch.items():
     label("Metal1", "b" + name, x, resistor.top[1] + 0.15)
     bus_half = max(bus_half, abs(resistor.bottom[0]) + 3.0, abs(resistor.bottom[2]) + 3.0)
 for net, y in bus.items():
-    hwire("Metal3", -bus_half, bus_half, y, 0.8)
+    hwire("Metal3", -bus_half, bus_half, y, 0.5)
     label("Metal3", net, 0, y)
 
 # Tail rows
@@ -568,10 +568,11 @@ for x in (gaps[middle - 1], gaps[middle + 1]):
     drop("gmain", x, upper[2].gate_y)
 for x in (gaps[1], gaps[2], gaps[-3], gaps[-2]):
     for bar in ground_bars:
-        via(x, centre(bar)[1], "Metal1", "TopMetal1", rows=2)
+        via(x, centre(bar)[1], "Metal1", "Metal4", rows=2)
     drop("gnd", x, bar_y, "Metal4")
-box("TopMetal1", tail_left, ground_bars[-1][1] - 0.5, tail_right, ground_bar[3] + 0.5)
-label("TopMetal1", "gnd", 0, bar_y)
+    via(x, track["gnd"], "Metal3", "TopMetal1")
+box("TopMetal1", tail_left, track["ibias"] - 0.5, tail_right, track["gnd"] + 1.5)
+label("TopMetal1", "gnd", 0, track["gmain"])
 
 # Tracks and their labels
 for net in nets:
