@@ -2,7 +2,7 @@
 .subckt gmrc_cell vcc gnd inp inn thrup thrun outp outn en sel_thru ibias
 
 * common-base switch pairs
-XQtp ctp btp inp gnd npn13G2 Nx=8          ; 4.5 mA at a quarter of ikf, no high injection at 105 C
+XQtp ctp btp inp gnd npn13G2 Nx=8          ; 3.6 mA at tt, under a third of ikf at 105 C
 XQop outp bop inp gnd npn13G2 Nx=8
 XQtn ctn btn inn gnd npn13G2 Nx=8
 XQon outn bon inn gnd npn13G2 Nx=8
@@ -16,12 +16,12 @@ XRBop bo bop gnd rppd w=8.3u l=0.5u
 XRBon bo bon gnd rppd w=8.3u l=0.5u
 
 * thru loads
-XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.35 V drop at 4.5 mA
+XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.28 V drop at 3.6 mA
 XRln vcc ctn gnd rppd w=10u l=3u
 
 * delay capacitance
-XCdp ctp gnd cap_cmim w=2.7u l=2.7u        ; 11 fF sets R'C', bottom plate on ground
-XCdn ctn gnd cap_cmim w=2.7u l=2.7u
+XCdp ctp gnd cap_cmim w=3u l=3u            ; 14 fF sets R'C', bottom plate on ground
+XCdn ctn gnd cap_cmim w=3u l=3u
 
 * coupling to the next cell
 * cap_rfcmim carries the bottom plate and the substrate under it. The bottom
@@ -36,8 +36,8 @@ XRsn cxn thrun gnd rppd w=49u l=0.5u
 * tail mirror
 XMd ibias ibias gnd gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u          ; 200 uA reference diode
 XRg ibias gmain gnd rppd w=0.5u l=20u      ; isolates the diode from the power-down switch
-XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=90 rfmode=1 as=27p ad=27p ps=144u pd=144u      ; 22.5 x diode, 4.5 mA, 1 um fingers for a low gate resistance
-XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=90 rfmode=1 as=27p ad=27p ps=144u pd=144u
+XMtp inp gmain gnd gnd sg13_lv_nmos w=80u l=0.25u ng=40 rfmode=1 as=24p ad=24p ps=168u pd=168u      ; 20 x diode, 3.6 mA at tt, fingers as wide as the diode's
+XMtn inn gmain gnd gnd sg13_lv_nmos w=80u l=0.25u ng=40 rfmode=1 as=24p ad=24p ps=168u pd=168u
 XMkp inp ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; keep-alive, 1% of the tail
 XMkn inn ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMoff gmain enb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u       ; only holds a gate line low
