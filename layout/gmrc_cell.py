@@ -8,12 +8,12 @@ SIZES = {
     "switch": {"Nx": 8},                                # XQtp XQop XQtn XQon
     "base": {"w": "8.3u", "l": "0.5u"},                 # XRBtp XRBtn XRBop XRBon
     "load": {"w": "10u", "l": "3u"},                    # XRlp XRln
-    "hop": {"w": "2.7u", "l": "2.7u"},                  # XCdp XCdn, cap_cmim
+    "hop": {"w": "3u", "l": "3u"},                      # XCdp XCdn, cap_cmim
     "coupling": {"w": "7u", "l": "75u"},                # XCcp XCcn, cap_rfcmim
     "series": {"w": "49u", "l": "0.5u"},                # XRsp XRsn
     "diode": {"w": "4u", "l": "0.25u", "ng": 2},        # XMd
     "gate_isolation": {"w": "0.5u", "l": "20u"},        # XRg
-    "tail": {"w": "90u", "l": "0.25u", "ng": 90},       # XMtp XMtn
+    "tail": {"w": "80u", "l": "0.25u", "ng": 40},       # XMtp XMtn
     "keep_alive": {"w": "1u", "l": "0.25u", "ng": 1},   # XMkp XMkn
     "power_down": {"w": "1u", "l": "0.13u", "ng": 1},   # XMoff
     "replica_load": {"w": "2u", "l": "8.2u"},           # XRrc
@@ -38,7 +38,7 @@ LONGEST = 37.0
 
 # Each tail is drawn as this many segments, interleaved with the other
 # side's along two rows
-TAIL_SEGMENTS = 6
+TAIL_SEGMENTS = 4
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -266,9 +266,9 @@ for net, y in bus.items():
 # Segments of the two tails alternate along each row and between the two
 # rows, the keep-alive devices sit inside the dummies of the upper row, and
 # each tail's drains rise on Metal4 to its own Metal3 bus above the rows.
-tail_y = (-15.0, -19.2)
 assert SIZES["tail"]["ng"] % TAIL_SEGMENTS == 0, "tail fingers must split evenly into segments"
 finger = microns(SIZES["tail"]["w"]) / SIZES["tail"]["ng"]
+tail_y = (-13.6 - finger, -16.8 - 2 * finger)
 fingers = SIZES["tail"]["ng"] // TAIL_SEGMENTS
 kinds = {
     "tp": {"w": "%gu" % (finger * fingers), "l": SIZES["tail"]["l"], "ng": fingers},
@@ -566,9 +566,9 @@ middle = len(gaps) // 2
 for x in (gaps[middle - 1], gaps[middle + 1]):
     via(x, lower[2].gate_y, "Metal1", "Metal4")
     drop("gmain", x, upper[2].gate_y)
-for x in (gaps[1], gaps[2], gaps[-3], gaps[-2]):
+for x in (gaps[1], gaps[-2]):
     for bar in ground_bars:
-        via(x, centre(bar)[1], "Metal1", "Metal4", rows=2)
+        via(x, centre(bar)[1], "Metal1", "Metal4", rows=3)
     drop("gnd", x, bar_y, "Metal4")
     via(x, track["gnd"], "Metal3", "TopMetal1")
 box("TopMetal1", tail_left, track["ibias"] - 0.5, tail_right, track["gnd"] + 1.5)
