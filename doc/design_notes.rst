@@ -277,7 +277,7 @@ across the tail row.
 
 .. image:: gmrc_cell_layout.png
 
-The cell is 260.7 um by 98.6 um (25,712 um2). It is clean in the kit's DRC
+The cell is 260.7 um by 100.2 um (26,129 um2). It is clean in the kit's DRC
 deck and matches the schematic in LVS (``signoff run
 signoff/gmrc_cell.toml``). Every port and the probed inner nets (ctp, ctn,
 vbr, er, gmain, enb, seln, pdt, pdo, ct, co, go, bt, bo) are labelled on metal in the
@@ -289,7 +289,7 @@ capacitance only), summed over every coupling of the net.
 ========== ========== ========== =============================================
 Net        Extracted  To ground  Schematic estimate in ttd_channel
 ========== ========== ========== =============================================
-inp, inn   41.4 fF    22.2 fF    5 fF (e1p) or 10 fF (e2p, e3p)
+inp, inn   28.2 fF    14.7 fF    5 fF (e1p) or 10 fF (e2p, e3p)
 ctp, ctn   17.3 fF    11.7 fF    none
 cxp, cxn   24.3 fF    18.0 fF    none (the cap_rfcmim model holds the plate)
 thrup      9.3 fF     6.0 fF     part of the next cell's emitter estimate
@@ -297,29 +297,32 @@ outp, outn 4.0 fF     2.2 fF     30 fF on each summing net, for three cells
 ========== ========== ========== =============================================
 
 Hop on the extracted cell
-   With the present schematic (1 um tail fingers, 11 fF hop capacitor) the
-   extracted cell misses the row at ss_hot. The gmrc bench gives a
-   group-delay variation of 0.65 ps at tt, 1.68 ps at ss_hot, 1.41 ps at
-   ss_cold, 0.26 ps at ff_cold and 0.27 ps at ff_hot, against 1.6 ps. The
-   hop grows from 3.31 to 4.66 ps at tt and from 3.91 to 5.14 ps at ss_hot
-   (schematic against extracted), and its compression at ss_hot from 0.26
-   to 1.68 ps. The schematic before it (3 um tail fingers, 18 fF hop
-   capacitor) gave 1.33 ps at ss_hot on its extracted cell. Loads added to
-   the present schematic one group at a time (gmrc bench, ss_hot) take the
-   variation from 0.26 ps to 0.49 ps for 41 fF on each emitter, 0.53 ps for
-   the extracted loads on cxp and thrup, 0.30 ps for 17 fF on each thru
-   collector and 0.30 ps for 4 fF on each out collector. Together they act
-   far more than their sum, so the hop must be tuned on the extracted
-   cell, not the schematic.
+   With the present schematic (2 um tail fingers, 14 fF hop capacitor) the
+   gmrc bench gives a group-delay variation of 0.41 ps at tt, 1.31 ps at
+   ss_hot, 1.01 ps at ss_cold, 0.17 ps at ff_cold and 0.17 ps at ff_hot on
+   the extracted cell, against 1.6 ps. The hop grows from 3.29 to 4.47 ps at
+   tt and from 3.88 to 5.05 ps at ss_hot (schematic against extracted), and
+   its compression at ss_hot from 0.32 to 1.31 ps, so the hop should be
+   tuned on the extracted cell, not the schematic.
+   The version before it (1 um tail fingers, 11 fF hop capacitor) missed
+   the row with 1.68 ps at ss_hot, and still 1.65 ps after the ground strap
+   left the tail rows. Loads added to that schematic one group at a time
+   (gmrc bench, ss_hot) took its variation from 0.26 ps to 0.49 ps for
+   41 fF on each emitter, 0.53 ps for the extracted loads on cxp and thrup,
+   0.30 ps for 17 fF on each thru collector and 0.30 ps for 4 fF on each out
+   collector. Together they act far more than their sum.
 
 Tail in 1 um fingers
    The 90 one-micron fingers of each tail put 44.1 fF on each emitter when
    drawn in one row 134 um long, against 29.9 fF for 30 fingers of 3 um.
-   Most of it comes from the drain strips and straps between the source
-   strips and under the gate bars, which couple 5 fF to gmain. Two rows of
-   six segments a side, with the segments of the lower row swapped, bring
-   it to 41.4 fF. Drain straps on Metal3 (41.9 fF) and risers spread
-   further apart (41.4 fF) gained nothing.
+   Most of it came from the drain strips and straps between the source
+   strips and under the gate bars, which coupled 5 fF to gmain. Two rows of
+   six segments a side, with the segments of the lower row swapped, gave
+   41.4 fF, and drain straps on Metal3 (41.9 fF) or risers spread further
+   apart (41.4 fF) gained nothing. Moving the ground strap from over the
+   tail rows onto the bias tracks and narrowing the base buses gave
+   39.3 fF. The present tail (40 fingers of 2 um a side, four segments a
+   side in two rows) gives 28.2 fF.
 
 Gates of the kit's MOS PCell
    The nmos PCell draws separate poly fingers with no gate contact and no
