@@ -272,8 +272,8 @@ resistors sit under the bottom-plate feeds at the cell's edges. The base resisto
 in one row under the switches, all in the same orientation, above the two
 Metal3 base buses. The tails are two rows of interleaved segments with a
 dummy at each end, and the bias devices hang in one row below a set of Metal3
-tracks, one a net. VCC and ground are TopMetal1 straps across the top and
-across the tail row.
+tracks, one a net. VCC is a TopMetal1 strap across the top, and ground
+one across the first bias tracks.
 
 .. image:: gmrc_cell_layout.png
 
