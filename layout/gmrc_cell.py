@@ -290,9 +290,12 @@ gaps = [slots[index + 1] - tail_gap / 2 for index in range(len(slots) - 1)]
 
 # the keep-alive slots of the lower row stay empty
 tail = []
-for row, y in zip(rows, tail_y):
-    tail.append([Mos(kinds[kind], x, y, dummy=(kind == "dummy")) if kind in ("dummy", "tp", "tn") or y == tail_y[0]
-                 else None for kind, x in zip(row, slots)])
+for number, (row, y) in enumerate(zip(rows, tail_y)):
+    devices = []
+    for kind, x in zip(row, slots):
+        empty = number > 0 and kind in ("kp", "kn")
+        devices.append(None if empty else Mos(kinds[kind], x, y, dummy=(kind == "dummy")))
+    tail.append(devices)
 tail_left, tail_right = tail[0][0].left - 0.5, tail[0][-1].right + 0.5
 
 # emitter trunks between the thru and out transistors, down to the tail buses
@@ -307,6 +310,7 @@ for side, sign in SIDES:
     label("Metal2", "in" + side, trunk[side], -2.5)
 for y in emitter_bus.values():
     hwire("Metal3", min(tail_left, trunk["p"]), max(tail_right, trunk["n"]), y, 0.5)
+
 # drain risers, offset between the rows so that they pass each other
 for row, devices, shift in zip(rows, tail, (-1.5, 1.5)):
     for kind, device in zip(row, devices):
