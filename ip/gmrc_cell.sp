@@ -2,7 +2,7 @@
 .subckt gmrc_cell vcc gnd inp inn thrup thrun outp outn en sel_thru ibias
 
 * common-base switch pairs
-XQtp ctp btp inp gnd npn13G2 Nx=8          ; 3.6 mA at tt, under a third of ikf at 105 C
+XQtp ctp btp inp gnd npn13G2 Nx=8          ; 4 mA at tt, a third of ikf at 105 C
 XQop outp bop inp gnd npn13G2 Nx=8
 XQtn ctn btn inn gnd npn13G2 Nx=8
 XQon outn bon inn gnd npn13G2 Nx=8
@@ -10,34 +10,32 @@ XQon outn bon inn gnd npn13G2 Nx=8
 * base resistors
 * They make the next cell's emitter look inductive (about rb/wT), which gives
 * the hop its complex pole pair and keeps its delay flat to 40 GHz.
-XRBtp bt btp gnd rppd w=8.3u l=0.5u        ; about 24 ohm, flat hop with Nx=8
-XRBtn bt btn gnd rppd w=8.3u l=0.5u
-XRBop bo bop gnd rppd w=8.3u l=0.5u
-XRBon bo bon gnd rppd w=8.3u l=0.5u
+XRBtp bt btp gnd rppd w=6.6u l=0.5u        ; about 30 ohm, hop flat at ff and under 0.4 ps compression at ss_hot
+XRBtn bt btn gnd rppd w=6.6u l=0.5u
+XRBop bo bop gnd rppd w=6.6u l=0.5u
+XRBon bo bon gnd rppd w=6.6u l=0.5u
 
 * thru loads
-XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.28 V drop at 3.6 mA
+XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.31 V drop at 4 mA
 XRln vcc ctn gnd rppd w=10u l=3u
 
 * delay capacitance
-XCdp ctp gnd cap_cmim w=3u l=3u            ; 14 fF sets R'C', bottom plate on ground
-XCdn ctn gnd cap_cmim w=3u l=3u
+XCdp ctp gnd cap_cmim w=3.6u l=3.6u        ; 20 fF sets R'C', bottom plate on ground
+XCdn ctn gnd cap_cmim w=3.6u l=3.6u
 
 * coupling to the next cell
 * cap_rfcmim carries the bottom plate and the substrate under it. The bottom
-* plate faces the series resistor, the low-impedance side. The long narrow
-* plate gives about 35 pH in series, which has no process corner and so
-* takes a share of the hop that the resistor and HBT corners do not move.
-XCcp ctp cxp gnd cap_rfcmim w=7u l=75u     ; 0.79 pF
-XCcn ctn cxn gnd cap_rfcmim w=7u l=75u
+* plate faces the series resistor, the low-impedance side.
+XCcp ctp cxp gnd cap_rfcmim w=26u l=26u    ; 1 pF
+XCcn ctn cxn gnd cap_rfcmim w=26u l=26u
 XRsp cxp thrup gnd rppd w=49u l=0.5u       ; 4 ohm, damps the hop's pole pair
 XRsn cxn thrun gnd rppd w=49u l=0.5u
 
 * tail mirror
 XMd ibias ibias gnd gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u          ; 200 uA reference diode
 XRg ibias gmain gnd rppd w=0.5u l=20u      ; isolates the diode from the power-down switch
-XMtp inp gmain gnd gnd sg13_lv_nmos w=80u l=0.25u ng=40 rfmode=1 as=24p ad=24p ps=168u pd=168u      ; 20 x diode, 3.6 mA at tt, fingers as wide as the diode's
-XMtn inn gmain gnd gnd sg13_lv_nmos w=80u l=0.25u ng=40 rfmode=1 as=24p ad=24p ps=168u pd=168u
+XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=45 rfmode=1 as=27p ad=27p ps=189u pd=189u      ; 22.5 x diode, 4 mA at tt, fingers as wide as the diode's
+XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=45 rfmode=1 as=27p ad=27p ps=189u pd=189u
 XMkp inp ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; keep-alive, 1% of the tail
 XMkn inn ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMoff gmain enb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u       ; only holds a gate line low
@@ -59,6 +57,7 @@ XMct ct vbr pdt gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=34u pd=34
 XMco co go pdo gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
 XMlt pdt seln gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u         ; switch well below 3.1 kohm
 XMlo pdo sel_thru gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XRdo pdo gnd gnd rhigh w=0.5u l=37u        ; 100 kohm, holds pdo while both switches are off
 
 * switching order
 * The lowering of a base starts only after the other base has risen, so the
