@@ -6,14 +6,14 @@ import pya
 # Device sizes from ip/gmrc_cell.sp
 SIZES = {
     "switch": {"Nx": 8},                                # XQtp XQop XQtn XQon
-    "base": {"w": "8.3u", "l": "0.5u"},                 # XRBtp XRBtn XRBop XRBon
+    "base": {"w": "6.6u", "l": "0.5u"},                 # XRBtp XRBtn XRBop XRBon
     "load": {"w": "10u", "l": "3u"},                    # XRlp XRln
-    "hop": {"w": "3u", "l": "3u"},                      # XCdp XCdn, cap_cmim
-    "coupling": {"w": "7u", "l": "75u"},                # XCcp XCcn, cap_rfcmim
+    "hop": {"w": "3.6u", "l": "3.6u"},                  # XCdp XCdn, cap_cmim
+    "coupling": {"w": "26u", "l": "26u"},               # XCcp XCcn, cap_rfcmim
     "series": {"w": "49u", "l": "0.5u"},                # XRsp XRsn
     "diode": {"w": "4u", "l": "0.25u", "ng": 2},        # XMd
     "gate_isolation": {"w": "0.5u", "l": "20u"},        # XRg
-    "tail": {"w": "80u", "l": "0.25u", "ng": 40},       # XMtp XMtn
+    "tail": {"w": "90u", "l": "0.25u", "ng": 45},       # XMtp XMtn
     "keep_alive": {"w": "1u", "l": "0.25u", "ng": 1},   # XMkp XMkn
     "power_down": {"w": "1u", "l": "0.13u", "ng": 1},   # XMoff
     "replica_load": {"w": "2u", "l": "8.2u"},           # XRrc
@@ -25,6 +25,7 @@ SIZES = {
     "lowering": {"w": "1u", "l": "12u"},                # XRpt XRpo
     "cascode": {"w": "16u", "l": "0.45u", "ng": 4},     # XMct XMco, sg13_hv_nmos
     "lowering_switch": {"w": "2u", "l": "0.13u", "ng": 1},  # XMlt XMlo
+    "hold": {"w": "0.5u", "l": "37u"},                  # XRdo, rhigh
     "delay": {"w": "0.5u", "l": "5u"},                  # XRgo, rhigh
     "delay_cap": {"w": "4u", "l": "4u"},                # XCgo
     "pull_up": {"w": "0.5u", "l": "37u"},               # XRsi XRei, rhigh
@@ -38,7 +39,7 @@ LONGEST = 37.0
 
 # Each tail is drawn as this many segments, interleaved with the other
 # side's along two rows
-TAIL_SEGMENTS = 4
+TAIL_SEGMENTS = 5
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -276,9 +277,8 @@ kinds = {
     "kp": SIZES["keep_alive"],
 }
 kinds["tn"], kinds["kn"] = kinds["tp"], kinds["kp"]
-pairs = TAIL_SEGMENTS // 2
-rows = (["dummy", "kp"] + ["tp", "tn"] * pairs + ["kn", "dummy"],
-        ["dummy", "kp"] + ["tn", "tp"] * pairs + ["kn", "dummy"])
+rows = tuple(["dummy", "kp"] + [("tp", "tn")[(index + row) % 2] for index in range(TAIL_SEGMENTS)] + ["kn", "dummy"]
+             for row in (0, 1))
 widths = {kind: kit_bbox("nmos", params)[2] - kit_bbox("nmos", params)[0] for kind, params in kinds.items()}
 tail_gap = 1.0
 slots = []
@@ -390,10 +390,10 @@ for side, sign in SIDES:
     edge = ring[0] if sign < 0 else ring[2]
     series = Resistor("rppd", SIZES["series"], edge if sign < 0 else edge - series_width, ring[1] - 2.8)
     series_y = centre(series.top)[1]
-    landing = edge - sign * 3.2
+    landing = edge - sign * 1.3
     box("Metal5", tab[0], series_y, tab[2], tab[3])
     hwire("Metal5", centre(tab)[0], landing, series_y, 0.6)
-    via(landing, series_y, "Metal1", "Metal5", columns=12)
+    via(landing, series_y, "Metal1", "Metal5", columns=4)
     label("Metal5", "cx" + side, centre(tab)[0], series_y)
     label("Metal1", "thru" + side, centre(series.bottom)[0], centre(series.bottom)[1])
 
@@ -446,6 +446,7 @@ row = [
     ("rhigh", "delay", {"top": "go", "bottom": "sel_thru"}),
     ("cmim", "delay_cap", {"top": "go", "bottom": "gnd"}),
     ("nmos", "lowering_switch", {"d": "pdo", "g": "sel_thru", "s": "gnd"}),
+    ("rhigh", "hold", {"top": "pdo", "bottom": "gnd"}),
     ("nmosHV", "cascode", {"d": "co", "g": "go", "s": "pdo"}),
     ("rppd", "lowering", {"top": "co", "bottom": "bo"}),
 ]
