@@ -266,9 +266,9 @@ Each side's emitters share one Metal2 strap, and a 3 um Metal2 trunk takes
 it down between the two transistors to the tail. Both collectors of a side
 rise on Metal4 leads of the same length. The thru lead ends on its load
 resistor, and a Metal3 line takes the collector node to the hop capacitor
-(cap_cmim) and to the coupling capacitor (cap_rfcmim), which lies along the
-outer edge with its top-plate feed toward the collector. The series
-resistors sit under the bottom-plate feeds at the cell's edges. The base resistors lie
+(cap_cmim) and to the coupling capacitor (cap_rfcmim) at the outer edge,
+whose top-plate feed faces the collector. The series resistors sit under
+the coupling capacitors, starting at the cell's edges. The base resistors lie
 in one row under the switches, all in the same orientation, above the two
 Metal3 base buses. The tails are two rows of interleaved segments with a
 dummy at each end, and the bias devices hang in one row below a set of Metal3
@@ -277,7 +277,7 @@ one across the first bias tracks.
 
 .. image:: gmrc_cell_layout.png
 
-The cell is 260.7 um by 100.2 um (26,129 um2). It is clean in the kit's DRC
+The cell is 182.6 um by 106.6 um (19,461 um2). It is clean in the kit's DRC
 deck and matches the schematic in LVS (``signoff run
 signoff/gmrc_cell.toml``). Every port and the probed inner nets (ctp, ctn,
 vbr, er, gmain, enb, seln, pdt, pdo, ct, co, go, bt, bo) are labelled on metal in the
@@ -289,28 +289,31 @@ capacitance only), summed over every coupling of the net.
 ========== ========== ========== =============================================
 Net        Extracted  To ground  Schematic estimate in ttd_channel
 ========== ========== ========== =============================================
-inp, inn   28.2 fF    14.7 fF    5 fF (e1p) or 10 fF (e2p, e3p)
-ctp, ctn   17.3 fF    11.7 fF    none
-cxp, cxn   24.3 fF    18.0 fF    none (the cap_rfcmim model holds the plate)
-thrup      9.3 fF     6.0 fF     part of the next cell's emitter estimate
+inp, inn   31.5 fF    16.4 fF    5 fF (e1p) or 10 fF (e2p, e3p)
+ctp, ctn   14.0 fF    9.2 fF     none
+cxp, cxn   22.6 fF    16.3 fF    none (the cap_rfcmim model holds the plate)
+thrup      9.4 fF     6.1 fF     part of the next cell's emitter estimate
 outp, outn 4.0 fF     2.2 fF     30 fF on each summing net, for three cells
 ========== ========== ========== =============================================
 
 Hop on the extracted cell
-   With the present schematic (2 um tail fingers, 14 fF hop capacitor) the
-   gmrc bench gives a group-delay variation of 0.41 ps at tt, 1.31 ps at
-   ss_hot, 1.01 ps at ss_cold, 0.17 ps at ff_cold and 0.17 ps at ff_hot on
-   the extracted cell, against 1.6 ps. The hop grows from 3.29 to 4.47 ps at
-   tt and from 3.88 to 5.05 ps at ss_hot (schematic against extracted), and
-   its compression at ss_hot from 0.32 to 1.31 ps, so the hop should be
-   tuned on the extracted cell, not the schematic.
-   The version before it (1 um tail fingers, 11 fF hop capacitor) missed
-   the row with 1.68 ps at ss_hot, and still 1.65 ps after the ground strap
-   left the tail rows. Loads added to that schematic one group at a time
-   (gmrc bench, ss_hot) took its variation from 0.26 ps to 0.49 ps for
-   41 fF on each emitter, 0.53 ps for the extracted loads on cxp and thrup,
-   0.30 ps for 17 fF on each thru collector and 0.30 ps for 4 fF on each out
-   collector. Together they act far more than their sum.
+   With the present schematic (30 ohm base resistors, 20 fF hop capacitor,
+   1 pF square coupling capacitor, 4 mA tails in 2 um fingers) the
+   extracted cell misses the row at ss_hot. The gmrc bench gives a
+   group-delay variation of 0.57 ps at tt, 1.76 ps at ss_hot, 1.37 ps at
+   ss_cold, 0.17 ps at ff_cold and 0.17 ps at ff_hot, against 1.6 ps. The
+   hop grows from 3.35 to 4.82 ps at tt and from 3.97 to 5.29 ps at ss_hot
+   (schematic against extracted), and its compression at ss_hot from 0.40
+   to 1.76 ps. The schematic before it (24 ohm base resistors, 14 fF hop
+   capacitor, 7 um by 75 um coupling capacitor, 3.6 mA tails in 2 um
+   fingers) met the row on its extracted cell with 1.31 ps at ss_hot, and
+   the one before that (1 um tail fingers) missed it with 1.68 ps. Loads
+   added to that schematic one group at a time (gmrc bench, ss_hot) took
+   its variation from 0.26 ps to 0.49 ps for 41 fF on each emitter,
+   0.53 ps for the extracted loads on cxp and thrup, 0.30 ps for 17 fF on
+   each thru collector and 0.30 ps for 4 fF on each out collector.
+   Together they act far more than their sum, so the hop must be tuned on
+   the extracted cell, not the schematic.
 
 Tail in 1 um fingers
    The 90 one-micron fingers of each tail put 44.1 fF on each emitter when
@@ -321,8 +324,8 @@ Tail in 1 um fingers
    41.4 fF, and drain straps on Metal3 (41.9 fF) or risers spread further
    apart (41.4 fF) gained nothing. Moving the ground strap from over the
    tail rows onto the bias tracks and narrowing the base buses gave
-   39.3 fF. The present tail (40 fingers of 2 um a side, four segments a
-   side in two rows) gives 28.2 fF.
+   39.3 fF. Tails of 40 fingers of 2 um in four segments a side gave 28.2 fF,
+   and the present 45 fingers in five segments a side give 31.5 fF.
 
 Gates of the kit's MOS PCell
    The nmos PCell draws separate poly fingers with no gate contact and no
@@ -399,11 +402,13 @@ Width and length of the extracted cap_rfcmim
    above miss that share of the hop. This stays open.
 
 Long coupling capacitor
-   The 7 um by 75 um coupling capacitor does not fit beside the bias row
-   when it stands on end, so it lies along the outer edge of each side,
-   with its top-plate feed next to the collector stack and the series
-   resistor under its bottom-plate feed. The cell grew from 17,937 to
-   25,034 um2.
+   A 7 um by 75 um coupling capacitor, tried in the schematic for its
+   plate inductance, did not fit beside the bias row standing on end, so
+   it lay along the outer edge of each side and the cell grew from 17,937
+   to 25,034 um2. The square 1 pF capacitor that replaced it sits at the
+   edge again. Its series resistor then crossed the base bus riser of its
+   side, whose via stack shorted cxp to bt in LVS, so the resistor's via
+   stack now sits at the cell's edge.
 
 Models of the extracted devices
    The extracted netlist gives every tail finger (sixty of w=3u l=0.25u)
