@@ -393,13 +393,14 @@ Extracted plates of the cap_rfcmim
    cell keeps the kit's device, and the question stays open.
 
 Width and length of the extracted cap_rfcmim
-   The schematic's cap_rfcmim w=7u l=75u is drawn by the PCell 75 um long
-   between its feeds, but the extracted netlist reads it as l=7u w=75u. The
+   The earlier cap_rfcmim w=7u l=75u was drawn by the PCell 75 um long
+   between its feeds, but the extracted netlist read it as l=7u w=75u. The
    model's plate inductance grows with l and l/w, so the plate and feed
    inductance falls from about 37 pH to about 13 pH. The same swap in the
    schematic shortens the hop by 0.19 ps at tt (3.33 to 3.14 ps) and at
    ss_hot (3.93 to 3.75 ps) in the gmrc bench, so the extracted figures
-   above miss that share of the hop. This stays open.
+   of that cell missed that share of the hop. The square capacitor now
+   drawn is not affected, but the swap stays open.
 
 Long coupling capacitor
    A 7 um by 75 um coupling capacitor, tried in the schematic for its
