@@ -259,29 +259,29 @@ Layout
 One gmrc_cell is drawn by ``layout/gmrc_cell.py`` from the kit's KLayout
 PCells (``make layout`` writes build/layout/gmrc_cell.gds, and ``make
 layout-plot`` renders doc/gmrc_cell_layout.png). Device sizes sit in one
-table at the top of the script and follow ip/gmrc_cell.sp. The four
-npn13G2 (Nx=8, the kit's PCell) form one row, mirrored about the cell's
-axis, with the out transistors inside and the thru transistors outside.
-Each side's emitters share one Metal2 strap, and a 3 um Metal2 trunk takes
-it down between the two transistors to the tail. Both collectors of a side
-rise on Metal4 leads of the same length. The thru lead ends on its load
-resistor, and a Metal3 line takes the collector node to the hop capacitor
-(cap_cmim) and to the coupling capacitor (cap_rfcmim) at the outer edge,
-whose top-plate feed faces the collector. The series resistors sit under
-the coupling capacitors, starting at the cell's edges. The base resistors lie
-in one row under the switches, all in the same orientation, above the two
+table at the top of the script and follow ip/gmrc_cell.sp. The four npn13G2
+(Nx=8, the kit's PCell) form one row, mirrored about the cell's axis, with
+the out transistors inside and the thru transistors outside. Each side's
+emitters share one Metal2 strap, and a 3 um Metal2 trunk takes it down
+between the two transistors to the tail. Both collectors of a side rise on
+Metal4 leads of the same length. The thru lead ends on its load resistor,
+and a Metal3 line takes the collector node to the hop capacitor (cap_cmim)
+and to the coupling capacitor (cap_rfcmim) at the outer edge, whose
+top-plate feed faces the collector. The series resistors sit under the
+coupling capacitors, starting at the cell's edges. The base resistors lie in
+one row under the switches, all in the same orientation, above the two
 Metal3 base buses. The tails are two rows of interleaved segments with a
-dummy at each end, and the bias devices hang in one row below a set of Metal3
-tracks, one a net. VCC is a TopMetal1 strap across the top, and ground
-one across the first bias tracks.
+dummy at each end, and the bias devices hang in one row below a set of
+Metal3 tracks, one a net. VCC is a TopMetal1 strap across the top, and
+ground one across the first bias tracks.
 
 .. image:: gmrc_cell_layout.png
 
 The cell is 182.6 um by 106.6 um (19,461 um2). It is clean in the kit's DRC
 deck and matches the schematic in LVS (``signoff run
 signoff/gmrc_cell.toml``). Every port and the probed inner nets (ctp, ctn,
-vbr, er, gmain, enb, seln, pdt, pdo, ct, co, go, bt, bo) are labelled on metal in the
-top cell.
+vbr, er, gmain, enb, seln, pdt, pdo, ct, co, go, bt, bo) are labelled on
+metal in the top cell.
 
 The wiring capacitance below is from ``signoff extract`` (Magic,
 capacitance only), summed over every coupling of the net.
@@ -298,22 +298,21 @@ outp, outn 4.0 fF     2.2 fF     30 fF on each summing net, for three cells
 
 Hop on the extracted cell
    With the present schematic (30 ohm base resistors, 20 fF hop capacitor,
-   1 pF square coupling capacitor, 4 mA tails in 2 um fingers) the
-   extracted cell misses the row at ss_hot. The gmrc bench gives a
-   group-delay variation of 0.57 ps at tt, 1.76 ps at ss_hot, 1.37 ps at
-   ss_cold, 0.17 ps at ff_cold and 0.17 ps at ff_hot, against 1.6 ps. The
-   hop grows from 3.35 to 4.82 ps at tt and from 3.97 to 5.29 ps at ss_hot
-   (schematic against extracted), and its compression at ss_hot from 0.40
-   to 1.76 ps. The schematic before it (24 ohm base resistors, 14 fF hop
-   capacitor, 7 um by 75 um coupling capacitor, 3.6 mA tails in 2 um
-   fingers) met the row on its extracted cell with 1.31 ps at ss_hot, and
-   the one before that (1 um tail fingers) missed it with 1.68 ps. Loads
-   added to that schematic one group at a time (gmrc bench, ss_hot) took
-   its variation from 0.26 ps to 0.49 ps for 41 fF on each emitter,
-   0.53 ps for the extracted loads on cxp and thrup, 0.30 ps for 17 fF on
-   each thru collector and 0.30 ps for 4 fF on each out collector.
-   Together they act far more than their sum, so the hop must be tuned on
-   the extracted cell, not the schematic.
+   1 pF square coupling capacitor, 4 mA tails in 2 um fingers) the extracted
+   cell misses the row at ss_hot. The gmrc bench gives a group-delay
+   variation of 0.57 ps at tt, 1.76 ps at ss_hot, 1.37 ps at ss_cold,
+   0.17 ps at ff_cold and 0.17 ps at ff_hot, against 1.6 ps. The hop grows
+   from 3.35 to 4.82 ps at tt and from 3.97 to 5.29 ps at ss_hot (schematic
+   against extracted), and its compression at ss_hot from 0.40 to 1.76 ps.
+   The schematic before it (24 ohm base resistors, 14 fF hop capacitor, 7 um
+   by 75 um coupling capacitor, 3.6 mA tails in 2 um fingers) met the row on
+   its extracted cell with 1.31 ps at ss_hot, and the one before that (1 um
+   tail fingers) missed it with 1.68 ps. Loads added to that schematic one
+   group at a time (gmrc bench, ss_hot) took its variation from 0.26 ps to
+   0.49 ps for 41 fF on each emitter, 0.53 ps for the extracted loads on cxp
+   and thrup, 0.30 ps for 17 fF on each thru collector and 0.30 ps for 4 fF
+   on each out collector. Together they act far more than their sum, so the
+   hop must be tuned on the extracted cell, not the schematic.
 
 Tail in 1 um fingers
    The 90 one-micron fingers of each tail put 44.1 fF on each emitter when
@@ -323,23 +322,23 @@ Tail in 1 um fingers
    six segments a side, with the segments of the lower row swapped, gave
    41.4 fF, and drain straps on Metal3 (41.9 fF) or risers spread further
    apart (41.4 fF) gained nothing. Moving the ground strap from over the
-   tail rows onto the bias tracks and narrowing the base buses gave
-   39.3 fF. Tails of 40 fingers of 2 um in four segments a side gave 28.2 fF,
-   and the present 45 fingers in five segments a side give 31.5 fF.
+   tail rows onto the bias tracks and narrowing the base buses gave 39.3 fF.
+   Tails of 40 fingers of 2 um in four segments a side gave 28.2 fF, and the
+   present 45 fingers in five segments a side give 31.5 fF.
 
 Gates of the kit's MOS PCell
    The nmos PCell draws separate poly fingers with no gate contact and no
-   source or drain strap, so the script draws a poly bar with contacts
-   above the fingers, a Metal1 source bar below them and a Metal2 drain
-   strap across. The first bar ended at the outer fingers and broke the
-   poly enclosure of the contacts (Cnt.d). It now reaches 0.1 um past them.
+   source or drain strap, so the script draws a poly bar with contacts above
+   the fingers, a Metal1 source bar below them and a Metal2 drain strap
+   across. The first bar ended at the outer fingers and broke the poly
+   enclosure of the contacts (Cnt.d). It now reaches 0.1 um past them.
 
 Bias ground shorted to ibias
-   LVS first found gnd and ibias shorted. A Metal2 riser from a bias
-   device to the ground track crossed the Metal2 drop from the keep-alive
-   gate to the ibias track. Every connection from the tail row down to the
-   tracks is now on Metal4 and every device riser on Metal2, so the two
-   kinds never meet.
+   LVS first found gnd and ibias shorted. A Metal2 riser from a bias device
+   to the ground track crossed the Metal2 drop from the keep-alive gate to
+   the ibias track. Every connection from the tail row down to the tracks is
+   now on Metal4 and every device riser on Metal2, so the two kinds never
+   meet.
 
 Coupled emitter buses
    The inp and inn buses ran 0.6 um apart over the 66 um tail row, which
@@ -352,11 +351,11 @@ Wider collector and emitter paths
    emitter buses 1 um wide, a 3 um trunk and 12 vias in every collector
    stack took the variation at ss_hot from 1.45 to 1.57 ps (gmrc bench,
    extracted), and most of the rise came from the collector stacks sitting
-   0.27 um above the emitter strap on Metal2. The stacks now sit 1 um higher on a Metal1
-   extension of the collector bar, the trunk is 3 um wide and the leads and
-   buses stay narrow, which gives 1.48 ps. The current density in the 1 um
-   Metal4 leads and the 0.5 um Metal3 emitter buses has not been checked
-   against the kit's limits, and it must be before tape-out.
+   0.27 um above the emitter strap on Metal2. The stacks now sit 1 um higher
+   on a Metal1 extension of the collector bar, the trunk is 3 um wide and
+   the leads and buses stay narrow, which gives 1.48 ps. The current density
+   in the 1 um Metal4 leads and the 0.5 um Metal3 emitter buses has not been
+   checked against the kit's limits, and it must be before tape-out.
 
 Bent resistors
    A rhigh drawn by its PCell with three bends and l=37u was read by LVS as
@@ -368,15 +367,15 @@ Bent resistors
 
 Long resistors as segments
    The 210 um rhigh pull-downs of the select and enable nodes are drawn as
-   seven straight 30 um segments in series, which LVS merges. The model
-   adds about 160 ohm at each end of a segment, so the twelve extra ends
-   add 1.9 kohm to 571 kohm (0.3%).
+   seven straight 30 um segments in series, which LVS merges. The model adds
+   about 160 ohm at each end of a segment, so the twelve extra ends add
+   1.9 kohm to 571 kohm (0.3%).
 
 Latch-up ties in the bias row
-   With the cascodes, delay and filter capacitors the bias row grew to
-   about 140 um, and the DRC deck reported n+ active more than 20 um from
-   a p-well tie (LU.b) at both ends of the row. A substrate tie now runs
-   along the top of the row on ground.
+   With the cascodes, delay and filter capacitors the bias row grew to about
+   140 um, and the DRC deck reported n+ active more than 20 um from a p-well
+   tie (LU.b) at both ends of the row. A substrate tie now runs along the
+   top of the row on ground.
 
 Small capacitor plates
    The cmim PCell insets the TopMetal1 plate of a small capacitor (0.11 um
@@ -386,11 +385,11 @@ Small capacitor plates
 
 Extracted plates of the cap_rfcmim
    A lone cap_rfcmim gives extracted wiring beside the device: 9.1 fF from
-   the bottom plate and 4.2 fF from the top plate to ground at 26 um
-   square, and 10.2 fF and 6.4 fF at 7 um by 75 um. The device's model
-   already holds its bottom plate and the substrate under it, so these
-   loads, which are in the figures above, are probably counted twice. The
-   cell keeps the kit's device, and the question stays open.
+   the bottom plate and 4.2 fF from the top plate to ground at 26 um square,
+   and 10.2 fF and 6.4 fF at 7 um by 75 um. The device's model already holds
+   its bottom plate and the substrate under it, so these loads, which are in
+   the figures above, are probably counted twice. The cell keeps the kit's
+   device, and the question stays open.
 
 Width and length of the extracted cap_rfcmim
    The earlier cap_rfcmim w=7u l=75u was drawn by the PCell 75 um long
@@ -398,24 +397,26 @@ Width and length of the extracted cap_rfcmim
    model's plate inductance grows with l and l/w, so the plate and feed
    inductance falls from about 37 pH to about 13 pH. The same swap in the
    schematic shortens the hop by 0.19 ps at tt (3.33 to 3.14 ps) and at
-   ss_hot (3.93 to 3.75 ps) in the gmrc bench, so the extracted figures
-   of that cell missed that share of the hop. The square capacitor now
-   drawn is not affected, but the swap stays open.
+   ss_hot (3.93 to 3.75 ps) in the gmrc bench, so the extracted figures of
+   that cell missed that share of the hop. The square capacitor now drawn is
+   not affected, but the swap stays open.
 
 Long coupling capacitor
-   A 7 um by 75 um coupling capacitor, tried in the schematic for its
-   plate inductance, did not fit beside the bias row standing on end, so
-   it lay along the outer edge of each side and the cell grew from 17,937
-   to 25,034 um2. The square 1 pF capacitor that replaced it sits at the
-   edge again. Its series resistor then crossed the base bus riser of its
-   side, whose via stack shorted cxp to bt in LVS, so the resistor's via
-   stack now sits at the cell's edge.
+   A 7 um by 75 um coupling capacitor, tried in the schematic for its plate
+   inductance, did not fit beside the bias row standing on end, so it lay
+   along the outer edge of each side and the cell grew from 17,937 to
+   25,034 um2. The square 1 pF capacitor that replaced it sits at the edge
+   again. Its series resistor then crossed the base bus riser of its side,
+   whose via stack shorted cxp to bt in LVS, so the resistor's via stack now
+   sits at the cell's edge.
 
 Models of the extracted devices
-   The extracted netlist gives every tail finger (sixty of w=3u l=0.25u)
-   and the keep-alive devices ``sg13_lv_nmos`` with ``rfmode=1``, as the
-   schematic does, and the switches and inverters of the control the
-   quasi-static model. The mirror diode Md gets ``rfmode=1`` too, although
-   its schematic line has none. The four dummy fingers appear with every terminal on gnd. The
-   coupling capacitors come out as ``cap_rfcmim`` (w=l=26u, wfeed=2u) and
-   the hop, bypass and replica capacitors as ``cap_cmim``.
+   The extracted netlist gives every tail finger (ninety of w=2u l=0.25u)
+   and the keep-alive devices sg13_lv_nmos with rfmode=1, as the schematic
+   does, and the switches and inverters of the control the quasi-static
+   model, also as the schematic does. The mirror diode Md gets rfmode=1 too,
+   although its schematic line has none. The cascodes come out as eight
+   sg13_hv_nmos fingers of w=4u without rfmode, and the eight dummy fingers
+   with every terminal on gnd. The coupling capacitors come out as
+   cap_rfcmim (w=l=26u, wfeed=2u) and the hop, bypass, replica, filter and
+   delay capacitors as cap_cmim.
