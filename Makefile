@@ -7,6 +7,7 @@ PYTHON ?= /usr/bin/python3
 
 include mk/logic.mk
 include mk/meas.mk
+include mk/layout.mk
 
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
@@ -19,7 +20,7 @@ endif
 
 all: views figures
 
-views: logic-netlist
+views: logic-netlist layout
 
 # channel figures at the typical corner
 figures: views
