@@ -30,6 +30,7 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 
 .control
 set num_threads=1
+option klu
 set maxstep = 1p
 save sp sn outp outn xch.h1 xch.h2 xch.e1p xch.ip1 xch.ip4 xch.iref
 shell rm -f p1db_*.raw

@@ -30,6 +30,7 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 
 .control
 set num_threads=1
+option klu
 
 * operating point
 op

@@ -30,28 +30,41 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 
 .control
 set num_threads=1
+option klu
 foreach c 0 1 2 3
+  let code = $c
+  alter vsel0 dc = code - 2*floor(code/2)
+  alter vsel1 dc = floor(code/2)
+
+  * one operating-point check a code, at vtune 0.6 V
+  alter vvt dc = 0.6
+  op
+  let code = $c
+  let hops = floor(code/2)*2 + (code - 2*floor(code/2))*(1 - floor(code/2))
+  let h1ok = ((hops gt 0) and (v(xch.h1) gt 0.8)) or ((hops eq 0) and (v(xch.h1) lt 0.2))
+  let h2ok = ((hops gt 1) and (v(xch.h2) gt 0.8)) or ((hops lt 2) and (v(xch.h2) lt 0.2))
+  let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5) and (v(xch.ip1) gt 0.4) and (v(xch.ip4) gt 0.4) and (v(xch.iref) gt 0.2)
+  if h1ok and h2ok and eok
+    echo "# code $c operating point ok"
+  else
+    echo "operating point failed at code $c"
+    quit 3
+  end
+
+  * Each AC run takes its own operating point, and a file is written only
+  * when its sweep is whole.
   foreach k 0 1 2 3 4 5 6 7 8
-    let code = $c
-    alter vsel0 dc = code - 2*floor(code/2)
-    alter vsel1 dc = floor(code/2)
     alter vvt dc = 0.15*$k
-    op
-    let code = $c
-    let hops = floor(code/2)*2 + (code - 2*floor(code/2))*(1 - floor(code/2))
-    let h1ok = ((hops gt 0) and (v(xch.h1) gt 0.8)) or ((hops eq 0) and (v(xch.h1) lt 0.2))
-    let h2ok = ((hops gt 1) and (v(xch.h2) gt 0.8)) or ((hops lt 2) and (v(xch.h2) lt 0.2))
-    let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5) and (v(xch.ip1) gt 0.4) and (v(xch.ip4) gt 0.4) and (v(xch.iref) gt 0.2)
-    if h1ok and h2ok and eok
-      echo "# code $c vtune index $k operating point ok"
+    shell rm -f sparam_c{$c}_v{$k}.raw
+    ac lin 81 20e9 40e9
+    if length(frequency) eq 81
+      let s21 = 2*(v(outp) - v(outn))
+      let s11 = 2*(v(inp) - v(inn)) - 1
+      write sparam_c{$c}_v{$k}.raw s21 s11
     else
-      echo "operating point failed at code $c vtune index $k"
+      echo "AC sweep failed at code $c vtune index $k"
       quit 3
     end
-    ac lin 81 20e9 40e9
-    let s21 = 2*(v(outp) - v(outn))
-    let s11 = 2*(v(inp) - v(inn)) - 1
-    write sparam_c{$c}_v{$k}.raw s21 s11
   end
 end
 .endc

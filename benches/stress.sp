@@ -37,6 +37,7 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 
 .control
 set num_threads=1
+option klu
 shell rm -f stress_*.raw
 
 * operating point at every code and both ends of vtune

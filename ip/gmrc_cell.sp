@@ -34,8 +34,8 @@ XRsn cxn thrun gnd rppd w=49u l=0.5u
 * tail mirror
 XMd ibias ibias gnd gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.2p ad=1.2p ps=9u pd=9u          ; 200 uA reference diode
 XRg ibias gmain gnd rppd w=0.5u l=20u      ; isolates the diode from the power-down switch
-XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=45 rfmode=1 as=27p ad=27p ps=189u pd=189u      ; 22.5 x diode, 4 mA at tt, fingers as wide as the diode's
-XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=45 rfmode=1 as=27p ad=27p ps=189u pd=189u
+XMtp inp gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 rfmode=1 as=27p ad=27p ps=186u pd=186u      ; 22.5 x diode, 4 mA at tt, 3 um fingers
+XMtn inn gmain gnd gnd sg13_lv_nmos w=90u l=0.25u ng=30 rfmode=1 as=27p ad=27p ps=186u pd=186u
 XMkp inp ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u      ; keep-alive, 1% of the tail
 XMkn inn ibias gnd gnd sg13_lv_nmos w=1u l=0.25u ng=1 rfmode=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMoff gmain enb gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u       ; only holds a gate line low

@@ -2,8 +2,12 @@
 .subckt out_gm vcc gnd inp inn outp outn ibias g1 g2
 
 * summing-node loads
-XRsp vcc inp gnd rppd w=10u l=1u            ; 33 ohm, sets the summing-node pole
-XRsn vcc inn gnd rppd w=10u l=1u
+* The series inductors peak the summing-node pole, so the common path
+* compresses less than the RF-model line expands.
+XRsp vcc lsp gnd rppd w=10u l=1u            ; 33 ohm, sets the summing-node pole
+XRsn vcc lsn gnd rppd w=10u l=1u
+XLsp lsp inp ind_q15 l=60p                  ; shunt peaking, m near 0.3
+XLsn lsn inn ind_q15 l=60p
 
 * output pull-ups
 XRop vcc outp gnd rppd w=10u l=1.8u         ; 50 ohm, back-matched to the load

@@ -38,17 +38,18 @@ Xbias vcc gnd ip1 ip2 ip3 ip4 iref loop loop bias_banba selft={selft}
 * control
 Xctrl vdd_logic gnd coarse0 coarse1 upd rst_n h1 h1_n h2 h2_n ttd_ctrl
 
-* estimated wire loads
-* The kit has no wire model that ngspice can use, so these are plain
-* capacitors. They go when the extracted netlist of a block replaces it.
-CWe1p e1p gnd 5f
+* estimated wire loads between blocks
+* The drawn cell brings its own wiring in its extracted netlist, so these
+* stand only for the routes between blocks. The kit has no wire model that
+* ngspice can use, so they are plain capacitors.
+CWe1p e1p gnd 5f               ; RM to cell 1
 CWe1n e1n gnd 5f
-CWe2p e2p gnd 10f
-CWe2n e2n gnd 10f
-CWe3p e3p gnd 10f
-CWe3n e3n gnd 10f
-CWsp sump gnd 30f              ; summing net spans the three cells
-CWsn sumn gnd 30f
+CWe2p e2p gnd 5f               ; abutted cells, short links
+CWe2n e2n gnd 5f
+CWe3p e3p gnd 5f
+CWe3n e3n gnd 5f
+CWsp sump gnd 15f              ; about 550 um of top metal across three cells
+CWsn sumn gnd 15f
 CWop outp gnd 10f
 CWon outn gnd 10f
 .ends ttd_channel

@@ -13,7 +13,7 @@ SIZES = {
     "series": {"w": "49u", "l": "0.5u"},                # XRsp XRsn
     "diode": {"w": "4u", "l": "0.25u", "ng": 2},        # XMd
     "gate_isolation": {"w": "0.5u", "l": "20u"},        # XRg
-    "tail": {"w": "90u", "l": "0.25u", "ng": 45},       # XMtp XMtn
+    "tail": {"w": "90u", "l": "0.25u", "ng": 30},       # XMtp XMtn
     "keep_alive": {"w": "1u", "l": "0.25u", "ng": 1},   # XMkp XMkn
     "power_down": {"w": "1u", "l": "0.13u", "ng": 1},   # XMoff
     "replica_load": {"w": "2u", "l": "8.2u"},           # XRrc
