@@ -66,6 +66,7 @@ XRl10 vcc sr2n 0 rppd w=10u l=2.2u
 
 .control
 set num_threads=1
+option klu
 op
 let ok = (v(xp) gt 0.15) and (v(xp) lt 0.5) and (v(tp) gt 0.15) and (v(xrp) gt 0.15) and (v(ib1) gt 0.4) and (v(ib5) gt 0.4)
 if ok

@@ -40,6 +40,7 @@ XRl2 vcc san 0 rppd w=10u l=2.2u
 
 .control
 set num_threads=1
+option klu
 let pi2f = 2*pi*30e9
 foreach k 0 1 2 3 4 5 6
   alter vtune dc = 0.2*$k

@@ -10,7 +10,7 @@ Iprobe 0 lpa dc 0 ac 0
 * device under test
 Xbias vcc 0 out1 out2 out3 out4 outref lpa lpb bias_banba
 
-* tail mirror diodes of the three cells and out_gm, reference resistor of the LC line
+* tail mirror diodes of the three cells and out_gm, tap string of the LC line
 Vmeas1 out1 tail1 0
 Vmeas2 out2 tail2 0
 Vmeas3 out3 tail3 0
@@ -20,7 +20,7 @@ Xtail1 tail1 tail1 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u
 Xtail2 tail2 tail2 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xtail3 tail3 tail3 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 Xtail4 tail4 tail4 0 0 sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xref ref 0 0 rppd w=1u l=14u
+Xref ref 0 0 rppd w=1u l=30.4u
 
 .control
 set num_threads=1

@@ -494,6 +494,55 @@ Stress margin of logic-driven gates
    row lv_stress reads 1.32 V at ff_cold (vdd_logic 1.32 V) against its
    1.32 V limit. It passes at equality.
 
+Logic overshoot on the switch gates
+   Once the stress bench took its maxima over a sequence of code changes,
+   the edges of h1 and h2 overshot vdd_logic by about 23 mV at ff_cold,
+   and the out_gm enable switches saw 1.343 V against the 1.32 V limit
+   (stress, ff_cold, schematic). Any overshoot fails a limit that the DC
+   level meets at equality, so the switch gates now sit at 0.9 of the logic
+   level behind a 2 kohm and 18 kohm rppd divider, which also filters the
+   edge. The divider draws about 66 uA from each logic output, and h1 reads
+   1.10 V at tt instead of 1.2 V.
+
+Common path compressed on the RF model
+   With the line and the cell on the RF model the line no longer expands
+   enough to cancel the common path, and every setting compressed. Code 0
+   at vtune 0 lost 1.34 ps from 20.5 to 39.5 GHz at ss_hot, and the delay
+   variation reached 2.04 ps at ss_hot and 1.84 ps at ff_hot (sparam,
+   schematic cell). Most of it is the summing-node pole. A 60 pH ind_q15 in
+   series with each 33 ohm summing load peaks that pole, and the variation
+   fell to 1.59 ps at ss_hot and 1.17 ps at ff_hot, with about 2 dB more
+   gain (same benches and cell).
+
+Operating points at ss_hot
+   After the RF-model line and the new cell were merged, the direct Newton
+   iteration failed at every operating point, and at ss_hot gmin and
+   source stepping failed too at one or two settings, so the sparam run
+   stopped (code 1 or 3, vtune 0.15 V). The kit's HBT self-heating starts
+   from a NaN temperature at a zero initial guess. An rshunt of 1 Gohm from
+   every node to ground, set in the [spice] options of both configurations,
+   let all 36 settings converge. With 1 Tohm instead, one AC sweep (code 2,
+   vtune 0.75 V, ss_hot) came out with phase noise that read as 1.6 ps of
+   delay variation, while 1 Gohm gave smooth sweeps (largest second
+   difference of the group delay 0.03 ps).
+
+Run time of the extracted cell
+   Extraction splits an RF-model MOS into its fingers, and each finger runs
+   the kit's non-quasi-static PSP model. With the 45-finger tails the
+   extracted channel took about 45 minutes for one sparam corner with
+   other runs beside it. The tails now have 30 fingers of 3 um, the sparam
+   bench checks one operating point a code instead of one a setting (each
+   AC sweep takes its own), and the channel benches run KLU, which was
+   about 25% faster than the sparse solver on one AC sweep. The noise bench
+   stays on the sparse solver, because KLU breaks .noise. Wider fingers of
+   9 or 4.5 um broke the drawn tail rows in DRC and LVS and were not kept.
+
+Power-up from a dead supply
+   At zero supply the channel's transient took about 0.2 ns steps, so the
+   first powerup bench (10 us ramps over 30 us) took 8 minutes a run. The
+   ramps are now 2 us over 8 us, which is enough for the states it checks.
+   The bias start-up itself keeps its 10 us ramp in the startup bench.
+
 Bias
 ----
 

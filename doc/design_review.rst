@@ -162,6 +162,132 @@ Second review
        sparam and lcline runs at tt).
      - row delay_variation at every corner
 
+Review of the landed channel
+----------------------------
+
+The landed schematic was read device by device, its figures reproduced by
+an independent bench, its blocks rerun on the kit's RF MOS model, and its
+benches run at corners outside the lock and with more mismatch seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR-1
+     - critical
+     - Every MOS capacitor on the 30 GHz path ran the quasi-static model,
+       which overstates its Q several times. With ``rfmode=1`` the range at
+       tt fell to 9.50 ps and the line's fine range at ss_hot to 2.65 ps.
+     - ``rfmode=1`` on every MOS with a terminal on a signal net. The line
+       was resized on the RF model with the gate on the line, 0.25 um
+       channels and two instances a tap (attempts a to q in the design
+       notes).
+     - tcltest ``devices-1.1`` (RF model on every signal-net MOS of every
+       block); lcline prints node C and Q at 30 GHz at vtune 0 and 1.2 V;
+       every sparam and lcline row at the five corners
+   * - LR-2
+     - critical
+     - The hop moved 1.56 times over the corners, so range and overlap
+       could not both hold.
+     - Hop capacitance on cap_cmim, coupling on a 1 pF cap_rfcmim, tail and
+       base resistors retuned (ten recorded attempts). The spread is still
+       about 1.45 times on the gmrc bench, set by the HBT and the kit
+       corners moving together.
+     - rows delay_range and fine_overlap at every corner; gmrc prints the
+       hop per corner (project row hop_delay)
+   * - LR-3
+     - major
+     - cap_cmim carries no bottom plate, and the line nodes and inductor
+       leads carried no wire load.
+     - Coupling capacitors in the cell are cap_rfcmim (plate and substrate
+       in the model), the line's 2 pF coupling capacitors carry 13.1 fF of
+       estimated plate on their pin and RM sides, and every line node and
+       inductor lead carries an estimated wire load. The drawn cell brings
+       its own extracted wiring.
+     - row lc_section_delay and every sparam row, on the extracted cell
+   * - LR-4
+     - major
+     - RF-model varactors move the line's loss by about 3.4 dB over vtune.
+     - A triode lv NMOS across the line input with its channel at the line's
+       DC level (vtune) and its gate two diode drops above the top tap, so
+       it is strongest at vtune 0.
+     - rows gain_spread and gain_spread_mismatch; lcline prints the line's
+       gain spread over vtune
+   * - LR-5
+     - major
+     - Each hop adds a constant phase lead, so a 45 deg beam squints
+       while every group-delay row is met.
+     - sparam prints the relative phase delay of every setting and the
+       squint of a two-channel array (``meas/squint.tcl``). The squint is
+       not worked down yet.
+     - stretch project row squint (sparam.squint_deg); tcltest
+       ``squint.test``; the model rows stay pending with the model
+   * - LR-6
+     - major
+     - No cap_cmim beside the line's varactors.
+     - A cap_cmim at every line node.
+     - tcltest ``devices-2.1``
+   * - LR-7
+     - major
+     - DR-12 was claimed covered by the bias start-up bench, which has no
+       logic and no cells.
+     - Channel power-up bench in both supply orders and with vdd_logic off.
+     - project row powerup_state (powerup bench); tcltest ``powerup.test``
+   * - LR-8
+     - minor
+     - The gmrc and lcline benches took ideal bias currents.
+     - Both benches instantiate bias_banba.
+     - gmrc and lcline benches
+   * - LR-9
+     - minor
+     - The stress rows looked at operating points only.
+     - The stress bench also takes maxima over a code-change sequence and
+       over the largest drive of the p1db bench, on every device that the
+       simulated netlist holds (``meas/stress.tcl``).
+     - rows npn_vce and lv_stress; tcltest ``stress.test``
+   * - LR-10
+     - minor
+     - Loop-gain combination, settling time, stress picks and the power
+       average were written inside decks.
+     - Moved to ``meas/stability.tcl``, ``meas/startup.tcl``,
+       ``meas/stress.tcl`` and ``meas/power.tcl``.
+     - tcltest ``stability.test``, ``startup.test``, ``stress.test`` and
+       ``power.test``, each with known answers and garbled inputs
+   * - LR-11
+     - minor
+     - Gain and noise figure were not printed.
+     - sparam prints the smallest and largest S21 at 30 GHz; the noise
+       bench prints the noise figure at 30 GHz at codes 0 and 2.
+     - sparam and noise benches; tcltest ``noise.test``
+   * - LR-12
+     - major
+     - S11 reached -9.94 dB at ff, 1.89 V, 105 C.
+     - The lock has the corner ff_hot. The line's new impedance and the
+       cell's emitter resistance, kept at its landed value, set the match.
+     - row input_match at ff_hot
+   * - LR-13
+     - major
+     - 4 of 12 mismatch seeds at ss_hot missed the gain spread, because the
+       hop loss grows at 105 C while the out_gm steps are fixed.
+     - Mismatch runs at tt and ss_hot. The out_gm steps do not follow the
+       hop loss over temperature yet.
+     - row gain_spread_mismatch at tt and ss_hot
+   * - LR-14
+     - major
+     - A code change put 1.657 V on an npn13G2 and the logic edge 1.34 to
+       1.36 V on an lv device.
+     - Make-before-break base switching (the out base lowers behind a
+       0.5 ns filter on an hv cascode), select and enable nodes at 0.85 of
+       vbr through filtered dividers, hv cascodes over the lowering
+       switches, and out_gm switch gates at 0.9 of the logic level.
+     - rows npn_vce and lv_stress over the code-change transient of the
+       stress bench
+
 Status
 ------
 

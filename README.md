@@ -6,9 +6,9 @@ input, delays it by 0 to more than 10 ps relative to its shortest setting,
 and drives a 100 ohm differential output. The delay stays flat from 20 to
 40 GHz because two kinds of delay cell are cascaded: a varactor-loaded LC
 line whose group delay expands toward its cut-off, and Gm-RC hops whose
-group delay is flat or compresses, with the common path compressing by about
-what the line expands at mid-range. The line gives the continuous fine range
-and three switched common-base cells give two coarse steps.
+group delay is flat or compresses. The line gives the continuous fine range
+and three switched common-base cells give two coarse steps. One Gm-RC cell
+is drawn, and every channel figure is simulated with its extracted netlist.
 
 ```
  inp/inn ─ Cblk ─ LC line (3 pi sections, vtune) ─ Cout ─ RM ─ cell 1 ─thru─ cell 2 ─thru─ cell 3 ─thru─ dummy
@@ -93,7 +93,7 @@ agreement row is not measured and every figure above is schematic.
 | Block | File |
 |---|---|
 | ttd_channel | ip/ttd_channel.sp |
-| gmrc_cell | ip/gmrc_cell.sp |
+| gmrc_cell | ip/gmrc_cell.sp, drawn by layout/gmrc_cell.py |
 | lc_line | ip/lc_line.sp |
 | ind_q15 | ip/ind_q15.sp (lumped L with Q 15 at 30 GHz, not drawn) |
 | out_gm | ip/out_gm.sp |
@@ -105,11 +105,17 @@ and the design notes and review in doc/.
 
 ## Building and testing
 
-On a machine of the project's kind (IHP SG13G2 kit in `$PDK_ROOT`, ngspice,
-Yosys, Icarus Verilog, OpenROAD-flow-scripts and `signoff` installed):
+On a machine of the project's kind (IHP SG13G2 kit, ngspice, KLayout, Magic,
+netgen, Yosys, Icarus Verilog, OpenROAD-flow-scripts and `signoff`
+installed), with `PDK_ROOT` naming the folder that holds ihp-sg13g2 and
+`FLOW_HOME` the flow folder of OpenROAD-flow-scripts:
 
     make         # builds every view and prints the channel's figures at tt
     make test    # tcltest suite, then signoff run on every configuration
+
+`make layout` draws the Gm-RC cell into build/layout, and `make layout-plot`
+renders doc/gmrc_cell_layout.png. `make test` runs the sign-off even when a
+test fails, and fails after it.
 
 `signoff` is the project's sign-off command and a tool the project needs. It
 runs the benches at every corner and holds each figure to the
