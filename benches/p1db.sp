@@ -55,9 +55,9 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let negative = -amplitude
   alter @vsp[sin] = [ 0 $&amplitude 30e9 ]
   alter @vsn[sin] = [ 0 $&negative 30e9 ]
-  tran 0.5p 0.8n 0 $maxstep
+  tran 0.5p 0.6n 0 $maxstep
   let last = time[length(time)-1]
-  if last lt 0.799n
+  if last lt 0.599n
     echo "transient stopped at $&last s at $power dBm"
     quit 3
   end

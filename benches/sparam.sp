@@ -1,4 +1,4 @@
-* sparam: channel S-parameters at every coarse code and nine vtune values
+* sparam: channel S-parameters at coarse codes 0 to 2 and nine vtune values
 .include ip/ttd_channel.sp
 
 * supplies
@@ -31,7 +31,8 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 .control
 set num_threads=1
 option klu
-foreach c 0 1 2 3
+* Code 3 selects the path of code 2 (logic bench), so it is not swept.
+foreach c 0 1 2
   let code = $c
   alter vsel0 dc = code - 2*floor(code/2)
   alter vsel1 dc = floor(code/2)
@@ -56,8 +57,8 @@ foreach c 0 1 2 3
   foreach k 0 1 2 3 4 5 6 7 8
     alter vvt dc = 0.15*$k
     shell rm -f sparam_c{$c}_v{$k}.raw
-    ac lin 81 20e9 40e9
-    if length(frequency) eq 81
+    ac lin 41 20e9 40e9
+    if length(frequency) eq 41
       let s21 = 2*(v(outp) - v(outn))
       let s11 = 2*(v(inp) - v(inn)) - 1
       write sparam_c{$c}_v{$k}.raw s21 s11

@@ -685,6 +685,36 @@ Hop on the extracted cell
    on each out collector. Together they act far more than their sum, so the
    hop must be tuned on the extracted cell, not the schematic.
 
+Tail fingers and the extracted hop
+   The tails went from 45 fingers of 2 um to 30 fingers of 3 um to cut the
+   channel's run time (see the channel entries). On the extracted cell the
+   hop then reads 4.76 ps at tt, 5.27 ps at ss_hot, 5.11 ps at ss_cold,
+   3.92 ps at ff_cold and 4.24 ps at ff_hot, with a variation of 1.62 ps and
+   a compression of 1.61 ps at ss_hot (``signoff run
+   signoff/gmrc_cell.toml``, extracted). The row still misses at ss_hot.
+
+Retuning the hop on the extracted cell
+   Three changes were tried on the extracted cell with the gmrc bench, none
+   of them yet carried into the channel:
+
+   ======  ===========================================  ==========  ==============  =============
+   #       Change from the kept cell                    Hop at tt   Hop at ss_hot   Variation
+   ======  ===========================================  ==========  ==============  =============
+   kept    30 ohm base, 20 fF hop capacitor             4.76 ps     5.27 ps         1.62 ps
+   1       hop capacitor 6 fF (2 um plate)              4.47 ps     not run         0.33 ps (tt)
+   2       base resistors 20 ohm (10 um wide)           4.16 ps     not run         0.20 ps (tt)
+   3       2 and a 10 fF hop capacitor (2.6 um plate)   3.99 ps     4.65 ps         0.86 ps
+   ======  ===========================================  ==========  ==============  =============
+
+   The variation column is at ss_hot where that corner was run. The 2 um
+   plate of attempt 1 breaks TM1.a on its top-plate lead, while attempt 3
+   is clean in DRC and LVS. Attempt 3 meets the cell's row at ss_hot and
+   brings the hop about 0.8 ps closer to the channel's fine range, but it
+   still compresses by 0.86 ps at ss_hot against the 0.67 ps of row
+   hop_compression. It is the next step for the cell. It was not carried
+   into the channel here, because a whole sign-off run of the channel takes
+   about 80 minutes and the pending list must be taken from such a run.
+
 Tail in 1 um fingers
    The 90 one-micron fingers of each tail put 44.1 fF on each emitter when
    drawn in one row 134 um long, against 29.9 fF for 30 fingers of 3 um.

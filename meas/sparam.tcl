@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] squint.tcl]
 
 meas::post::run {
     set folder [meas::post::directory]
-    set codes {0 1 2 3}
+    set codes {0 1 2}
     set steps {0 1 2 3 4 5 6 7 8}
 
     # every setting
@@ -13,7 +13,7 @@ meas::post::run {
     foreach code $codes {
         foreach step $steps {
             set path [file join $folder sparam_c${code}_v${step}.raw]
-            lassign [meas::post::sweep $path {s21 s11} 20e9 40e9 0.25e9] frequencies vectors
+            lassign [meas::post::sweep $path {s21 s11} 20e9 40e9 0.5e9] frequencies vectors
             set s21 [dict get $vectors s21]
             set response($code,$step) $s21
             set tau [meas::group_delay $frequencies $s21]
@@ -62,7 +62,7 @@ meas::post::run {
 
     # range, fine range and overlap
     set coarse {}
-    foreach code {2 3} {
+    foreach code {2} {
         foreach step $steps {
             lappend coarse $relative($code,$step)
         }

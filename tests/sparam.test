@@ -1,20 +1,20 @@
-# sparam.tcl on a synthetic set of 36 settings with known figures
+# sparam.tcl on a synthetic set of 27 settings with known figures
 
 package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] cases harness.tcl]
 
 set expected {
-    delay_range_ps 10.46
+    delay_range_ps 9.22
     fine_range_ps 2.72
-    overlap_ps 0.3
-    delay_var_ps 0.9875
+    overlap_ps -1.12
+    delay_var_ps 0.975
     delay_var_narrow_ps 0.5
-    gain_spread_db 2.75
+    gain_spread_db 1.45
     s11_max_db -13.5
     s21_min_db -4.25
-    s21_max_db -1.5
-    squint_deg 0.0591387
+    s21_max_db -2.8
+    squint_deg 0.0333954
 }
 
 # a complete set, and a copy of it to damage
@@ -40,23 +40,23 @@ test sparam-1.2 {a table row for every setting} -body {
         }
     }
     set rows
-} -result 36
+} -result 27
 
 test sparam-1.3 {the run folder from SIGNOFF_DIR} -body {
     lassign [harness::post_env sparam.tcl $complete] code output
     list $code [harness::check_figures [harness::figures $output] $expected 1e-4]
 } -result {0 ok}
 
-test sparam-1.4 {delay range also when code 2 reaches further than code 3} -body {
+test sparam-1.4 {delay range is code 2's even when code 1 reaches further} -body {
     set folder [harness::folder sparam_order]
-    benchgen::sparam $folder {0.0 2.5 8.0 5.0}
+    benchgen::sparam $folder {0.0 8.0 6.5}
     lassign [harness::post sparam.tcl $folder] code output
-    list $code [harness::near [dict get [harness::figures $output] delay_range_ps] [expr {8.0 + 2.72}] 1e-4]
+    list $code [harness::near [dict get [harness::figures $output] delay_range_ps] [expr {6.5 + 2.72}] 1e-4]
 } -result {0 ok}
 
 test sparam-1.5 {no setting reaches a 45 deg beam: every figure but the squint} -body {
     set folder [harness::folder sparam_short]
-    benchgen::sparam $folder {0.0 1.0 2.0 3.0}
+    benchgen::sparam $folder {0.0 1.0 2.0}
     lassign [harness::post sparam.tcl $folder] code output errors
     list $code [lsort [dict keys [harness::figures $output]]] [string match {*no setting reaches*} $output]
 } -result {0 {delay_range_ps delay_var_narrow_ps delay_var_ps fine_range_ps gain_spread_db overlap_ps s11_max_db s21_max_db s21_min_db} 1}
@@ -78,17 +78,17 @@ test sparam-2.2 {one setting cut short: no figure, exit 1} -body {
 
 test sparam-2.3 {one setting on a short grid: no figure, exit 1} -body {
     set folder [fresh sparam_grid]
-    set frequencies [rawgen::grid 20e9 39.75e9 0.25e9]
+    set frequencies [rawgen::grid 20e9 39.5e9 0.5e9]
     set response [rawgen::response $frequencies 25e-12 0.0 30e9 -3.0]
-    rawgen::write [file join $folder sparam_c3_v8.raw] binary {AC Analysis} 1 \
+    rawgen::write [file join $folder sparam_c2_v8.raw] binary {AC Analysis} 1 \
         {frequency s21 s11} [list $frequencies $response $response]
     lassign [harness::post sparam.tcl $folder] code output errors
-    list $code [harness::figures $output] [string match {*80 frequency points, expected 81*} $errors]
+    list $code [harness::figures $output] [string match {*40 frequency points, expected 41*} $errors]
 } -result {1 {} 1}
 
 test sparam-2.4 {NaN in one setting: no figure, exit 1} -body {
     set folder [fresh sparam_nan]
-    set frequencies [rawgen::grid 20e9 40e9 0.25e9]
+    set frequencies [rawgen::grid 20e9 40e9 0.5e9]
     set response [rawgen::response $frequencies 25e-12 0.0 30e9 -3.0]
     lset response 40 {NaN NaN}
     rawgen::write [file join $folder sparam_c1_v0.raw] binary {AC Analysis} 1 \
@@ -99,7 +99,7 @@ test sparam-2.4 {NaN in one setting: no figure, exit 1} -body {
 
 test sparam-2.5 {a setting without s21: no figure, exit 1} -body {
     set folder [fresh sparam_vector]
-    set frequencies [rawgen::grid 20e9 40e9 0.25e9]
+    set frequencies [rawgen::grid 20e9 40e9 0.5e9]
     set response [rawgen::response $frequencies 25e-12 0.0 30e9 -3.0]
     rawgen::write [file join $folder sparam_c0_v0.raw] binary {AC Analysis} 1 \
         {frequency s12 s11} [list $frequencies $response $response]

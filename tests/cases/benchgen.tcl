@@ -6,25 +6,26 @@ namespace eval ::benchgen {
     variable ps_per_ghz 1e-21
 }
 
-# sparam: 4 codes by 9 vtune steps
+# sparam: 3 codes by 9 vtune steps
 #
 # Relative delay at 30 GHz is the code's coarse step plus a fine part that
 # climbs to the code's fine range in a scrambled vtune order, so the
 # shortest code 0 setting is vtune step 3. Group delay runs linearly with
 # frequency at +-0.02 ps/GHz, and at -0.05 ps/GHz at code 1 step 5. With
-# the default coarse steps the figures are delay_range_ps 10.46,
-# fine_range_ps 2.72, overlap_ps 0.3, delay_var_ps 0.9875,
-# delay_var_narrow_ps 0.5, gain_spread_db 2.75 and s11_max_db -13.5, S21
-# from -4.25 to -1.5 dB, and only code 3 reaches the 8.84495 ps of a 45 deg
-# beam, 0.90875 of the way from step 3 to step 4, which squints by
-# 0.0591387 deg through the 0.04 ps/GHz slope difference of step 3.
-proc ::benchgen::sparam {folder {coarse {0.0 2.5 5.0 7.5}}} {
+# the default coarse steps the figures are delay_range_ps 9.22,
+# fine_range_ps 2.72, overlap_ps -1.12, delay_var_ps 0.975 (the band ends
+# read the slope at 20.25 and 39.75 GHz), delay_var_narrow_ps 0.5,
+# gain_spread_db 1.45 and s11_max_db -13.5, S21 from -4.25 to -2.8 dB.
+# Code 2 reaches the 8.84495 ps of a 45 deg beam 0.948461 of the way from
+# step 6 to step 7, which squints by 0.0333954 deg through the 0.04 ps/GHz
+# slope difference of step 6.
+proc ::benchgen::sparam {folder {coarse {0.0 2.5 6.5}}} {
     variable ps
     variable ps_per_ghz
-    set frequencies [rawgen::grid 20e9 40e9 0.25e9]
+    set frequencies [rawgen::grid 20e9 40e9 0.5e9]
     set order {2 1 3 0 4 6 5 7 8}
-    set fine {2.8 2.88 2.72 2.96}
-    foreach code {0 1 2 3} {
+    set fine {2.8 2.88 2.72}
+    foreach code {0 1 2} {
         foreach step {0 1 2 3 4 5 6 7 8} {
             set relative [expr {[lindex $coarse $code] + [lindex $fine $code] * [lindex $order $step] / 8.0}]
             set slope [expr {(($code + $step) % 2 ? -0.02 : 0.02)}]
@@ -34,9 +35,6 @@ proc ::benchgen::sparam {folder {coarse {0.0 2.5 5.0 7.5}}} {
             set gain [expr {-3.0 + 0.1 * $code - 0.05 * $step}]
             if {$code == 2 && $step == 4} {
                 set gain -4.25
-            }
-            if {$code == 3 && $step == 1} {
-                set gain -1.5
             }
             set match [expr {$code == 1 && $step == 2 ? -15.5 : -18.0}]
             set s21 [rawgen::response $frequencies [expr {(20.0 + $relative) * $ps}] \
