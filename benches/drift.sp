@@ -31,6 +31,7 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 .control
 set num_threads=1
 option klu
+save outp outn xch.h1 xch.h2 xch.e1p xch.ip1 xch.ip4 xch.iref
 
 * nine points, VCC outer and temperature inner
 * Each file is removed before its point, so a point that fails leaves none

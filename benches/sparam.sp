@@ -31,6 +31,10 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 .control
 set num_threads=1
 option klu
+
+* Only these vectors are kept, and each AC plot is dropped once written,
+* because every node of the extracted cells in 27 plots fills gigabytes.
+save outp outn inp inn xch.h1 xch.h2 xch.e1p xch.ip1 xch.ip4 xch.iref
 * Code 3 selects the path of code 2 (logic bench), so it is not swept.
 foreach c 0 1 2
   let code = $c
@@ -62,6 +66,7 @@ foreach c 0 1 2
       let s21 = 2*(v(outp) - v(outn))
       let s11 = 2*(v(inp) - v(inn)) - 1
       write sparam_c{$c}_v{$k}.raw s21 s11
+      destroy all
     else
       echo "AC sweep failed at code $c vtune index $k"
       quit 3

@@ -50,11 +50,11 @@ set grid
 set key off
 set output '[file join $out delay_tt.png]'
 set ylabel 'Relative group delay (ps)'
-set title 'Codes 0 to 2, vtune 0 to 1.2 V in 0.15 V steps (schematic, tt)'
+set title 'Codes 0 to 2, vtune 0 to 1.2 V in 0.15 V steps (extracted Gm-RC cell, tt)'
 plot for \[block=0:26\] '[file join $work delay.dat]' index block using 1:2 with lines lc (block / 9 + 1)
 set output '[file join $out s11_tt.png]'
 set ylabel '|S11| (dB)'
-set title 'Input match, every setting (schematic, tt)'
+set title 'Input match, every setting (extracted Gm-RC cell, tt)'
 plot for \[block=0:26\] '[file join $work delay.dat]' index block using 1:3 with lines lc (block / 9 + 1)"
 close $script
 exec gnuplot [file join $work delay.gp]
