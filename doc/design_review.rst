@@ -291,11 +291,20 @@ benches run at corners outside the lock and with more mismatch seeds.
 Status
 ------
 
-Every finding above has its test or run in ``make test``. The runs are on the
-schematic, with estimated wire loads, because no block is drawn yet. Each
-covering row is met at every corner in the last ``signoff run`` except the
-project row hop_delay of DR-2, which stays open in ``signoff/pending``: the
-hop moves by -20 to +25% over the corners, while the locked rows that DR-2
-protects (delay_range and fine_overlap) are met at every corner. The
-extracted runs that the specification asks for come with the drawn
-gmrc_cell and are listed as pending.
+Every finding above has its test or run in ``make test``. The runs use the
+kit's RF MOS model on the signal path and the extracted netlist of the
+drawn Gm-RC cell. Several covering rows are not met in the last run, and
+each stands in ``signoff/pending`` with its figure and the attempts made:
+
+- fine_overlap (DR-2, LR-2): the extracted hop is longer than the line's
+  fine range at ss_hot.
+- delay_variation (DR-5): the extracted hop compresses by about 1.6 ps at
+  ss_hot, and the RF-model varactors roll off toward 40 GHz at mid vtune.
+- hop_delay and hop_compression (project rows of DR-2 and DR-3), and the
+  drawn cell's hop_delay_variation at ss_hot.
+- gain_spread_mismatch (LR-13), where the out_gm steps do not yet follow
+  the hop loss over temperature.
+
+The squint of LR-5 is printed but not worked down, and the model rows that
+compare the model's phase with the transistors come with the model, which
+is not built yet.
