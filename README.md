@@ -31,48 +31,68 @@ cells 2 and 3 bypassed.
 
 ## Results
 
-All figures below are schematic (no block is drawn yet), with estimated
-wire loads, from one `signoff run signoff/ttd.toml` (the run that `make
-test` makes) at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C),
-ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C). Worst is the worst
-corner, named beside it.
+Every figure below runs the kit's RF MOS model (`rfmode=1`) on each MOS
+that carries the 30 GHz signal. Extracted figures come from one `signoff
+run signoff/ttd.toml` (the run that `make test` makes), in which the three
+Gm-RC cells are the extracted netlist of the drawn cell, at tt (1.8 V,
+27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V,
+-40 C) and ff_hot (1.89 V, 105 C). Schematic figures come from `signoff sim
+signoff/ttd.toml BENCH --corner tt --schematic` on the same sources, where
+that run was made. Worst is the worst corner, named beside it. A row marked
+pending is listed in `signoff/pending` with its reason and attempts.
 
-| Figure | Limit | tt | Worst | Bench |
-|---|---|---|---|---|
-| Relative delay at 30 GHz, code 2 | at least 10 ps | 11.57 ps | 10.57 ps (ff_cold) | sparam |
-| Fine range, smallest over the codes | at least 3.5 ps | 5.25 ps | 4.83 ps (ss_hot) | sparam |
-| Overlap between coarse steps | at least 0.5 ps | 2.03 ps | 0.59 ps (ss_hot) | sparam |
-| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.06 ps | 1.06 ps (tt) | sparam |
-| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 0.72 ps | 0.72 ps (tt) | sparam |
-| Gain spread at 30 GHz | at most 3 dB | 1.16 dB | 2.65 dB (ss_hot) | sparam |
-| Gain spread, 12 fixed-seed mismatch samples | at most 3 dB | | 1.57 dB (tt) | sparam |
-| Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -11.37 dB | -10.40 dB (ff_cold) | sparam |
-| Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | 0.53 ps | 0.85 ps (ss_hot) | drift |
-| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | 0.55 dBm (ss_cold) | p1db |
-| Power at code 2 | at most 75 mW | 66.4 mW | | power |
-| LC section delay at most capacitance | at most 4 ps | | 3.92 ps (ff_cold) | lcline |
-| Bandgap loop phase margin | at least 45 deg | | 69.9 deg (ss_cold) | stability |
-| Bandgap loop gain margin | at least 10 dB | | 15.8 dB (ff_cold) | stability |
-| Bias settling after a 10 us supply ramp | at most 20 us | | 0.04 us (ss_cold) | startup |
-| Largest npn13G2 Vce, every code | at most 1.6 V | | 1.49 V (ff_cold) | stress |
-| Largest voltage on an sg13_lv device | at most 1.32 V | | 1.32 V (ff_cold) | stress |
-| Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 3.24 ps | 2.60 ps (ff_cold), 4.06 ps (ss_hot) | gmrc |
-| Control logic bench failures, reset unknowns | 0 | 0, 0 | | logic |
-| Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | 1.30 ns, 0.16 ns, 0 | | flow |
+| Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Bench |
+|---|---|---|---|---|---|
+| Relative delay at 30 GHz, code 2 | at least 10 ps | @SP_RANGE@ | 12.85 ps | 11.31 ps (ff_cold) | sparam |
+| Fine range, smallest over the codes | at least 3.5 ps | @SP_FINE@ | 4.11 ps | 3.69 ps (ss_hot) | sparam |
+| Overlap between coarse steps | at least 0.5 ps | @SP_OVER@ | -0.34 ps | -1.00 ps (ss_cold), pending | sparam |
+| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | @SP_VAR@ | 2.40 ps | 2.40 ps (tt), pending | sparam |
+| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | @SP_NAR@ | 1.50 ps | 1.51 ps (ff_cold) | sparam |
+| Gain spread at 30 GHz | at most 3 dB | @SP_GAIN@ | 1.21 dB | 2.92 dB (ss_hot) | sparam |
+| Gain spread, 12 fixed-seed mismatch samples | at most 3 dB | | @MM_TT@ | 3.14 dB (ss_hot), pending | sparam |
+| Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | @SP_S11@ | -12.41 dB | -11.30 dB (ss_cold) | sparam |
+| Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | @SP_SQ@ | 6.33 deg | 6.33 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
+| S21 at 30 GHz, smallest and largest (no limit) | | @SP_S21@ | -17.8, -16.5 dB | -21.5 dB (ss_hot) | sparam |
+| Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | | 0.51 ps | 0.69 ps (ss_hot, ss_cold) | drift |
+| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | @P1_TT@ | @P1_W@ | p1db |
+| Power at code 2 | at most 75 mW | | 65.5 mW | | power |
+| LC section delay at most capacitance | at most 4 ps | | 3.81 ps | 3.88 ps (ss_cold) | lcline |
+| Bandgap loop phase margin | at least 45 deg | | 89.3 deg | 70.1 deg (ss_cold) | stability |
+| Bandgap loop gain margin | at least 10 dB | | 17.6 dB | 15.9 dB (ff_cold) | stability |
+| Bias settling after a 10 us supply ramp | at most 20 us | | 0 us | 0.12 us (ff_hot) | startup |
+| Wrong states after power-up, both supply orders, logic off | 0 | | @PU_TT@ | @PU_W@ | powerup |
+| Largest npn13G2 Vce, codes, code changes, largest drive | at most 1.6 V | | @ST_NPN_TT@ | @ST_NPN_W@ | stress |
+| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | @ST_LV_TT@ | @ST_LV_W@ | stress |
+| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | @NF_TT@ | | noise |
+| Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | @GM_HOP@ | 4.76 ps | 3.92 ps (ff_cold), 5.27 ps (ss_hot), pending | gmrc |
+| Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | @GM_COMP@ | 0.32 ps | 1.61 ps (ss_hot), pending | gmrc |
+| Hop delay variation of the drawn cell alone | at most 1.6 ps | @GM_VAR@ | 0.48 ps | 1.62 ps (ss_hot), pending | gmrc (gmrc_cell) |
+| Control logic bench failures, reset unknowns | 0 | | @LOGIC@ | | logic |
+| Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | | @FLOW@ | | flow |
+
+The drawn Gm-RC cell is clean in the kit's DRC deck and matches its
+schematic in LVS (`signoff run signoff/gmrc_cell.toml`). Its area is
+19,826 um2, and its extracted wiring adds 446 fF.
+
+![Drawn Gm-RC cell](doc/gmrc_cell_layout.png)
 
 ![Relative group delay against frequency at every setting, tt](doc/delay_tt.png)
 
 ![Input match at every setting, tt](doc/s11_tt.png)
 
-The two plots are schematic, from the raw files of the sparam bench at tt
-in the same run, drawn by `scripts/plot_delay.tcl` (`make plots`, which
-needs gnuplot). Codes 0, 1 and 2 are the three colour groups.
+The delay and match plots are drawn by `scripts/plot_delay.tcl` (`make
+plots`, which needs gnuplot) from the raw files of the sparam bench at tt
+with the extracted cell. Codes 0, 1 and 2 are the three colour groups.
 
-The hop delay is a project row that is not met (see `signoff/pending`).
-S21 at 30 GHz is -18.2 to -22.8 dB over the settings and corners (sparam), because
-every hop loses about 3 dB into its collector load. The behavioural model,
-the drawn Gm-RC cell and the datasheet are not built yet, so the model
-agreement row is not measured and every figure above is schematic.
+The extracted cell's hop is about 1.4 ps longer than its schematic, and at
+the slow corners it compresses strongly, so the overlap and the delay
+variation miss on the extracted channel, and the drawn cell misses its own
+row at ss_hot. These rows, the hop rows and the mismatch gain spread at
+ss_hot stand in `signoff/pending` with their attempts, which are recorded
+in doc/design_notes.rst. The behavioural model and the datasheet are not
+built yet, so the model agreement row is not measured. A whole sign-off
+run takes about 80 minutes on 8 cores, because the extracted cell runs the
+kit's non-quasi-static MOS model finger by finger.
 
 ## Ports
 
