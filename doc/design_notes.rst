@@ -484,8 +484,9 @@ Several corners in one sim command
    generated file) fixed it.
 
 Channel gain
-   S21 at 30 GHz is about -19 to -23 dB, because each hop loses about 3 dB
-   into its collector load and the summing loads are low to keep the
+   S21 at 30 GHz is -16.5 to -21.5 dB over the settings and corners with
+   the extracted cell (sparam), because each hop loses 1.6 to 3.0 dB into
+   its collector load and the summing loads are low to keep the
    summing-node pole small. No row limits the gain, and the low gain is the
    reason the input P1dB lies well above its limit.
 

@@ -43,16 +43,16 @@ pending is listed in `signoff/pending` with its reason and attempts.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|
-| Relative delay at 30 GHz, code 2 | at least 10 ps | @SP_RANGE@ | 12.85 ps | 11.31 ps (ff_cold) | sparam |
-| Fine range, smallest over the codes | at least 3.5 ps | @SP_FINE@ | 4.11 ps | 3.69 ps (ss_hot) | sparam |
-| Overlap between coarse steps | at least 0.5 ps | @SP_OVER@ | -0.34 ps | -1.00 ps (ss_cold), pending | sparam |
-| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | @SP_VAR@ | 2.40 ps | 2.40 ps (tt), pending | sparam |
-| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | @SP_NAR@ | 1.50 ps | 1.51 ps (ff_cold) | sparam |
-| Gain spread at 30 GHz | at most 3 dB | @SP_GAIN@ | 1.21 dB | 2.92 dB (ss_hot) | sparam |
+| Relative delay at 30 GHz, code 2 | at least 10 ps | 10.06 ps | 12.85 ps | 11.31 ps (ff_cold) | sparam |
+| Fine range, smallest over the codes | at least 3.5 ps | 4.14 ps | 4.11 ps | 3.69 ps (ss_hot) | sparam |
+| Overlap between coarse steps | at least 0.5 ps | 1.14 ps | -0.34 ps | -1.00 ps (ss_cold), pending | sparam |
+| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.56 ps | 2.40 ps | 2.40 ps (tt), pending | sparam |
+| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 1.09 ps | 1.50 ps | 1.51 ps (ff_cold) | sparam |
+| Gain spread at 30 GHz | at most 3 dB | 0.92 dB | 1.21 dB | 2.92 dB (ss_hot) | sparam |
 | Gain spread, 12 fixed-seed mismatch samples | at most 3 dB | | @MM_TT@ | 3.14 dB (ss_hot), pending | sparam |
-| Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | @SP_S11@ | -12.41 dB | -11.30 dB (ss_cold) | sparam |
-| Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | @SP_SQ@ | 6.33 deg | 6.33 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
-| S21 at 30 GHz, smallest and largest (no limit) | | @SP_S21@ | -17.8, -16.5 dB | -21.5 dB (ss_hot) | sparam |
+| Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -12.63 dB | -12.41 dB | -11.30 dB (ss_cold) | sparam |
+| Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | 6.33 deg | 6.33 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
+| S21 at 30 GHz, smallest and largest (no limit) | | -18.5, -17.6 dB | -17.8, -16.5 dB | -21.5 dB (ss_hot) | sparam |
 | Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | | 0.51 ps | 0.69 ps (ss_hot, ss_cold) | drift |
 | Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | @P1_TT@ | @P1_W@ | p1db |
 | Power at code 2 | at most 75 mW | | 65.5 mW | | power |
@@ -64,9 +64,9 @@ pending is listed in `signoff/pending` with its reason and attempts.
 | Largest npn13G2 Vce, codes, code changes, largest drive | at most 1.6 V | | @ST_NPN_TT@ | @ST_NPN_W@ | stress |
 | Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | @ST_LV_TT@ | @ST_LV_W@ | stress |
 | Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | @NF_TT@ | | noise |
-| Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | @GM_HOP@ | 4.76 ps | 3.92 ps (ff_cold), 5.27 ps (ss_hot), pending | gmrc |
-| Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | @GM_COMP@ | 0.32 ps | 1.61 ps (ss_hot), pending | gmrc |
-| Hop delay variation of the drawn cell alone | at most 1.6 ps | @GM_VAR@ | 0.48 ps | 1.62 ps (ss_hot), pending | gmrc (gmrc_cell) |
+| Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 3.30 ps | 4.76 ps | 3.92 ps (ff_cold), 5.27 ps (ss_hot), pending | gmrc |
+| Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | -0.02 ps | 0.32 ps | 1.61 ps (ss_hot), pending | gmrc |
+| Hop delay variation of the drawn cell alone | at most 1.6 ps | 0.08 ps | 0.48 ps | 1.62 ps (ss_hot), pending | gmrc (gmrc_cell) |
 | Control logic bench failures, reset unknowns | 0 | | @LOGIC@ | | logic |
 | Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | | @FLOW@ | | flow |
 
