@@ -34,7 +34,6 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 
 .control
 set num_threads=1
-option klu
 save vcc vdd_logic xch.h1 xch.h2
 save xch.xcell1.gmain xch.xcell1.ctp xch.xcell1.ctn
 save xch.xcell2.gmain xch.xcell2.ctp xch.xcell2.ctn

@@ -40,6 +40,24 @@ set num_threads=1
 option klu
 shell rm -f stress_*.raw
 
+* terminals of every npn13G2 and sg13_lv device, the only vectors that
+* meas/stress.tcl reads; saving every node of the extracted cells made the
+* transient files hundreds of megabytes
+save coarse0 coarse1 outn outp rst_n upd vdd_logic xch.e1n
+save xch.e1p xch.e2n xch.e2p xch.e3n xch.e3p xch.h1 xch.h1_n xch.h2
+save xch.h2_n xch.ip1 xch.ip2 xch.ip3 xch.ip4 xch.iref xch.lin xch.lip
+save xch.sumn xch.sump xch.ven xch.xbias.core1 xch.xbias.diode8 xch.xbias.ptat xch.xcell1.ctn xch.xcell1.ctp
+save xch.xcell1.enb xch.xcell1.er xch.xcell1.gmain xch.xcell1.pdo xch.xcell1.pdt xch.xcell1.seln xch.xcell1.vbr xch.xcell2.ctn
+save xch.xcell2.ctp xch.xcell2.enb xch.xcell2.er xch.xcell2.gmain xch.xcell2.pdo xch.xcell2.pdt xch.xcell2.seln xch.xcell2.vbr
+save xch.xcell3.ctn xch.xcell3.ctp xch.xcell3.enb xch.xcell3.er xch.xcell3.gmain xch.xcell3.pdo xch.xcell3.pdt xch.xcell3.seln
+save xch.xcell3.vbr xch.xctrl.code0 xch.xctrl.x1.db xch.xctrl.x1.gate_b xch.xctrl.x1.gate_bb xch.xctrl.x1.net116 xch.xctrl.x1.net60 xch.xctrl.x1.net61
+save xch.xctrl.x1.net89 xch.xctrl.x1.net92 xch.xctrl.x1.qint xch.xctrl.x1.qint_b xch.xctrl.x2.db xch.xctrl.x2.gate_b xch.xctrl.x2.gate_bb xch.xctrl.x2.net116
+save xch.xctrl.x2.net60 xch.xctrl.x2.net61 xch.xctrl.x2.net89 xch.xctrl.x2.net92 xch.xctrl.x2.qint xch.xctrl.x2.qint_b xch.xctrl.x4.net1 xch.xctrl.x5.net2
+save xch.xctrl.x5.net3 xch.xline.g2 xch.xline.g3 xch.xline.g4 xch.xline.n1n xch.xline.n1p xch.xline.n2n xch.xline.n2p
+save xch.xline.n3n xch.xline.n3p xch.xline.vc1 xch.xline.vc2 xch.xline.vc3 xch.xline.vc4 xch.xline.vd1 xch.xline.vfix
+save xch.xline.vse xch.xline.vstk xch.xout.bias xch.xout.e1n xch.xout.e1p xch.xout.e2n xch.xout.e2p xch.xout.e3n
+save xch.xout.e3p xch.xout.g1f xch.xout.g2f xch.xout.t2n xch.xout.t2p xch.xout.t3n xch.xout.t3p
+
 * operating point at every code and both ends of vtune
 foreach code 0 1 2 3
   foreach tune 0 1

@@ -66,17 +66,22 @@ proc count_lines {file pattern} {
     return $count
 }
 
-test stress-1.3 {the channel's deck finds every npn13G2 and lv MOS of its blocks} -body {
-    set ip [file join $::harness::root ip]
-    set folder [harness::folder stress_channel]
+# the channel of the blocks' schematics, as the stress bench instantiates it
+proc channel_deck {name} {
+    set folder [harness::folder $name]
     set text "* channel\n"
-    foreach file [glob -directory $ip *.sp] {
+    foreach file [glob -directory [file join $::harness::root ip] *.sp] {
         append text ".include $file\n"
     }
     append text ".subckt ttd_ctrl vdd_logic gnd coarse0 coarse1 upd rst_n h1 h1_n h2 h2_n\n.ends\n"
     append text "Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channel\n.end\n"
     write_text [file join $folder run.sp] $text
-    lassign [meas::stress::devices [file join $folder run.sp] ttd_ctrl] npn mos
+    return [file join $folder run.sp]
+}
+
+test stress-1.3 {the channel's deck finds every npn13G2 and lv MOS of its blocks} -body {
+    set ip [file join $::harness::root ip]
+    lassign [meas::stress::devices [channel_deck stress_channel] ttd_ctrl] npn mos
 
     set cells [count_lines [file join $ip ttd_channel.sp] {^X\S+ .* gmrc_cell\s*(;.*)?$}]
     set expected_npn 0
@@ -88,6 +93,29 @@ test stress-1.3 {the channel's deck finds every npn13G2 and lv MOS of its blocks
     list $cells [expr {[llength $npn] == $expected_npn}] [expr {[llength $mos] == $expected_mos}] \
         [expr {$expected_npn > 0 && $expected_mos > 0}]
 } -result {3 1 1 1}
+
+test stress-1.4 {the bench saves every terminal that the post script reads} -body {
+    set channel [open [file join $::harness::root benches stress.sp]]
+    set saved {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^save\s+(.*)$} [string trim $line] -> names]} {
+            lappend saved {*}$names
+        }
+    }
+    close $channel
+    lassign [meas::stress::devices [channel_deck stress_saved] ttd_ctrl] npn mos gates
+    set missing {}
+    foreach device [concat $npn $mos $gates] {
+        lassign $device path model nodes
+        set terminals [expr {$model eq "npn13g2" ? [list [lindex $nodes 0] [lindex $nodes 2]] : [lrange $nodes 0 3]}]
+        foreach node $terminals {
+            if {$node ne "0" && $node ni $saved && $node ni $missing} {
+                lappend missing $node
+            }
+        }
+    }
+    set missing
+} -result {}
 
 # worst case over a synthetic transient of the small deck
 proc small_run {folder {order {}}} {

@@ -54,7 +54,7 @@ pending is listed in `signoff/pending` with its reason and attempts.
 | Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | 6.33 deg | 6.33 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
 | S21 at 30 GHz, smallest and largest (no limit) | | -18.5, -17.6 dB | -17.8, -16.5 dB | -21.5 dB (ss_hot) | sparam |
 | Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | | 0.51 ps | 0.69 ps (ss_hot, ss_cold) | drift |
-| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | @P1_TT@ | @P1_W@ | p1db |
+| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | 3.43 dBm | 0.57 dBm (ss_cold) | p1db |
 | Power at code 2 | at most 75 mW | | 65.5 mW | | power |
 | LC section delay at most capacitance | at most 4 ps | | 3.81 ps | 3.88 ps (ss_cold) | lcline |
 | Bandgap loop phase margin | at least 45 deg | | 89.3 deg | 70.1 deg (ss_cold) | stability |
