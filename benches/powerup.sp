@@ -1,8 +1,8 @@
 * powerup: channel state after both supply orders, and with the logic supply off
 
 * ramp timing
-.param t_ramp=2u t_vcc=0.2u t_logic=2.4u logic_on=1
-.param t_release={max(t_vcc, t_logic) + t_ramp + 1u}
+.param t_ramp=1u t_vcc=0.1u t_logic=1.2u logic_on=1
+.param t_release={max(t_vcc, t_logic) + t_ramp + 0.5u}
 .include ip/ttd_channel.sp
 
 * supplies
@@ -10,7 +10,7 @@ Vcc vcc 0 pwl(0 0 {t_vcc} 0 {t_vcc + t_ramp} {vdd})
 Vlog vdd_logic 0 pwl(0 0 {t_logic} 0 {t_logic + t_ramp} {vdd_logic * logic_on})
 
 * control inputs through 100 ohm from drivers on vdd_logic, code 2
-* Reset is held until 1 us after the later supply is up, and the latch
+* Reset is held until 0.5 us after the later supply is up, and the latch
 * is transparent throughout.
 Vrelease release 0 pwl(0 0 {t_release} 0 {t_release + 100p} 1)
 Brst rsts 0 V=v(vdd_logic) * v(release)
@@ -34,6 +34,10 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 
 .control
 set num_threads=1
+
+* The states need no fine accuracy, and the extracted cells make every
+* step slow.
+option reltol=1e-3
 save vcc vdd_logic xch.h1 xch.h2
 save xch.xcell1.gmain xch.xcell1.ctp xch.xcell1.ctn
 save xch.xcell2.gmain xch.xcell2.ctp xch.xcell2.ctn
@@ -42,8 +46,8 @@ shell rm -f powerup_*.raw
 
 * VCC first, logic first, logic supply off
 set runs = ( vcc_first logic_first logic_off )
-set vcc_starts = ( 0.2u 2.4u 0.2u )
-set logic_starts = ( 2.4u 0.2u 2.4u )
+set vcc_starts = ( 0.1u 1.2u 0.1u )
+set logic_starts = ( 1.2u 0.1u 1.2u )
 set logic_on = ( 1 1 0 )
 foreach index 1 2 3
   set run = $runs[$index]
@@ -51,9 +55,9 @@ foreach index 1 2 3
   alterparam t_logic=$logic_starts[$index]
   alterparam logic_on=$logic_on[$index]
   reset
-  tran 10n 8u 0 20n
+  tran 10n 4u 0 20n
   let last = time[length(time) - 1]
-  if last lt 7.99u
+  if last lt 3.99u
     echo "powerup: $run run stopped at $&last s"
     quit 3
   end

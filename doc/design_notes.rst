@@ -533,16 +533,25 @@ Run time of the extracted cell
    extracted channel took about 45 minutes for one sparam corner with
    other runs beside it. The tails now have 30 fingers of 3 um, the sparam
    bench checks one operating point a code instead of one a setting (each
-   AC sweep takes its own), and the channel benches run KLU, which was
-   about 25% faster than the sparse solver on one AC sweep. The noise bench
+   AC sweep takes its own) and sweeps codes 0 to 2 on a 0.5 GHz grid, and
+   the channel benches run KLU, which was about 25% faster than the sparse
+   solver on one AC sweep. Every node of the extracted cells in 27 AC plots
+   also filled about 3.7 GB a run, and runs in parallel stopped, so the
+   sparam and drift benches keep only the vectors that they measure, and
+   the stress bench keeps only the device terminals that its post reads. The noise bench
    stays on the sparse solver, because KLU breaks .noise. Wider fingers of
    9 or 4.5 um broke the drawn tail rows in DRC and LVS and were not kept.
 
 Power-up from a dead supply
    At zero supply the channel's transient took about 0.2 ns steps, so the
-   first powerup bench (10 us ramps over 30 us) took 8 minutes a run. The
-   ramps are now 2 us over 8 us, which is enough for the states it checks.
-   The bias start-up itself keeps its 10 us ramp in the startup bench.
+   first powerup bench (10 us ramps over 30 us) took 8 minutes a run on the
+   schematic cell. With the extracted cells even 2 us ramps over 8 us ran
+   past 20 minutes for one of the three runs at ss_hot. The ramps are now
+   1 us over 4 us with a relative tolerance of 1e-3 in that bench alone,
+   which is enough for the states it checks. The bias start-up itself keeps
+   its 10 us ramp in the startup bench. With the extracted cells KLU also
+   stopped the first powerup run at tt at 0.2 ns (timestep too small on the
+   line input), so that bench stays on the sparse solver.
 
 Bias
 ----

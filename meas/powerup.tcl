@@ -74,7 +74,7 @@ proc ::meas::powerup::main {} {
         set path [file join $folder powerup_$run.raw]
         set plot [::meas::raw::plot $path [::meas::post::load $path] [lmap name $names {string cat v( $name )}] real]
         set time [::meas::raw::scale $plot]
-        if {[lindex $time end] < 7.99e-6} {
+        if {[lindex $time end] < 3.99e-6} {
             error "$path ends at [lindex $time end] s"
         }
         set first [lindex [::meas::raw::vector $plot v(vcc)] 0]

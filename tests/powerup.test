@@ -20,8 +20,8 @@ proc good {code logic} {
     return $final
 }
 
-# a run folder with the three runs, each 8 us long
-proc folder_with {name finals {stop 8e-6}} {
+# a run folder with the three runs, each 4 us long
+proc folder_with {name finals {stop 4e-6}} {
     set folder [harness::folder $name]
     set names {vcc vdd_logic xch.h1 xch.h2}
     foreach cell {1 2 3} {
@@ -72,7 +72,7 @@ test powerup-1.4 {one thru side unloaded, p or n, is caught either way} -body {
 } -result {1 1}
 
 test powerup-2.1 {a run that stops early: no figure, exit 1} -body {
-    set folder [folder_with powerup_short [list [good 2 1.2] [good 2 1.2] [good 0 0.0]] 6e-6]
+    set folder [folder_with powerup_short [list [good 2 1.2] [good 2 1.2] [good 0 0.0]] 3e-6]
     lassign [harness::post powerup.tcl $folder] code output errors
     list $code [harness::figures $output] [string match {*ends at*} $errors]
 } -result {1 {} 1}
