@@ -32,14 +32,18 @@ cells 2 and 3 bypassed.
 ## Results
 
 Every figure below runs the kit's RF MOS model (`rfmode=1`) on each MOS
-that carries the 30 GHz signal. Extracted figures come from one `signoff
-run signoff/ttd.toml` (the run that `make test` makes), in which the three
+that carries the 30 GHz signal. Extracted figures come from `signoff sim
+signoff/ttd.toml BENCH --corner C` runs of each bench, in which the three
 Gm-RC cells are the extracted netlist of the drawn cell, at tt (1.8 V,
 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V,
--40 C) and ff_hot (1.89 V, 105 C). Schematic figures come from `signoff sim
-signoff/ttd.toml BENCH --corner tt --schematic` on the same sources, where
-that run was made. Worst is the worst corner, named beside it. A row marked
-pending is listed in `signoff/pending` with its reason and attempts.
+-40 C) and ff_hot (1.89 V, 105 C), and from `signoff run
+signoff/gmrc_cell.toml` for the drawn cell. Where a worst figure names one
+corner only, that bench was run at that corner and not at the others.
+Schematic figures come from the same benches with `--schematic` at tt. A
+whole `signoff run signoff/ttd.toml` (the run that `make test` makes) takes
+about 80 minutes on 8 cores and was not completed for these tables. Worst
+is the worst corner, named beside it, and a row marked pending is listed in
+`signoff/pending` with its reason and attempts.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|
@@ -49,7 +53,7 @@ pending is listed in `signoff/pending` with its reason and attempts.
 | Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.56 ps | 2.40 ps | 2.40 ps (tt), pending | sparam |
 | Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 1.09 ps | 1.50 ps | 1.51 ps (ff_cold) | sparam |
 | Gain spread at 30 GHz | at most 3 dB | 0.92 dB | 1.21 dB | 2.92 dB (ss_hot) | sparam |
-| Gain spread, 12 fixed-seed mismatch samples | at most 3 dB | | @MM_TT@ | 3.14 dB (ss_hot), pending | sparam |
+| Gain spread, 12 fixed-seed mismatch samples | at most 3 dB | | not run | 3.14 dB (ss_hot), pending | sparam |
 | Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -12.63 dB | -12.41 dB | -11.30 dB (ss_cold) | sparam |
 | Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | 6.33 deg | 6.33 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
 | S21 at 30 GHz, smallest and largest (no limit) | | -18.5, -17.6 dB | -17.8, -16.5 dB | -21.5 dB (ss_hot) | sparam |
@@ -60,15 +64,15 @@ pending is listed in `signoff/pending` with its reason and attempts.
 | Bandgap loop phase margin | at least 45 deg | | 89.3 deg | 70.1 deg (ss_cold) | stability |
 | Bandgap loop gain margin | at least 10 dB | | 17.6 dB | 15.9 dB (ff_cold) | stability |
 | Bias settling after a 10 us supply ramp | at most 20 us | | 0 us | 0.12 us (ff_hot) | startup |
-| Wrong states after power-up, both supply orders, logic off | 0 | | @PU_TT@ | @PU_W@ | powerup |
-| Largest npn13G2 Vce, codes, code changes, largest drive | at most 1.6 V | | @ST_NPN_TT@ | @ST_NPN_W@ | stress |
-| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | @ST_LV_TT@ | @ST_LV_W@ | stress |
-| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | @NF_TT@ | | noise |
+| Wrong states after power-up, both supply orders, logic off | 0 | | not measured | stops at 0.2 ns (tt), pending | powerup |
+| Largest npn13G2 Vce, codes, code changes, largest drive | at most 1.6 V | |  | 1.54 V (ff_cold) | stress |
+| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | |  | 1.86 V (ff_cold, largest drive), pending | stress |
+| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | 23.6 dB, 26.5 dB | | noise |
 | Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 3.30 ps | 4.76 ps | 3.92 ps (ff_cold), 5.27 ps (ss_hot), pending | gmrc |
 | Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | -0.02 ps | 0.32 ps | 1.61 ps (ss_hot), pending | gmrc |
 | Hop delay variation of the drawn cell alone | at most 1.6 ps | 0.08 ps | 0.48 ps | 1.62 ps (ss_hot), pending | gmrc (gmrc_cell) |
-| Control logic bench failures, reset unknowns | 0 | | @LOGIC@ | | logic |
-| Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | | @FLOW@ | | flow |
+| Control logic bench failures, reset unknowns | 0 | | 0, 0 | | logic |
+| Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | | 1.30 ns, 0.16 ns, 0 | | flow |
 
 The drawn Gm-RC cell is clean in the kit's DRC deck and matches its
 schematic in LVS (`signoff run signoff/gmrc_cell.toml`). Its area is
