@@ -304,6 +304,12 @@ each stands in ``signoff/pending`` with its figure and the attempts made:
   drawn cell's hop_delay_variation at ss_hot.
 - gain_spread_mismatch (LR-13), where the out_gm steps do not yet follow
   the hop loss over temperature.
+- lv_stress (LR-9, LR-14): code changes now stay at or under 1.32 V, but
+  the largest drive of the p1db bench puts 1.86 V across a line varactor
+  at ff_cold, because the gate sits on the line.
+- powerup_state (LR-7): the power-up transient from a dead supply does not
+  run with the extracted cells yet, so DR-12 is covered on the schematic
+  cells only.
 
 The squint of LR-5 is printed but not worked down, and the model rows that
 compare the model's phase with the transistors come with the model, which
