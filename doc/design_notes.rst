@@ -542,6 +542,16 @@ Run time of the extracted cell
    stays on the sparse solver, because KLU breaks .noise. Wider fingers of
    9 or 4.5 um broke the drawn tail rows in DRC and LVS and were not kept.
 
+Planted circuit faults and the drawn cell
+   The planted fault hop_cap_too_wide patched the schematic of gmrc_cell,
+   which the channel no longer simulates once the cell's layout key is
+   set, so it could not be caught. Its first replacement, an out_gm tail
+   mirror typed ten times too wide, stopped the power transient with
+   timestep too small instead of failing the power row, and a crash is no
+   catch. The fault is now line_inductor_typo, the middle inductors of the
+   line typed 216p for 126p, which takes the section delay to 4.27 ps at
+   ss_hot (lcline, schematic line).
+
 Power-up from a dead supply
    At zero supply the channel's transient took about 0.2 ns steps, so the
    first powerup bench (10 us ramps over 30 us) took 8 minutes a run on the
