@@ -112,8 +112,19 @@ proc ::meas::startup::main {} {
             $order [expr {100 * $::meas::startup::band}] [expr {1e6 * $seconds}]]
         set worst [expr {max($worst, $seconds)}]
     }
+    # A bias that never settles is a result of the circuit, so it leaves the
+    # figure unprinted and exits 0; a broken run is an error.
     if {[llength $failed] > 0} {
-        error [join $failed "; "]
+        foreach failure $failed {
+            if {[string match "*run stopped*" $failure] || [string match "*dead supply*" $failure]} {
+                error [join $failed "; "]
+            }
+        }
+        foreach failure $failed {
+            ::meas::post::note "no settling: $failure"
+        }
+        flush stdout
+        exit 0
     }
     ::meas::post::figure settle_us [expr {1e6 * $worst}]
 }

@@ -81,6 +81,14 @@ test startup-3.1 {whole post: both orders, the worse counts} -body {
     list $code [harness::check_figures [harness::figures $output] {settle_us 2.324} 0.005] $errors
 } -result {0 ok {}}
 
+test startup-3.3 {a core that stays off: no figure, exit 0, the cause noted} -body {
+    set folder [harness::folder startup_post_off]
+    startup_run [file join $folder startup_vcc_first.raw] 1.8 [lrepeat 5 0.5e-6]
+    startup_run [file join $folder startup_logic_first.raw] 1.8 [lrepeat 5 1e-6] 5e-6 60e-6 {200e-6 200e-6 50e-6 200e-6 50e-6}
+    lassign [harness::post startup.tcl $folder] code output errors
+    list $code [harness::figures $output] [string match {*no settling: logic_first: i(vmeas3) ends at*} $output]
+} -result {0 {} 1}
+
 test startup-3.2 {one order failing: no figure, exit 1} -body {
     set folder [harness::folder startup_post_fail]
     startup_run [file join $folder startup_vcc_first.raw] 1.8 [lrepeat 5 0.5e-6]
