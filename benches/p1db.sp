@@ -47,8 +47,8 @@ end
 
 * power steps, available power in dBm
 * P = |Vsrc|^2/(8*100 ohm), and each side carries half of the differential peak.
-set powers = ( -18 -16 -14 -12 -10 -8 -6 -4 -2 0 2 4 6 8 10 )
-foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+set powers = ( -18 -10 -6 -4 -2 0 2 4 6 8 10 )
+foreach step 0 1 2 3 4 5 6 7 8 9 10
   let index = $step + 1
   set power = $powers[$&index]
   let amplitude = 0.5*sqrt(0.8*exp(ln(10)*$power/10))
