@@ -542,6 +542,15 @@ Run time of the extracted cell
    stays on the sparse solver, because KLU breaks .noise. Wider fingers of
    9 or 4.5 um broke the drawn tail rows in DRC and LVS and were not kept.
 
+P1dB run time
+   With the extracted cells each 0.8 ns power step took about a minute, and
+   the five p1db runs of one sign-off took about 25 minutes beside the other
+   benches, near the 30 minute limit of a run. The transients are now 0.6 ns
+   (the DFT needs 0.2 ns of settling and 10 periods), and the steps below
+   -6 dBm are -18 and -10 dBm only, the first being the small-signal
+   reference; from -6 dBm up they stay 2 dB apart around the compression
+   point.
+
 Planted circuit faults and the drawn cell
    The planted fault hop_cap_too_wide patched the schematic of gmrc_cell,
    which the channel no longer simulates once the cell's layout key is
