@@ -65,9 +65,9 @@ is the worst corner, named beside it, and a row marked pending is listed in
 | Bandgap loop gain margin | at least 10 dB | | 17.6 dB | 15.9 dB (ff_cold) | stability |
 | Bias settling after a 10 us supply ramp | at most 20 us | | 0 us | 0.12 us (ff_hot) | startup |
 | Wrong states after power-up, both supply orders, logic off | 0 | | not measured | stops at 0.2 ns (tt), pending | powerup |
-| Largest npn13G2 Vce, codes, code changes, largest drive | at most 1.6 V | |  | 1.54 V (ff_cold) | stress |
-| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | |  | 1.86 V (ff_cold, largest drive), pending | stress |
-| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | 23.6 dB, 26.5 dB | | noise |
+| Largest npn13G2 Vce, codes, code changes, largest drive | at most 1.6 V | | | 1.54 V (ff_cold; run at ff_cold and ss_hot only) | stress |
+| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | | 1.86 V (ff_cold, largest drive; run at ff_cold and ss_hot only), pending | stress |
+| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | 23.6 dB, 26.5 dB | tt only | noise |
 | Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 3.30 ps | 4.76 ps | 3.92 ps (ff_cold), 5.27 ps (ss_hot), pending | gmrc |
 | Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | -0.02 ps | 0.32 ps | 1.61 ps (ss_hot), pending | gmrc |
 | Hop delay variation of the drawn cell alone | at most 1.6 ps | 0.08 ps | 0.48 ps | 1.62 ps (ss_hot), pending | gmrc (gmrc_cell) |
@@ -91,9 +91,10 @@ with the extracted cell. Codes 0, 1 and 2 are the three colour groups.
 The extracted cell's hop is about 1.4 ps longer than its schematic, and at
 the slow corners it compresses strongly, so the overlap and the delay
 variation miss on the extracted channel, and the drawn cell misses its own
-row at ss_hot. These rows, the hop rows and the mismatch gain spread at
-ss_hot stand in `signoff/pending` with their attempts, which are recorded
-in doc/design_notes.rst. The behavioural model and the datasheet are not
+row at ss_hot. These rows, the hop rows, the mismatch gain spread at
+ss_hot, the lv stress at the largest drive and the power-up states stand
+in `signoff/pending` with their reasons, and the attempts are recorded in
+doc/design_notes.rst. The behavioural model and the datasheet are not
 built yet, so the model agreement row is not measured. A whole sign-off
 run takes about 80 minutes on 8 cores, because the extracted cell runs the
 kit's non-quasi-static MOS model finger by finger.
