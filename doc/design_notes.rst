@@ -551,6 +551,16 @@ P1dB run time
    reference; from -6 dBm up they stay 2 dB apart around the compression
    point.
 
+Line varactor at the largest drive
+   Once the stress bench took its maxima over the largest drive of the
+   p1db bench (10 dBm available, code 2, vtune 1.2 V), a line varactor
+   (xch.xline.xv2p4a) read 1.86 V between its terminals at ff_cold and
+   1.77 V at ss_hot (stress, extracted cell). With the gate on the line the
+   oxide sees the whole line swing, which at 10 dBm is well above the P1dB
+   of 0.6 to 6.4 dBm. No fix is in place yet, and row lv_stress stands in
+   signoff/pending. Operating points and code changes stay at or under
+   1.32 V.
+
 Planted circuit faults and the drawn cell
    The planted fault hop_cap_too_wide patched the schematic of gmrc_cell,
    which the channel no longer simulates once the cell's layout key is
