@@ -10,18 +10,18 @@ XQon outn bon inn gnd npn13G2 Nx=8
 * base resistors
 * They make the next cell's emitter look inductive (about rb/wT), which gives
 * the hop its complex pole pair and keeps its delay flat to 40 GHz.
-XRBtp bt btp gnd rppd w=6.6u l=0.5u        ; about 30 ohm, hop flat at ff and under 0.4 ps compression at ss_hot
-XRBtn bt btn gnd rppd w=6.6u l=0.5u
-XRBop bo bop gnd rppd w=6.6u l=0.5u
-XRBon bo bon gnd rppd w=6.6u l=0.5u
+XRBtp bt btp gnd rppd w=10u l=0.5u         ; about 20 ohm, with the extracted wiring the hop stays flat at ss_hot
+XRBtn bt btn gnd rppd w=10u l=0.5u
+XRBop bo bop gnd rppd w=10u l=0.5u
+XRBon bo bon gnd rppd w=10u l=0.5u
 
 * thru loads
 XRlp vcc ctp gnd rppd w=10u l=3u           ; 78 ohm, 0.31 V drop at 4 mA
 XRln vcc ctn gnd rppd w=10u l=3u
 
 * delay capacitance
-XCdp ctp gnd cap_cmim w=3.6u l=3.6u        ; 20 fF sets R'C', bottom plate on ground
-XCdn ctn gnd cap_cmim w=3.6u l=3.6u
+XCdp ctp gnd cap_cmim w=2.6u l=2.6u        ; 10 fF, with the wiring sets R'C', bottom plate on ground
+XCdn ctn gnd cap_cmim w=2.6u l=2.6u
 
 * coupling to the next cell
 * cap_rfcmim carries the bottom plate and the substrate under it. The bottom

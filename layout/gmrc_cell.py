@@ -6,9 +6,9 @@ import pya
 # Device sizes from ip/gmrc_cell.sp
 SIZES = {
     "switch": {"Nx": 8},                                # XQtp XQop XQtn XQon
-    "base": {"w": "6.6u", "l": "0.5u"},                 # XRBtp XRBtn XRBop XRBon
+    "base": {"w": "10u", "l": "0.5u"},                  # XRBtp XRBtn XRBop XRBon
     "load": {"w": "10u", "l": "3u"},                    # XRlp XRln
-    "hop": {"w": "3.6u", "l": "3.6u"},                  # XCdp XCdn, cap_cmim
+    "hop": {"w": "2.6u", "l": "2.6u"},                  # XCdp XCdn, cap_cmim
     "coupling": {"w": "26u", "l": "26u"},               # XCcp XCcn, cap_rfcmim
     "series": {"w": "49u", "l": "0.5u"},                # XRsp XRsn
     "diode": {"w": "4u", "l": "0.25u", "ng": 2},        # XMd
