@@ -8,6 +8,7 @@ PYTHON ?= /usr/bin/python3
 include mk/logic.mk
 include mk/meas.mk
 include mk/layout.mk
+include mk/crossed.mk
 
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)

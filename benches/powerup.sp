@@ -1,13 +1,15 @@
 * powerup: channel state after both supply orders, and with the logic supply off
 
 * ramp timing
-.param t_ramp=1u t_vcc=0.1u t_logic=1.2u logic_on=1
-.param t_release={max(t_vcc, t_logic) + t_ramp + 0.5u}
+.param t_ramp=1u t_release=2.7u
 .include ip/ttd_channel.sp
 
-* supplies
-Vcc vcc 0 pwl(0 0 {t_vcc} 0 {t_vcc + t_ramp} {vdd})
-Vlog vdd_logic 0 pwl(0 0 {t_logic} 0 {t_logic + t_ramp} {vdd_logic * logic_on})
+* supplies, each ramp start in us set by its source below
+Vvcc_start vcc_start 0 0.1
+Vlogic_start logic_start 0 1.2
+Vlogic_on logic_on 0 1
+Bvcc vcc 0 V = {vdd} * min(max((time*1e6 - v(vcc_start)) / {t_ramp*1e6}, 0), 1)
+Blog vdd_logic 0 V = {vdd_logic} * v(logic_on) * min(max((time*1e6 - v(logic_start)) / {t_ramp*1e6}, 0), 1)
 
 * control inputs through 100 ohm from drivers on vdd_logic, code 2
 * Reset is held until 0.5 us after the later supply is up, and the latch
@@ -45,17 +47,19 @@ save xch.xcell3.gmain xch.xcell3.ctp xch.xcell3.ctn
 shell rm -f powerup_*.raw
 
 * VCC first, logic first, logic supply off
+* Every run starts from a dead channel (uic). The ramp starts are set by
+* alter, because alterparam with reset left the transient crawling at
+* picosecond steps as soon as VCC began to rise.
 set runs = ( vcc_first logic_first logic_off )
-set vcc_starts = ( 0.1u 1.2u 0.1u )
-set logic_starts = ( 1.2u 0.1u 1.2u )
+set vcc_starts = ( 0.1 1.2 0.1 )
+set logic_starts = ( 1.2 0.1 1.2 )
 set logic_on = ( 1 1 0 )
 foreach index 1 2 3
   set run = $runs[$index]
-  alterparam t_vcc=$vcc_starts[$index]
-  alterparam t_logic=$logic_starts[$index]
-  alterparam logic_on=$logic_on[$index]
-  reset
-  tran 10n 4u 0 20n
+  alter vvcc_start dc = $vcc_starts[$index]
+  alter vlogic_start dc = $logic_starts[$index]
+  alter vlogic_on dc = $logic_on[$index]
+  tran 10n 4u 0 20n uic
   let last = time[length(time) - 1]
   if last lt 3.99u
     echo "powerup: $run run stopped at $&last s"

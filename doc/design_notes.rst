@@ -439,6 +439,16 @@ Capacitance roll-off toward 40 GHz
    1.51 ps at worst (ff_hot), with the gain spread at ss_hot down from 3.18
    to 2.94 dB. At 0.22 um the fine range falls to 3.44 ps at ss_hot.
 
+Delay peak at the top of vtune
+   With the retuned Gm-RC cell the channel's worst delay variation sits at
+   vtune 1.2 V in every code (1.71 ps at tt for code 2, sparam, extracted
+   cell). The line alone reads 0.14 ps at vtune 0 and 0.96 ps at 1.2 V
+   (lcline, tt), where its delay rises from 10.5 ps at 20 GHz to 11.4 ps at
+   32 GHz and falls to 10.8 ps at 40 GHz. Halving the varactors of the two
+   end nodes took that to 0.52 ps but the line's range from 4.12 to 2.83 ps
+   (lcline, tt), far below the fine range the overlap needs, so it was not
+   kept.
+
 Channel with the resized line
    With the present Gm-RC cell, the channel reads a fine range of 3.70 ps
    at ss_hot and 4.05 to 4.41 ps elsewhere, a delay variation of at most
@@ -581,6 +591,19 @@ Power-up from a dead supply
    its 10 us ramp in the startup bench. With the extracted cells KLU also
    stopped the first powerup run at tt at 0.2 ns (timestep too small on the
    line input), so that bench stays on the sparse solver.
+
+   That bench then ran into the 30 minute limit of its runs. Cut into short
+   pieces, the first run at tt took 3 s to 102 ns when the supply ramps
+   were set by ``alterparam`` and ``reset``, and 10 s without them, but
+   with them it did not reach 102 ns in several minutes. The ramp starts
+   are now sources that ``alter`` sets, and every run starts from a dead
+   channel (``uic``). With that the first run at tt stops at 13 ps with
+   timestep too small on the PTAT copy's HBT (xch.xbias.xqc), whose
+   self-heating model met zero current (powerup, tt, extracted cell). The
+   same deck cut to 0.3 us did not stop there but crawled, so the step
+   control, not the circuit, sets the outcome. Row powerup_state stays
+   pending, and it fails in seconds instead of holding a worker for 30
+   minutes.
 
 Bias
 ----
@@ -733,13 +756,12 @@ Tail fingers and the extracted hop
    signoff/gmrc_cell.toml``, extracted). The row still misses at ss_hot.
 
 Retuning the hop on the extracted cell
-   Three changes were tried on the extracted cell with the gmrc bench, none
-   of them yet carried into the channel:
+   Three changes were tried on the extracted cell with the gmrc bench:
 
    ======  ===========================================  ==========  ==============  =============
-   #       Change from the kept cell                    Hop at tt   Hop at ss_hot   Variation
+   #       Change from the earlier cell                 Hop at tt   Hop at ss_hot   Variation
    ======  ===========================================  ==========  ==============  =============
-   kept    30 ohm base, 20 fF hop capacitor             4.76 ps     5.27 ps         1.62 ps
+   before  30 ohm base, 20 fF hop capacitor             4.76 ps     5.27 ps         1.62 ps
    1       hop capacitor 6 fF (2 um plate)              4.47 ps     not run         0.33 ps (tt)
    2       base resistors 20 ohm (10 um wide)           4.16 ps     not run         0.20 ps (tt)
    3       2 and a 10 fF hop capacitor (2.6 um plate)   3.99 ps     4.65 ps         0.86 ps
@@ -747,12 +769,37 @@ Retuning the hop on the extracted cell
 
    The variation column is at ss_hot where that corner was run. The 2 um
    plate of attempt 1 breaks TM1.a on its top-plate lead, while attempt 3
-   is clean in DRC and LVS. Attempt 3 meets the cell's row at ss_hot and
-   brings the hop about 0.8 ps closer to the channel's fine range, but it
-   still compresses by 0.86 ps at ss_hot against the 0.67 ps of row
-   hop_compression. It is the next step for the cell. It was not carried
-   into the channel here, because a whole sign-off run of the channel takes
-   about 80 minutes and the pending list must be taken from such a run.
+   is clean in DRC and LVS, and it is the cell now drawn. ``signoff run
+   signoff/gmrc_cell.toml`` on it reads a hop of 3.99, 4.65, 4.38, 3.29 and
+   3.56 ps and a variation of 0.16, 0.86, 0.55, 0.14 and 0.11 ps at tt,
+   ss_hot, ss_cold, ff_cold and ff_hot (extracted), so the cell's row is
+   met. The hop still compresses by 0.86 ps at ss_hot against the 0.67 ps
+   of row hop_compression.
+
+   In the channel (sparam, one ``signoff sim`` run a corner, extracted
+   cell) the retuned cell took the delay variation at tt from 2.40 to
+   1.71 ps and the gain spread at ss_hot from 2.92 to 2.24 dB. The overlap
+   rose from -0.34 to 0.36 ps at tt and from -0.46 to 0.07 ps at ss_hot,
+   and reads -0.17 ps at ss_cold and 1.42 ps at ff_cold:
+
+   =======  ==========  ===========  ============  ============  ==========
+   Corner   Range       Fine range   Steps         Overlap       Variation
+   =======  ==========  ===========  ============  ============  ==========
+   tt       11.44 ps    4.10 ps      3.60, 3.74    0.36 ps       1.71 ps
+   ss_hot   10.77 ps    3.70 ps      3.63, 3.42    0.07 ps       1.32 ps
+   ss_cold  12.23 ps    4.05 ps      3.94, 4.23    -0.17 ps      1.74 ps
+   ff_cold  10.31 ps    4.40 ps      2.94, 2.98    1.42 ps       1.66 ps
+   =======  ==========  ===========  ============  ============  ==========
+
+   The coarse step runs from 2.94 ps at ff_cold to 4.23 ps at ss_cold while
+   the fine range runs the other way, from 4.40 to 3.70 ps. The overlap
+   needs each step at most the fine range less 0.5 ps (3.20 ps at ss_hot)
+   and the range needs it at least (10 - F)/2 (2.80 ps at ff_cold), so the
+   step may spread by 0.4 ps over the corners against the 1.3 ps it does.
+   A shorter hop alone moves the miss from overlap at the slow corners to
+   range at ff_cold. Closing it needs a hop that spreads less with the
+   kit's resistor, capacitor and HBT corners, or a fine range that grows at
+   the slow corners.
 
 Tail in 1 um fingers
    The 90 one-micron fingers of each tail put 44.1 fF on each emitter when

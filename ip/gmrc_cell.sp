@@ -53,8 +53,8 @@ XCbt bt gnd cap_cmim w=10u l=10u           ; 0.15 pF common-mode bypass, 0.23 ns
 XCbo bo gnd cap_cmim w=10u l=10u
 XRpt bt ct gnd rppd w=1u l=12u             ; 3.1 kohm with the cascode lowers a base by about 0.35 V
 XRpo bo co gnd rppd w=1u l=12u
-XMct ct vbr pdt gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=34u pd=34u     ; cascode, holds the lv switch drain under 0.9 V
-XMco co go pdo gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=4.8p ad=4.8p ps=34u pd=34u
+XMct ct vbr pdt gnd sg13_hv_nmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=66u pd=66u     ; cascode, holds the lv switch drain under 0.9 V
+XMco co go pdo gnd sg13_hv_nmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=66u pd=66u      ; wide enough to lower the out base 0.2 V from a 1.08 V logic gate
 XMlt pdt seln gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u         ; switch well below 3.1 kohm
 XMlo pdo sel_thru gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XRdo pdo gnd gnd rhigh w=0.5u l=37u        ; 100 kohm, holds pdo while both switches are off

@@ -23,7 +23,7 @@ SIZES = {
     "base_feed": {"w": "1u", "l": "5.5u"},              # XRbt XRbo
     "base_bypass": {"w": "10u", "l": "10u"},            # XCbt XCbo
     "lowering": {"w": "1u", "l": "12u"},                # XRpt XRpo
-    "cascode": {"w": "16u", "l": "0.45u", "ng": 4},     # XMct XMco, sg13_hv_nmos
+    "cascode": {"w": "32u", "l": "0.45u", "ng": 4},     # XMct XMco, sg13_hv_nmos
     "lowering_switch": {"w": "2u", "l": "0.13u", "ng": 1},  # XMlt XMlo
     "hold": {"w": "0.5u", "l": "37u"},                  # XRdo, rhigh
     "delay": {"w": "0.5u", "l": "5u"},                  # XRgo, rhigh

@@ -1,5 +1,5 @@
 # Block benches at the crossed corners of corners/crossed.toml, outside CI:
-#   make -j7 -f mk/crossed.mk crossed
+#   make -j7 crossed
 # Each run has its own folder and log in build/crossed; the summary lists
 # every figure and row verdict that signoff printed.
 
