@@ -1,15 +1,12 @@
 * powerup: channel state after both supply orders, and with the logic supply off
 
 * ramp timing
-.param t_ramp=1u t_release=2.7u
+.param t_release=2.7u
 .include ip/ttd_channel.sp
 
-* supplies, each ramp start in us set by its source below
-Vvcc_start vcc_start 0 0.1
-Vlogic_start logic_start 0 1.2
-Vlogic_on logic_on 0 1
-Bvcc vcc 0 V = {vdd} * min(max((time*1e6 - v(vcc_start)) / {t_ramp*1e6}, 0), 1)
-Blog vdd_logic 0 V = {vdd_logic} * v(logic_on) * min(max((time*1e6 - v(logic_start)) / {t_ramp*1e6}, 0), 1)
+* supplies, ramps set for each run below
+Vcc vcc 0 pwl(0 0 0.1u 0 1.1u {vdd})
+Vlog vdd_logic 0 pwl(0 0 1.2u 0 2.2u {vdd_logic})
 
 * control inputs through 100 ohm from drivers on vdd_logic, code 2
 * Reset is held until 0.5 us after the later supply is up, and the latch
@@ -47,18 +44,25 @@ save xch.xcell3.gmain xch.xcell3.ctp xch.xcell3.ctn
 shell rm -f powerup_*.raw
 
 * VCC first, logic first, logic supply off
-* Every run starts from a dead channel (uic). The ramp starts are set by
-* alter, because alterparam with reset left the transient crawling at
-* picosecond steps as soon as VCC began to rise.
+* Every run starts from a dead channel (uic). The ramps are set by alter on
+* the PWL sources, because alterparam with reset, and ramps written as
+* behavioural sources, left the transient crawling at picosecond steps as
+* soon as VCC began to rise.
+let vcc_ramp = @vcc[pwl]
+let logic_ramp = @vlog[pwl]
+let vcc_top = vcc_ramp[5]
+let logic_top = logic_ramp[5]
 set runs = ( vcc_first logic_first logic_off )
-set vcc_starts = ( 0.1 1.2 0.1 )
-set logic_starts = ( 1.2 0.1 1.2 )
+set vcc_starts = ( 0.1u 1.2u 0.1u )
+set vcc_ends = ( 1.1u 2.2u 1.1u )
+set logic_starts = ( 1.2u 0.1u 1.2u )
+set logic_ends = ( 2.2u 1.1u 2.2u )
 set logic_on = ( 1 1 0 )
 foreach index 1 2 3
   set run = $runs[$index]
-  alter vvcc_start dc = $vcc_starts[$index]
-  alter vlogic_start dc = $logic_starts[$index]
-  alter vlogic_on dc = $logic_on[$index]
+  let logic_level = logic_top * $logic_on[$index]
+  alter @vcc[pwl] = [ 0 0 $vcc_starts[$index] 0 $vcc_ends[$index] $&vcc_top ]
+  alter @vlog[pwl] = [ 0 0 $logic_starts[$index] 0 $logic_ends[$index] $&logic_level ]
   tran 10n 4u 0 20n uic
   let last = time[length(time) - 1]
   if last lt 3.99u

@@ -215,6 +215,23 @@ Floating lowering node
    stopped on a time step too small (sparam, ss_hot, schematic). A 100 kohm rhigh now holds that
    node at ground, and the sparam bench converges at every corner.
 
+Out path left on at slow transistors with fast resistors
+   The out lowering cascode takes its gate from the logic through the
+   switching-order filter, so at 1.08 V of logic and slow hv NMOS it
+   limits the lowering current, and the drop it makes across the 1.5 kohm
+   base feed shrinks with fast resistors. At ss, 1.71 V, 105 C with fast
+   resistors and capacitors the out base of a thru cell sat only 76 mV
+   below its thru base, which sends about 9% of the tail into the out
+   collector, and the channel's range fell to 7.83 ps (sparam at the
+   crossed corner ss_hot_rc_fast, extracted cell). At ss_hot it was 112 mV
+   (about 3%), and the paths mixing had made the steps there look 0.4 ps
+   shorter than the hop. Both cascodes are now 32 um wide in four 8 um
+   fingers, which keeps the drawn row as it was, and the gap is 107 mV at
+   ss_hot_rc_fast and 161 mV at ss_hot (operating points of the sparam
+   deck, code 2). The overlap at ss_hot fell from 0.07 to -0.74 ps, which
+   is the true step. A gap of 0.2 V at every crossing needs the cascode
+   gate driven from a level above the logic supply.
+
 LC line
 -------
 
@@ -465,6 +482,55 @@ Channel with the resized line
 Channel
 -------
 
+Crossed corners
+   The locked corners put each process extreme at its own worst supply and
+   temperature. ``make crossed`` runs the block benches and the channel's
+   sparam and power benches at nine crossings inside the specification's
+   ranges (corners/crossed.toml, never run by CI): ss at -40 C and 1.89 V,
+   ff at 105 C and at -40 C with 1.71 V, ss with fast resistors and
+   capacitors at 105 C and -40 C, ff with slow ones at 105 C and -40 C, sf
+   at -40 C and 1.71 V, and fs at 105 C and 1.89 V. The sparam and gmrc
+   runs below are on the present cell (extracted). The lcline, startup,
+   stability and power runs were made on the cell before its out cascodes
+   were widened, and were not rerun.
+
+   ================  ===================================================
+   Crossing          What failed there
+   ================  ===================================================
+   ss_hot_rc_fast    The out path of thru cells stayed partly on and the
+                     range fell to 7.83 ps, mended by the wider out
+                     cascodes (Gm-RC entry above). With them the sparam
+                     deck stops on the operating point at code 0 and
+                     vtune 0.75 V (singular matrix, then the transient
+                     operating point fails on an HBT's self-heating), so
+                     no channel figure is measured there.
+   ff_hot_rc_slow    The bias loop probe reads +17 dB at 0 deg at 10 Hz,
+                     so the stability bench gives no margin. The
+                     amplifier pair has 0.19 V across it (tail 1.28 V,
+                     output 1.09 V) against 0.42 V at ff_hot_lv. The bias
+                     still starts and settles there in 0.91 us
+                     (startup).
+   ff_cold_rc_slow   Delay variation 2.01 ps, the worst seen, and gain
+                     spread 2.02 dB (met).
+   fs_hot            Overlap 0.03 ps.
+   ss_cold_hv        Overlap -0.10 ps and delay variation 1.83 ps.
+   ss_cold_rc_fast   Overlap 0.23 ps.
+   ff_hot_rc_slow    Overlap 0.50 ps (0.499) and delay variation 1.79 ps.
+   sf_cold           Delay variation 1.72 ps.
+   ff_cold_lv        Delay variation 1.68 ps.
+   ================  ===================================================
+
+   Overlap, delay variation and hop delay are rows that already miss at
+   the locked corners and stand in signoff/pending, and the crossings move
+   them by the amounts above. The bias loop at ff_hot_rc_slow and the
+   operating point at ss_hot_rc_fast are not mended yet. Everything else
+   held: the section delay is at most 3.89 ps, S11 at most -11.37 dB, the
+   gain spread at most 2.02 dB, the bias settles within 0.91 us, and where
+   the loop was measured its phase margin is at least 67 deg and its gain
+   margin at least 16.5 dB. The power reads 81 to 87 mW at 105 C with the
+   fast transistors or the fast passives, where the PTAT bias is highest;
+   the specification's power limit holds at tt, 1.8 V and 27 C only.
+
 Wire-load model
    The kit's cparasitic element scales its value by cap_cpara, which no
    corner library defines, so the estimated wire loads are plain capacitors
@@ -593,17 +659,15 @@ Power-up from a dead supply
    line input), so that bench stays on the sparse solver.
 
    That bench then ran into the 30 minute limit of its runs. Cut into short
-   pieces, the first run at tt took 3 s to 102 ns when the supply ramps
-   were set by ``alterparam`` and ``reset``, and 10 s without them, but
-   with them it did not reach 102 ns in several minutes. The ramp starts
-   are now sources that ``alter`` sets, and every run starts from a dead
-   channel (``uic``). With that the first run at tt stops at 13 ps with
-   timestep too small on the PTAT copy's HBT (xch.xbias.xqc), whose
-   self-heating model met zero current (powerup, tt, extracted cell). The
-   same deck cut to 0.3 us did not stop there but crawled, so the step
-   control, not the circuit, sets the outcome. Row powerup_state stays
-   pending, and it fails in seconds instead of holding a worker for 30
-   minutes.
+   pieces, the first run at tt reached 102 ns in 10 s without
+   ``alterparam`` and ``reset``, but not in several minutes with them.
+   Ramps written as behavioural sources with min and max crawled as well,
+   and with them the first run once stopped at 13 ps on the self-heating
+   of the PTAT copy's HBT (xch.xbias.xqc) at zero current. Plain PWL
+   sources whose points are set by ``alter`` for each run, with every run
+   starting from a dead channel (``uic``), let the bench finish: 0 wrong
+   states in all three runs at tt in about 11 minutes (powerup, tt,
+   extracted cell).
 
 Bias
 ----

@@ -196,7 +196,7 @@ benches run at corners outside the lock and with more mismatch seeds.
        could not both hold.
      - Hop capacitance on cap_cmim, coupling on a 1 pF cap_rfcmim, tail and
        base resistors retuned (ten recorded attempts). The spread is still
-       about 1.45 times on the gmrc bench, set by the HBT and the kit
+       about 1.42 times on the gmrc bench, set by the HBT and the kit
        corners moving together.
      - rows delay_range and fine_overlap at every corner; gmrc prints the
        hop per corner (project row hop_delay)
@@ -296,21 +296,39 @@ kit's RF MOS model on the signal path and the extracted netlist of the
 drawn Gm-RC cell. Several covering rows are not met in the last run, and
 each stands in ``signoff/pending`` with its figure and the attempts made:
 
-- fine_overlap (DR-2, LR-2): the extracted hop is longer than the line's
-  fine range at ss_hot.
-- delay_variation (DR-5): the extracted hop compresses by about 1.6 ps at
-  ss_hot, and the RF-model varactors roll off toward 40 GHz at mid vtune.
-- hop_delay and hop_compression (project rows of DR-2 and DR-3), and the
-  drawn cell's hop_delay_variation at ss_hot.
-- gain_spread_mismatch (LR-13), where the out_gm steps do not yet follow
-  the hop loss over temperature.
-- lv_stress (LR-9, LR-14): code changes now stay at or under 1.32 V, but
-  the largest drive of the p1db bench puts 1.86 V across a line varactor
-  at ff_cold, because the gate sits on the line.
-- powerup_state (LR-7): the power-up transient from a dead supply does not
-  run with the extracted cells yet, so DR-12 is covered on the schematic
-  cells only.
+- fine_overlap (DR-2, LR-2): the coarse step spreads by 1.3 ps over the
+  corners against the 0.4 ps that range and overlap together allow.
+- delay_variation (DR-5): the line expands by about 1 ps at vtune 1.2 V.
+- hop_delay and hop_compression (project rows of DR-2 and DR-3).
+- gain_spread_mismatch (LR-13): the out_gm steps do not yet follow the hop
+  loss over temperature, and 5 of the 12 seeds at ss_hot stop on their
+  first operating point.
+- lv_stress (LR-9, LR-14): code changes stay at or under 1.32 V, but the
+  largest drive of the p1db bench puts 1.86 V across a line varactor at
+  ff_cold, because the gate sits on the line at vtune.
 
-The squint of LR-5 is printed but not worked down, and the model rows that
-compare the model's phase with the transistors come with the model, which
-is not built yet.
+The power-up bench of LR-7 now runs with the extracted cells and reads 0
+wrong states at all five corners (powerup, one ``signoff sim`` run a
+corner), so row powerup_state is met. The squint of LR-5 is printed but
+not worked down, and the model rows that compare the model's phase with
+the transistors come with the model, which is not built yet.
+
+Crossed corners
+---------------
+
+The block benches and the channel's sparam and power benches were also run
+at nine crossings inside the specification's ranges (``make crossed``,
+outside CI; table and figures in the design notes, entry "Crossed
+corners"). Two faults showed there that no locked corner shows:
+
+- At ss, 1.71 V, 105 C with fast resistors and capacitors, the out path of
+  a thru cell stayed partly on and the range fell to 7.83 ps. The out
+  lowering cascodes were widened to mend it. With them, the sparam deck
+  stops on an operating point at that crossing, which is not mended yet.
+- At ff, 1.89 V, 105 C with slow resistors and capacitors, the bandgap
+  amplifier's pair has 0.19 V across it and the loop probe reads positive
+  feedback at 10 Hz, so the stability bench gives no margin there. The
+  bias still starts and settles. Not mended yet.
+
+The other misses at the crossings are the overlap and delay-variation rows
+that already stand in signoff/pending.

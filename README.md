@@ -32,51 +32,53 @@ cells 2 and 3 bypassed.
 ## Results
 
 Every figure below runs the kit's RF MOS model (`rfmode=1`) on each MOS
-that carries the 30 GHz signal. Extracted figures come from `signoff sim
-signoff/ttd.toml BENCH --corner C` runs of each bench, in which the three
-Gm-RC cells are the extracted netlist of the drawn cell, at tt (1.8 V,
-27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C), ff_cold (1.89 V,
--40 C) and ff_hot (1.89 V, 105 C), and from `signoff run
-signoff/gmrc_cell.toml` for the drawn cell. Where a worst figure names one
-corner only, that bench was run at that corner and not at the others.
-Schematic figures come from the same benches with `--schematic` at tt. A
-whole `signoff run signoff/ttd.toml` (the run that `make test` makes) takes
-about 80 minutes on 8 cores and was not completed for these tables. Worst
-is the worst corner, named beside it, and a row marked pending is listed in
-`signoff/pending` with its reason and attempts.
+that carries the 30 GHz signal. Extracted figures come from one whole
+`signoff run signoff/ttd.toml` (the run that `make test` makes), in which
+the three Gm-RC cells are the extracted netlist of the drawn cell, at tt
+(1.8 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C), ff_cold
+(1.89 V, -40 C) and ff_hot (1.89 V, 105 C). The power-up states and the
+noise figure come from `signoff sim signoff/ttd.toml BENCH --corner C`
+runs of the same netlists, and the drawn cell's own row from `signoff run
+signoff/gmrc_cell.toml`. Schematic figures come from `signoff sim` with
+`--schematic` at tt. Worst is the worst corner, named beside it, and a row
+marked pending is listed in `signoff/pending` with its reason and attempts.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|
-| Relative delay at 30 GHz, code 2 | at least 10 ps | 10.06 ps | 12.85 ps | 11.31 ps (ff_cold) | sparam |
-| Fine range, smallest over the codes | at least 3.5 ps | 4.14 ps | 4.11 ps | 3.69 ps (ss_hot) | sparam |
-| Overlap between coarse steps | at least 0.5 ps | 1.14 ps | -0.34 ps | -1.00 ps (ss_cold), pending | sparam |
-| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.56 ps | 2.40 ps | 2.40 ps (tt), pending | sparam |
-| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 1.09 ps | 1.50 ps | 1.51 ps (ff_cold) | sparam |
-| Gain spread at 30 GHz | at most 3 dB | 0.92 dB | 1.21 dB | 2.92 dB (ss_hot) | sparam |
-| Gain spread, 12 fixed-seed mismatch samples | at most 3 dB | | not run | 3.14 dB (ss_hot), pending | sparam |
-| Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -12.63 dB | -12.41 dB | -11.30 dB (ss_cold) | sparam |
-| Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | 6.33 deg | 6.33 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
-| S21 at 30 GHz, smallest and largest (no limit) | | -18.5, -17.6 dB | -17.8, -16.5 dB | -21.5 dB (ss_hot) | sparam |
-| Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | | 0.51 ps | 0.69 ps (ss_hot, ss_cold) | drift |
-| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | 3.43 dBm | 0.57 dBm (ss_cold) | p1db |
-| Power at code 2 | at most 75 mW | | 65.5 mW | | power |
-| LC section delay at most capacitance | at most 4 ps | | 3.81 ps | 3.88 ps (ss_cold) | lcline |
+| Relative delay at 30 GHz, code 2 | at least 10 ps | 9.07 ps | 11.45 ps | 10.31 ps (ff_cold) | sparam |
+| Fine range, smallest over the codes | at least 3.5 ps | 4.12 ps | 4.10 ps | 3.70 ps (ss_hot) | sparam |
+| Overlap between coarse steps | at least 0.5 ps | 1.60 ps | 0.36 ps | -0.74 ps (ss_hot), pending | sparam |
+| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.44 ps | 1.70 ps | 1.73 ps (ss_cold), pending | sparam |
+| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 0.81 ps | 1.09 ps | 1.09 ps (tt) | sparam |
+| Gain spread at 30 GHz | at most 3 dB | 0.98 dB | 1.08 dB | 2.26 dB (ss_hot) | sparam |
+| Gain spread, 12 fixed-seed mismatch samples at tt and ss_hot | at most 3 dB | | 1.26 dB | 3.09 dB (ss_hot); 5 seeds at ss_hot stop on the operating point; pending | sparam |
+| Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -12.74 dB | -12.54 dB | -11.46 dB (ss_cold) | sparam |
+| Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | 5.97 deg | 5.97 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
+| S21 at 30 GHz, smallest and largest (no limit) | | -18.5, -17.5 dB | -17.8, -16.7 dB | -20.8 dB (ss_hot) | sparam |
+| Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | | 0.44 ps | 0.50 ps (ss_hot, ss_cold) | drift |
+| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | 3.75 dBm | 0.80 dBm (ss_cold) | p1db |
+| Power at code 2 | at most 75 mW | | 65.4 mW | | power |
+| LC section delay at most capacitance | at most 4 ps | | 3.78 ps | 3.84 ps (ff_cold) | lcline |
 | Bandgap loop phase margin | at least 45 deg | | 89.3 deg | 70.1 deg (ss_cold) | stability |
 | Bandgap loop gain margin | at least 10 dB | | 17.6 dB | 15.9 dB (ff_cold) | stability |
 | Bias settling after a 10 us supply ramp | at most 20 us | | 0 us | 0.12 us (ff_hot) | startup |
-| Wrong states after power-up, both supply orders, logic off | 0 | | not measured | stops at 0.2 ns (tt), pending | powerup |
-| Largest npn13G2 Vce, codes, code changes, largest drive | at most 1.6 V | | | 1.54 V (ff_cold; run at ff_cold and ss_hot only) | stress |
-| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | | 1.86 V (ff_cold, largest drive; run at ff_cold and ss_hot only), pending | stress |
-| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | 23.6 dB, 26.5 dB | tt only | noise |
-| Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 3.30 ps | 4.76 ps | 3.92 ps (ff_cold), 5.27 ps (ss_hot), pending | gmrc |
-| Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | -0.02 ps | 0.32 ps | 1.61 ps (ss_hot), pending | gmrc |
-| Hop delay variation of the drawn cell alone | at most 1.6 ps | 0.08 ps | 0.48 ps | 1.62 ps (ss_hot), pending | gmrc (gmrc_cell) |
+| Wrong states after power-up, both supply orders, logic off | 0 | | 0 | 0 (every corner) | powerup |
+| Largest npn13G2 Vce, codes, code changes, largest drive | at most 1.6 V | | 1.49 V | 1.54 V (ff_cold) | stress |
+| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | 1.81 V | 1.86 V (ff_cold, largest drive), pending | stress |
+| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | 23.5 dB, 26.2 dB | tt only | noise |
+| Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 2.73 ps | 3.99 ps | 3.29 ps (ff_cold), 4.67 ps (ss_hot), pending | gmrc |
+| Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | 0.10 ps | 0.17 ps | 0.88 ps (ss_hot), pending | gmrc |
+| Hop delay variation of the drawn cell alone | at most 1.6 ps | 0.15 ps | 0.16 ps | 0.86 ps (ss_hot) | gmrc (gmrc_cell) |
 | Control logic bench failures, reset unknowns | 0 | | 0, 0 | | logic |
 | Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | | 1.30 ns, 0.16 ns, 0 | | flow |
 
+The Gm-RC cell is sized on its extracted netlist, whose wiring adds about
+1.3 ps to the hop, so its schematic alone gives a 2.73 ps hop and a 9.07 ps
+range at tt.
+
 The drawn Gm-RC cell is clean in the kit's DRC deck and matches its
-schematic in LVS (`signoff run signoff/gmrc_cell.toml`). Its area is
-19,826 um2, and its extracted wiring adds 446 fF.
+schematic in LVS (`signoff run signoff/gmrc_cell.toml`, SIGNOFF PASS). Its
+area is 19,826 um2.
 
 ![Drawn Gm-RC cell](doc/gmrc_cell_layout.png)
 
@@ -88,16 +90,22 @@ The delay and match plots are drawn by `scripts/plot_delay.tcl` (`make
 plots`, which needs gnuplot) from the raw files of the sparam bench at tt
 with the extracted cell. Codes 0, 1 and 2 are the three colour groups.
 
-The extracted cell's hop is about 1.4 ps longer than its schematic, and at
-the slow corners it compresses strongly, so the overlap and the delay
-variation miss on the extracted channel, and the drawn cell misses its own
-row at ss_hot. These rows, the hop rows, the mismatch gain spread at
-ss_hot, the lv stress at the largest drive and the power-up states stand
-in `signoff/pending` with their reasons, and the attempts are recorded in
-doc/design_notes.rst. The behavioural model and the datasheet are not
-built yet, so the model agreement row is not measured. A whole sign-off
-run takes about 80 minutes on 8 cores, because the extracted cell runs the
-kit's non-quasi-static MOS model finger by finger.
+The coarse step spreads from 2.9 ps at ff_cold to about 4.3 ps at the slow
+corners while the fine range runs the other way, so the overlap misses at
+the slow corners, and the line expands by about 1 ps at vtune 1.2 V, so
+the delay variation misses by up to 0.13 ps. These rows, the hop rows, the
+mismatch gain spread at ss_hot and the lv stress at the largest drive
+stand in `signoff/pending` with their reasons, and the attempts are
+recorded in doc/design_notes.rst. The behavioural model and the datasheet
+are not built yet, so the model agreement row is not measured. A whole
+sign-off run of the channel took 52 minutes of spec runs on 8 cores, most
+of it in the power-up runs that have since been made to finish (10 to 15
+minutes each).
+
+`make crossed` runs the block benches and the channel's sparam and power
+benches at nine corners that cross process, passives, supply and
+temperature inside the specification's ranges, outside CI. What failed
+there is listed in doc/design_review.rst, section "Crossed corners".
 
 ## Ports
 
