@@ -32,6 +32,10 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 set num_threads=1
 option klu
 
+* A gmin of 0.1 nS lets the operating points of some mismatch seeds at
+* ss_hot converge. It is far below the conductance of any junction here.
+option gmin=1e-10
+
 * Only these vectors are kept, and each AC plot is dropped once written,
 * because every node of the extracted cells in 27 plots fills gigabytes.
 save outp outn inp inn xch.h1 xch.h2 xch.e1p xch.ip1 xch.ip4 xch.iref

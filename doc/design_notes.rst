@@ -498,12 +498,13 @@ Crossed corners
    Crossing          What failed there
    ================  ===================================================
    ss_hot_rc_fast    The out path of thru cells stayed partly on and the
-                     range fell to 7.83 ps, mended by the wider out
-                     cascodes (Gm-RC entry above). With them the sparam
-                     deck stops on the operating point at code 0 and
-                     vtune 0.75 V (singular matrix, then the transient
-                     operating point fails on an HBT's self-heating), so
-                     no channel figure is measured there.
+                     range fell to 7.83 ps. With the wider out cascodes
+                     (Gm-RC entry above) the sparam deck stopped on the
+                     operating point at code 0 and vtune 0.75 V, and
+                     with gmin 0.1 nS added to the deck it reads a range
+                     of 9.76 ps, an overlap of 0.45 ps and a delay
+                     variation of 1.21 ps (run by hand on a copy of the
+                     crossed run). The range still misses.
    ff_hot_rc_slow    The bias loop probe reads +17 dB at 0 deg at 10 Hz,
                      so the stability bench gives no margin. The
                      amplifier pair has 0.19 V across it (tail 1.28 V,
@@ -522,8 +523,9 @@ Crossed corners
 
    Overlap, delay variation and hop delay are rows that already miss at
    the locked corners and stand in signoff/pending, and the crossings move
-   them by the amounts above. The bias loop at ff_hot_rc_slow and the
-   operating point at ss_hot_rc_fast are not mended yet. Everything else
+   them by the amounts above. The range at ss_hot_rc_fast, where 3.7% of
+   a thru cell's tail still reaches its out collector, and the bias loop
+   at ff_hot_rc_slow are not mended yet. Everything else
    held: the section delay is at most 3.89 ps, S11 at most -11.37 dB, the
    gain spread at most 2.02 dB, the bias settles within 0.91 us, and where
    the loop was measured its phase margin is at least 67 deg and its gain

@@ -323,8 +323,9 @@ corners"). Two faults showed there that no locked corner shows:
 
 - At ss, 1.71 V, 105 C with fast resistors and capacitors, the out path of
   a thru cell stayed partly on and the range fell to 7.83 ps. The out
-  lowering cascodes were widened to mend it. With them, the sparam deck
-  stops on an operating point at that crossing, which is not mended yet.
+  lowering cascodes were widened, which takes the range there to 9.76 ps,
+  still short of 10 ps. A lowering drive above the logic supply is the
+  next step.
 - At ff, 1.89 V, 105 C with slow resistors and capacitors, the bandgap
   amplifier's pair has 0.19 V across it and the loop probe reads positive
   feedback at 10 Hz, so the stability bench gives no margin there. The
