@@ -301,8 +301,8 @@ each stands in ``signoff/pending`` with its figure and the attempts made:
 - delay_variation (DR-5): the line expands by about 1 ps at vtune 1.2 V.
 - hop_delay and hop_compression (project rows of DR-2 and DR-3).
 - gain_spread_mismatch (LR-13): the out_gm steps do not yet follow the hop
-  loss over temperature, and 5 of the 12 seeds at ss_hot stop on their
-  first operating point.
+  loss over temperature, and 5 of the 12 seeds at ss_hot stop on an
+  operating point.
 - lv_stress (LR-9, LR-14): code changes stay at or under 1.32 V, but the
   largest drive of the p1db bench puts 1.86 V across a line varactor at
   ff_cold, because the gate sits on the line at vtune.

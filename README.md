@@ -97,10 +97,10 @@ the delay variation misses by up to 0.13 ps. These rows, the hop rows, the
 mismatch gain spread at ss_hot and the lv stress at the largest drive
 stand in `signoff/pending` with their reasons, and the attempts are
 recorded in doc/design_notes.rst. The behavioural model and the datasheet
-are not built yet, so the model agreement row is not measured. A whole
-sign-off run of the channel took 52 minutes of spec runs on 8 cores, most
-of it in the power-up runs that have since been made to finish (10 to 15
-minutes each).
+are not built yet, so the model agreement row is not measured. `.ci/run`
+on a clean clone took 43 minutes on 8 cores, 40 of them in the channel's
+bench runs, against the 30 minutes CI aims at. The power-up runs (10 to
+15 minutes each) and the five p1db runs are the longest.
 
 `make crossed` runs the block benches and the channel's sparam and power
 benches at nine corners that cross process, passives, supply and
