@@ -533,6 +533,18 @@ Crossed corners
    fast transistors or the fast passives, where the PTAT bias is highest;
    the specification's power limit holds at tt, 1.8 V and 27 C only.
 
+Operating points of mismatch seeds at ss_hot
+   In the whole channel run 5 of the 12 mismatch seeds at ss_hot stopped on
+   an operating point of the sparam deck, either the first one (code 0) or
+   the one before an AC sweep at code 0 and vtune 0.75 V. Each time Newton
+   met a singular matrix, gmin and source stepping failed, and the
+   transient operating point stopped on an HBT whose self-heating model
+   met zero current. A gmin of 0.1 nS in the deck let seeds 2 and 10 run,
+   but in the next CI run seeds 4 and 12 stopped in their place (seeds 3,
+   4, 7, 9 and 12). A DC iteration limit of 1000 with 50 gmin or source
+   steps did not help seed 7 (copies of its deck run by hand). The seeds
+   that stop still stop, and row gain_spread_mismatch stays pending.
+
 Wire-load model
    The kit's cparasitic element scales its value by cap_cpara, which no
    corner library defines, so the estimated wire loads are plain capacitors
@@ -776,14 +788,16 @@ ground one across the first bias tracks.
 
 .. image:: gmrc_cell_layout.png
 
-The cell is 182.6 um by 106.6 um (19,461 um2). It is clean in the kit's DRC
+The cell is 182.6 um by 108.6 um (19,826 um2). It is clean in the kit's DRC
 deck and matches the schematic in LVS (``signoff run
 signoff/gmrc_cell.toml``). Every port and the probed inner nets (ctp, ctn,
 vbr, er, gmain, enb, seln, pdt, pdo, ct, co, go, bt, bo) are labelled on
 metal in the top cell.
 
 The wiring capacitance below is from ``signoff extract`` (Magic,
-capacitance only), summed over every coupling of the net.
+capacitance only), summed over every coupling of the net. It was taken
+before the base resistors, the hop capacitor and the cascodes were resized
+(entries below and in the Gm-RC section) and has not been taken again.
 
 ========== ========== ========== =============================================
 Net        Extracted  To ground  Schematic estimate in ttd_channel

@@ -16,9 +16,13 @@ crossed: $(CROSSED_RUNS)
 	tclsh scripts/crossed_summary.tcl $(CROSSED_RUNS) > build/crossed/summary.txt
 	cat build/crossed/summary.txt
 
-# A run that fails still leaves its log for the summary.
-build/crossed/%.log: $(CROSSED_CONFIG)
+# A run is made again when a circuit, bench or measurement changes. One that
+# fails still leaves its log for the summary.
+CROSSED_SOURCES := $(CROSSED_CONFIG) signoff/ttd.toml layout/gmrc_cell.py \
+	$(wildcard ip/*.sp benches/*.sp meas/*.tcl)
+
+build/crossed/%.log: $(CROSSED_SOURCES)
 	@mkdir -p build/crossed
-	-$(SIGNOFF) sim $(CROSSED_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	$(SIGNOFF) sim $(CROSSED_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	    --samples 0 --out build/crossed/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
 	mv $@.part $@
