@@ -31,6 +31,10 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 .control
 set num_threads=1
 option klu
+* A relative pivot threshold of 0.005 keeps KLU off the small pivots that it
+* read as a singular matrix, so the operating point takes far fewer
+* iterations (sparam bench notes).
+option pivrel=5e-3
 set maxstep = 1p
 save sp sn outp outn xch.h1 xch.h2 xch.e1p xch.ip1 xch.ip4 xch.iref
 shell rm -f p1db_*.raw

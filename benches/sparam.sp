@@ -36,6 +36,13 @@ option klu
 * ss_hot converge. It is far below the conductance of any junction here.
 option gmin=1e-10
 
+* A relative pivot threshold of 0.005 keeps KLU off the small pivots that it
+* read as a singular matrix at the first Newton step. The operating points
+* are the same to the seventh digit, and each takes about 400 iterations
+* instead of 1500, and converges in cases where it did not before (sparam
+* bench notes).
+option pivrel=5e-3
+
 * Only these vectors are kept, and each AC plot is dropped once written,
 * because every node of the extracted cells in 27 plots fills gigabytes.
 save outp outn inp inn xch.h1 xch.h2 xch.e1p xch.ip1 xch.ip4 xch.iref
@@ -65,8 +72,8 @@ foreach c 0 1 2
   foreach k 0 1 2 3 4 5 6 7 8
     alter vvt dc = 0.15*$k
     shell rm -f sparam_c{$c}_v{$k}.raw
-    ac lin 41 20e9 40e9
-    if length(frequency) eq 41
+    ac lin 81 20e9 40e9
+    if length(frequency) eq 81
       let s21 = 2*(v(outp) - v(outn))
       let s11 = 2*(v(inp) - v(inn)) - 1
       write sparam_c{$c}_v{$k}.raw s21 s11

@@ -38,6 +38,10 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channe
 .control
 set num_threads=1
 option klu
+* A relative pivot threshold of 0.005 keeps KLU off the small pivots that it
+* read as a singular matrix, so the operating point takes far fewer
+* iterations (sparam bench notes).
+option pivrel=5e-3
 shell rm -f stress_*.raw
 
 * terminals of every npn13G2 and sg13_lv device, the only vectors that
@@ -94,11 +98,12 @@ end
 write stress_codes.raw
 
 * largest drive of the p1db bench, code 2 and vtune 1.2 V
-* 10 dBm available from 100 ohm, a 1.41 V differential peak.
+* 10 dBm available from 100 ohm, a 2.83 V differential peak
+* (P = |Vsrc|^2/(8*100 ohm)), half of it on each side.
 alter vsel1 dc = 1
 alter vvt dc = 1.2
-alter @vsp[sin] = [ 0 0.7071 30e9 ]
-alter @vsn[sin] = [ 0 -0.7071 30e9 ]
+alter @vsp[sin] = [ 0 1.4142 30e9 ]
+alter @vsn[sin] = [ 0 -1.4142 30e9 ]
 tran 0.5p 0.8n 0 1p
 let last = time[length(time)-1]
 if last lt 0.799n

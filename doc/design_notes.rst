@@ -489,47 +489,43 @@ Crossed corners
    ranges (corners/crossed.toml, never run by CI): ss at -40 C and 1.89 V,
    ff at 105 C and at -40 C with 1.71 V, ss with fast resistors and
    capacitors at 105 C and -40 C, ff with slow ones at 105 C and -40 C, sf
-   at -40 C and 1.71 V, and fs at 105 C and 1.89 V. The sparam and gmrc
-   runs below are on the present cell (extracted). The lcline, startup,
-   stability and power runs were made on the cell before its out cascodes
-   were widened, and were not rerun.
+   at -40 C and 1.71 V, and fs at 105 C and 1.89 V. Every run below is on
+   the present circuits with the extracted cell (``make crossed``, after
+   the out_gm steps were raised and the benches took a KLU pivot threshold
+   of 0.005).
 
    ================  ===================================================
    Crossing          What failed there
    ================  ===================================================
    ss_hot_rc_fast    The out path of thru cells stayed partly on and the
-                     range fell to 7.83 ps. With the wider out cascodes
-                     (Gm-RC entry above) the sparam deck stopped on the
-                     operating point at code 0 and vtune 0.75 V, and
-                     with gmin 0.1 nS added to the deck it reads a range
-                     of 9.76 ps, an overlap of 0.45 ps and a delay
-                     variation of 1.21 ps (run by hand on a copy of the
-                     crossed run). The range still misses.
+                     range fell to 7.83 ps on the cell before its out
+                     cascodes were widened (Gm-RC entry above). It now
+                     reads 9.79 ps, with an overlap of 0.44 ps. The range
+                     still misses: 3.7% of a thru cell's tail still
+                     reaches its out collector.
    ff_hot_rc_slow    The bias loop probe reads +17 dB at 0 deg at 10 Hz,
                      so the stability bench gives no margin. The
                      amplifier pair has 0.19 V across it (tail 1.28 V,
                      output 1.09 V) against 0.42 V at ff_hot_lv. The bias
                      still starts and settles there in 0.91 us
-                     (startup).
-   ff_cold_rc_slow   Delay variation 2.01 ps, the worst seen, and gain
-                     spread 2.02 dB (met).
-   fs_hot            Overlap 0.03 ps.
-   ss_cold_hv        Overlap -0.10 ps and delay variation 1.83 ps.
-   ss_cold_rc_fast   Overlap 0.23 ps.
-   ff_hot_rc_slow    Overlap 0.50 ps (0.499) and delay variation 1.79 ps.
-   sf_cold           Delay variation 1.72 ps.
-   ff_cold_lv        Delay variation 1.68 ps.
+                     (startup). Overlap 0.45 ps, delay variation 1.73 ps.
+   ff_cold_rc_slow   Delay variation 1.97 ps, the worst seen, and gain
+                     spread 2.66 dB (met).
+   fs_hot            Overlap -0.01 ps.
+   ss_cold_hv        Overlap -0.12 ps and delay variation 1.78 ps.
+   ss_cold_rc_fast   Overlap 0.21 ps and delay variation 1.61 ps.
+   sf_cold           Delay variation 1.73 ps.
+   ff_cold_lv        Delay variation 1.70 ps.
    ================  ===================================================
 
    Overlap, delay variation and hop delay are rows that already miss at
    the locked corners and stand in signoff/pending, and the crossings move
-   them by the amounts above. The range at ss_hot_rc_fast, where 3.7% of
-   a thru cell's tail still reaches its out collector, and the bias loop
-   at ff_hot_rc_slow are not mended yet. Everything else
-   held: the section delay is at most 3.89 ps, S11 at most -11.37 dB, the
-   gain spread at most 2.02 dB, the bias settles within 0.91 us, and where
-   the loop was measured its phase margin is at least 67 deg and its gain
-   margin at least 16.5 dB. The power reads 81 to 87 mW at 105 C with the
+   them by the amounts above. The range at ss_hot_rc_fast and the bias
+   loop at ff_hot_rc_slow are not mended. Everything else held: the
+   section delay is at most 3.89 ps, S11 at most -11.37 dB, the gain
+   spread at most 2.66 dB, the bias settles within 0.91 us, and where the
+   loop was measured its phase margin is at least 67 deg and its gain
+   margin at least 16.5 dB. The power reads 75 to 89 mW at 105 C with the
    fast transistors or the fast passives, where the PTAT bias is highest;
    the specification's power limit holds at tt, 1.8 V and 27 C only.
 
@@ -579,6 +575,32 @@ Channel gain
    its collector load and the summing loads are low to keep the
    summing-node pole small. No row limits the gain, and the low gain is the
    reason the input P1dB lies well above its limit.
+
+Gain steps between ss_hot and ff_cold
+   Row gain_spread_mismatch read 3.09 dB at ss_hot in seed 5 (2.26 dB
+   without mismatch). At 30 GHz each code step changed the gain by -0.7 dB
+   at ss_hot, about 0 at ss_cold, +0.2 dB at tt, +0.33 dB at ff_hot and
+   +0.5 dB at ff_cold (sparam, extracted cell): the hop loses about 1.2 dB
+   more at ss_hot than at ff_cold, and these two corners lie on the same
+   diagonal, so no temperature slope of the out_gm steps serves both. The
+   spread at fixed code over vtune is 0.7 to 0.9 dB. The mismatch runs are
+   at tt and ss_hot only, and ff_cold had 1.3 dB of room, so the out_gm
+   steps were raised to centre the step error between the two corners:
+
+   ============================  =======  =======  =======  ========
+   out_gm slices 2 and 3          ss_hot   ff_cold  tt       ss_hot
+                                                             seed 5
+   ============================  =======  =======  =======  ========
+   0.445 and 0.645 of slice 1     2.26 dB  1.70 dB  1.08 dB  3.09 dB
+   0.49 and 0.735                 2.02 dB  2.02 dB  1.38 dB
+   0.54 and 0.83 (kept)           1.79 dB  2.34 dB           2.67 dB
+   ============================  =======  =======  =======  ========
+
+   Each slice's degeneration falls as its current rises, so its gm scales
+   with the current. The power at tt rose from 65.4 to 66.4 mW (power).
+   All figures are sparam or power runs at one corner with the extracted
+   cell; the 2.67 dB is seed 5 of a ``signoff sim`` run with 12 samples
+   at ss_hot, in which seed 3 stopped on its operating point.
 
 Stress margin of logic-driven gates
    Every lv gate driven by ttd_ctrl sees exactly vdd_logic, so the stress
@@ -632,6 +654,40 @@ Run time of the extracted cell
    stays on the sparse solver, because KLU breaks .noise. Wider fingers of
    9 or 4.5 um broke the drawn tail rows in DRC and LVS and were not kept.
 
+Operating points and the sign-off time
+   The channel's sign-off took about 40 minutes on 8 cores, and the sparam
+   bench was most of it: each of its 30 operating points took about 1500
+   Newton iterations (about 10 s at tt), because KLU met a singular matrix
+   at the first step and dynamic gmin stepping took over; the AC sweeps
+   themselves take well under a second. Tried, each on copies of the
+   generated decks:
+
+   - gmin stepping in factors of 100: 180 iterations at tt with the same
+     operating point, but the stepping then failed at ff, 1.71 V, 105 C
+     (a crossed corner) and at mismatch seeds 1 and 6 of ss_hot; dropped.
+   - factors of 20: failed at ss_cold; dropped.
+   - the sparse solver: 177 iterations with no singular matrix, but each
+     iteration is five times slower; not kept.
+   - a relative pivot threshold of 0.01 in KLU (``option pivrel=1e-2``):
+     77 iterations at tt, the same operating points to the seventh digit,
+     and all 27 operating points of ss_cold, of the crossed corner above
+     and of ss_hot seeds 1 and 6 converge, but the first one at ff_cold
+     stops; 0.1 and 0.03 stop at ff_cold too.
+   - a threshold of 0.005: nine operating points (codes 0 to 2, vtune 0,
+     0.6 and 1.2 V) converge at every locked corner, at ff and fs at
+     105 C (crossed) and at ss_hot seeds 1 and 6, in 160 to 1800
+     iterations each. Kept in the sparam, drift, p1db and stress benches;
+     the sign-off run is the test of the rest.
+
+   The sparam bench also went to the 0.25 GHz grid of the architecture,
+   which costs nothing next to the operating points (tt: delay variation
+   1.71 ps instead of 1.70 ps, every other figure the same). A maximum
+   step of 2 ps in the p1db bench moved the P1dB at tt from 3.75 to
+   4.02 dBm and saved under a minute, and ramps of 0.5 us in the powerup
+   bench stopped its first run at tt with too small a time step at the
+   reset release (at 1.6 us, and at 1.8 us with a 1 ns edge), so both
+   benches stay as they were.
+
 P1dB run time
    With the extracted cells each 0.8 ns power step took about a minute, and
    the five p1db runs of one sign-off took about 25 minutes beside the other
@@ -643,13 +699,51 @@ P1dB run time
 
 Line varactor at the largest drive
    Once the stress bench took its maxima over the largest drive of the
-   p1db bench (10 dBm available, code 2, vtune 1.2 V), a line varactor
-   (xch.xline.xv2p4a) read 1.86 V between its terminals at ff_cold and
-   1.77 V at ss_hot (stress, extracted cell). With the gate on the line the
-   oxide sees the whole line swing, which at 10 dBm is well above the P1dB
-   of 0.6 to 6.4 dBm. No fix is in place yet, and row lv_stress stands in
-   signoff/pending. Operating points and code changes stay at or under
-   1.32 V.
+   p1db bench, a line varactor read 1.86 V between its terminals at
+   ff_cold. Two faults of the bench hid part of the picture. Its source
+   amplitude was 0.71 V a side, a 1.41 V differential peak, which is 4 dBm
+   available from 100 ohm and not the 10 dBm of the p1db bench's top step
+   (P = |Vsrc|^2/(8 x 100 ohm) gives 2.83 V for 10 dBm). And in the first
+   picoseconds of every transient the RF-model varactors of the line jump
+   by about 0.6 V with no drive at all (n1p and n2p at 1.81 V after 0.2 ps
+   at tt with -6 dBm, 0 dBm and 10 dBm alike), because their
+   non-quasi-static charges start away from the operating point; that
+   jump set the 1.81 V and 1.86 V figures. The bench now drives 1.41 V a
+   side, and ``meas/stress.tcl`` reads each transient from 0.1 ns on (the
+   first code change is at 2 ns; tcltests stress-2.4 to 2.6). At 4 dBm the
+   true largest span was 1.54 V at tt.
+
+   At 10 dBm the line input swings about 0.7 V above its DC level, which
+   is vtune itself, so a varactor whose gate sits on the line sees its
+   gate 1.90 V above the substrate at tt, 1.92 V at ff_cold, 1.94 V at
+   ss_cold, 1.90 V at ff_hot and 1.88 V at ss_hot (stress, extracted
+   cell). The npn13G2 stay at or under 1.57 V at that drive. Attempts,
+   each at tt with 10 dBm, code 2:
+
+   1. The line held at 1.05 V at the top of vtune (the stress deck's drive
+      run with vtune 1.05 V, run by hand): 1.73 V at the line input. The
+      sparam table at tt loses 0.17 ps of range and fine range between
+      vtune 1.05 and 1.2 V, which the overlap row cannot spare.
+   2. The line held at 0.9 V (same run at vtune 0.9 V): 1.57 V. The range
+      at tt falls to 10.96 ps, which leaves ff_cold (10.31 ps) under
+      10 ps.
+   3. Any other placement, by calculation: the varactor needs about 0.85 V
+      from gate to channel for full inversion at ss_cold (threshold, half
+      its C-V step, the spread of the taps), and the source sets 0.7 V of
+      swing on top of it in either orientation and with either device
+      type, so the span cannot fall under about 1.55 V. A cap_cmim in
+      series that halves the swing also cuts the capacitance ratio from
+      about 2.8 to 1.9, which gives about 2.5 ps of the 3.67 ps of fine
+      range that range and overlap need.
+
+   Scaling the 0.7 V swing, the 1.32 V limit holds up to about -5 dBm of
+   available input at vtune 1.2 V (calculation, not a run), just over the
+   -6 dBm that the P1dB row asks for. Row lv_stress stays in
+   signoff/pending at 1.94 V (ss_cold) with these attempts; the lowest
+   figure of an attempt, 1.57 V at tt, breaks the range row.
+   The ttd_ctrl standard cells, read apart as stress.logic_vmax_v, reach
+   1.56 V inside a latch during the code changes at ff_cold; no row
+   judges that figure.
 
 Planted circuit faults and the drawn cell
    The planted fault hop_cap_too_wide patched the schematic of gmrc_cell,

@@ -247,8 +247,9 @@ benches run at corners outside the lock and with more mismatch seeds.
      - minor
      - The stress rows looked at operating points only.
      - The stress bench also takes maxima over a code-change sequence and
-       over the largest drive of the p1db bench, on every device that the
-       simulated netlist holds (``meas/stress.tcl``).
+       over the largest drive of the p1db bench (10 dBm available), on
+       every device that the simulated netlist holds, each transient read
+       from 0.1 ns on (``meas/stress.tcl``).
      - rows npn_vce and lv_stress; tcltest ``stress.test``
    * - LR-10
      - minor
@@ -274,8 +275,9 @@ benches run at corners outside the lock and with more mismatch seeds.
      - major
      - 4 of 12 mismatch seeds at ss_hot missed the gain spread, because the
        hop loss grows at 105 C while the out_gm steps are fixed.
-     - Mismatch runs at tt and ss_hot. The out_gm steps do not follow the
-       hop loss over temperature yet.
+     - Mismatch runs at tt and ss_hot. The out_gm steps are raised so that
+       the step error is centred between ss_hot (-0.7 dB a code before)
+       and ff_cold (+0.5 dB); no temperature slope serves both corners.
      - row gain_spread_mismatch at tt and ss_hot
    * - LR-14
      - major
@@ -300,12 +302,14 @@ each stands in ``signoff/pending`` with its figure and the attempts made:
   corners against the 0.4 ps that range and overlap together allow.
 - delay_variation (DR-5): the line expands by about 1 ps at vtune 1.2 V.
 - hop_delay and hop_compression (project rows of DR-2 and DR-3).
-- gain_spread_mismatch (LR-13): the out_gm steps do not yet follow the hop
-  loss over temperature, and 5 of the 12 seeds at ss_hot stop on an
-  operating point.
+- gain_spread_mismatch (LR-13): with the raised out_gm steps the seeds that
+  run read at most 2.67 dB at ss_hot, but seed 3 of the 12 at ss_hot stops
+  on its first operating point, so the row is not measured.
 - lv_stress (LR-9, LR-14): code changes stay at or under 1.32 V, but the
-  largest drive of the p1db bench puts 1.86 V across a line varactor at
-  ff_cold, because the gate sits on the line at vtune.
+  largest drive of the p1db bench (10 dBm) puts 1.94 V across a line
+  varactor at ss_cold, because the gate sits on the line at vtune and the
+  line is the first block. Two simulated attempts and a calculation show
+  no placement under about 1.55 V at that drive.
 
 The power-up bench of LR-7 now runs with the extracted cells and reads 0
 wrong states at all five corners (powerup, one ``signoff sim`` run a
@@ -323,7 +327,7 @@ corners"). Two faults showed there that no locked corner shows:
 
 - At ss, 1.71 V, 105 C with fast resistors and capacitors, the out path of
   a thru cell stayed partly on and the range fell to 7.83 ps. The out
-  lowering cascodes were widened, which takes the range there to 9.76 ps,
+  lowering cascodes were widened, which takes the range there to 9.79 ps,
   still short of 10 ps. A lowering drive above the logic supply is the
   next step.
 - At ff, 1.89 V, 105 C with slow resistors and capacitors, the bandgap
@@ -331,5 +335,7 @@ corners"). Two faults showed there that no locked corner shows:
   feedback at 10 Hz, so the stability bench gives no margin there. The
   bias still starts and settles. Not mended yet.
 
-The other misses at the crossings are the overlap and delay-variation rows
-that already stand in signoff/pending.
+The other misses at the crossings are the overlap, delay-variation and hop
+rows that already stand in signoff/pending, and the power at 105 C with
+fast transistors or fast passives (75 to 89 mW), where the specification
+holds the power limit at tt only.

@@ -13,7 +13,7 @@ meas::post::run {
     foreach code $codes {
         foreach step $steps {
             set path [file join $folder sparam_c${code}_v${step}.raw]
-            lassign [meas::post::sweep $path {s21 s11} 20e9 40e9 0.5e9] frequencies vectors
+            lassign [meas::post::sweep $path {s21 s11} 20e9 40e9 0.25e9] frequencies vectors
             set s21 [dict get $vectors s21]
             set response($code,$step) $s21
             set tau [meas::group_delay $frequencies $s21]

@@ -3,20 +3,45 @@
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
-namespace eval ::meas::stress {}
+namespace eval ::meas::stress {
+    # A transient is read from 0.1 ns on. In its first picoseconds the
+    # RF-model varactors of the line jump by up to 0.6 V with no drive at
+    # all (1.81 V at tt with -6 dBm as with 10 dBm), because their
+    # non-quasi-static charges start away from the operating point. The
+    # first code change comes at 2 ns, and the drive's later periods are
+    # as large as its first.
+    variable settle 0.1e-9
+}
 
-# the voltage of a node over a plot: a list of samples
+# index of the first sample read: 0 in an operating point, the first at or
+# after the settling time in a transient
+proc ::meas::stress::first_sample {plot} {
+    variable settle
+    if {![string match -nocase *transient* [dict get $plot plotname]]} {
+        return 0
+    }
+    set index 0
+    foreach time [::meas::raw::scale $plot] {
+        if {$time >= $settle} {
+            return $index
+        }
+        incr index
+    }
+    error "plot '[dict get $plot plotname]' ends before [expr {$settle * 1e9}] ns"
+}
+
+# the voltage of a node over the last count samples of a plot
 proc ::meas::stress::node {plot node count} {
     if {$node eq "0"} {
         return [lrepeat $count 0.0]
     }
-    return [::meas::raw::vector $plot v($node)]
+    return [lrange [::meas::raw::vector $plot v($node)] end-[expr {$count - 1}] end]
 }
 
-# Largest of (highest terminal less lowest terminal) over every sample,
+# Largest of (highest terminal less lowest terminal) over every sample read,
 # for each device: {path value}. An npn13G2 gives collector less emitter.
 proc ::meas::stress::worst {plot devices} {
-    set count [llength [::meas::raw::scale $plot]]
+    set count [expr {[llength [::meas::raw::scale $plot]] - [first_sample $plot]}]
     set result {}
     foreach device $devices {
         lassign $device path model nodes

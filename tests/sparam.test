@@ -8,7 +8,7 @@ set expected {
     delay_range_ps 9.22
     fine_range_ps 2.72
     overlap_ps -1.12
-    delay_var_ps 0.975
+    delay_var_ps 0.9875
     delay_var_narrow_ps 0.5
     gain_spread_db 1.45
     s11_max_db -13.5
@@ -78,19 +78,19 @@ test sparam-2.2 {one setting cut short: no figure, exit 1} -body {
 
 test sparam-2.3 {one setting on a short grid: no figure, exit 1} -body {
     set folder [fresh sparam_grid]
-    set frequencies [rawgen::grid 20e9 39.5e9 0.5e9]
+    set frequencies [rawgen::grid 20e9 39.75e9 0.25e9]
     set response [rawgen::response $frequencies 25e-12 0.0 30e9 -3.0]
     rawgen::write [file join $folder sparam_c2_v8.raw] binary {AC Analysis} 1 \
         {frequency s21 s11} [list $frequencies $response $response]
     lassign [harness::post sparam.tcl $folder] code output errors
-    list $code [harness::figures $output] [string match {*40 frequency points, expected 41*} $errors]
+    list $code [harness::figures $output] [string match {*80 frequency points, expected 81*} $errors]
 } -result {1 {} 1}
 
 test sparam-2.4 {NaN in one setting: no figure, exit 1} -body {
     set folder [fresh sparam_nan]
-    set frequencies [rawgen::grid 20e9 40e9 0.5e9]
+    set frequencies [rawgen::grid 20e9 40e9 0.25e9]
     set response [rawgen::response $frequencies 25e-12 0.0 30e9 -3.0]
-    lset response 40 {NaN NaN}
+    lset response 80 {NaN NaN}
     rawgen::write [file join $folder sparam_c1_v0.raw] binary {AC Analysis} 1 \
         {frequency s21 s11} [list $frequencies $response $response]
     lassign [harness::post sparam.tcl $folder] code output errors
@@ -99,7 +99,7 @@ test sparam-2.4 {NaN in one setting: no figure, exit 1} -body {
 
 test sparam-2.5 {a setting without s21: no figure, exit 1} -body {
     set folder [fresh sparam_vector]
-    set frequencies [rawgen::grid 20e9 40e9 0.5e9]
+    set frequencies [rawgen::grid 20e9 40e9 0.25e9]
     set response [rawgen::response $frequencies 25e-12 0.0 30e9 -3.0]
     rawgen::write [file join $folder sparam_c0_v0.raw] binary {AC Analysis} 1 \
         {frequency s12 s11} [list $frequencies $response $response]

@@ -167,6 +167,25 @@ test stress-2.3 {vectors in another order give the same figures} -body {
     } 1e-9]
 } -result {0 ok}
 
+# A jump of 0.3 V at 0.2 ps on c is not read; the later peak of 1.25 V is.
+test stress-2.4 {a transient is read from 0.1 ns} -body {
+    set plot [dict create plotname {Transient Analysis} complex 0 variables {time v(c) v(e)} \
+        data [list {0 0.2e-12 0.1e-9 1e-9} {0.5 2.0 0.75 1.25} {0.0 0.0 0.0 0.0}]]
+    lindex [meas::stress::worst $plot {{q npn13g2 {c b e 0}}}] 0 1
+} -result 1.25
+
+test stress-2.5 {an operating point is read whole} -body {
+    set plot [dict create plotname {Operating Point} complex 0 variables {v(c) v(e)} \
+        data [list {1.5} {0.25}]]
+    lindex [meas::stress::worst $plot {{q npn13g2 {c b e 0}}}] 0 1
+} -result 1.25
+
+test stress-2.6 {a transient that ends before 0.1 ns is an error} -body {
+    set plot [dict create plotname {Transient Analysis} complex 0 variables {time v(c) v(e)} \
+        data [list {0 0.05e-9} {0.5 2.0} {0.0 0.0}]]
+    meas::stress::worst $plot {{q npn13g2 {c b e 0}}}
+} -returnCodes error -match glob -result {*ends before 0.1 ns*}
+
 test stress-3.1 {one run missing: no figure, exit 1} -body {
     set folder [harness::folder stress_missing]
     small_deck $folder

@@ -13,8 +13,8 @@ namespace eval ::benchgen {
 # shortest code 0 setting is vtune step 3. Group delay runs linearly with
 # frequency at +-0.02 ps/GHz, and at -0.05 ps/GHz at code 1 step 5. With
 # the default coarse steps the figures are delay_range_ps 9.22,
-# fine_range_ps 2.72, overlap_ps -1.12, delay_var_ps 0.975 (the band ends
-# read the slope at 20.25 and 39.75 GHz), delay_var_narrow_ps 0.5,
+# fine_range_ps 2.72, overlap_ps -1.12, delay_var_ps 0.9875 (the band ends
+# read the slope at 20.125 and 39.875 GHz), delay_var_narrow_ps 0.5,
 # gain_spread_db 1.45 and s11_max_db -13.5, S21 from -4.25 to -2.8 dB.
 # Code 2 reaches the 8.84495 ps of a 45 deg beam 0.948461 of the way from
 # step 6 to step 7, which squints by 0.0333954 deg through the 0.04 ps/GHz
@@ -22,7 +22,7 @@ namespace eval ::benchgen {
 proc ::benchgen::sparam {folder {coarse {0.0 2.5 6.5}}} {
     variable ps
     variable ps_per_ghz
-    set frequencies [rawgen::grid 20e9 40e9 0.5e9]
+    set frequencies [rawgen::grid 20e9 40e9 0.25e9]
     set order {2 1 3 0 4 6 5 7 8}
     set fine {2.8 2.88 2.72}
     foreach code {0 1 2} {

@@ -63,8 +63,8 @@ marked pending is listed in `signoff/pending` with its reason and attempts.
 | Bandgap loop gain margin | at least 10 dB | | 17.6 dB | 15.9 dB (ff_cold) | stability |
 | Bias settling after a 10 us supply ramp | at most 20 us | | 0 us | 0.12 us (ff_hot) | startup |
 | Wrong states after power-up, both supply orders, logic off | 0 | | 0 | 0 (every corner) | powerup |
-| Largest npn13G2 Vce, codes, code changes, largest drive | at most 1.6 V | | 1.49 V | 1.54 V (ff_cold) | stress |
-| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | 1.81 V | 1.86 V (ff_cold, largest drive), pending | stress |
+| Largest npn13G2 Vce, codes, code changes, 10 dBm drive | at most 1.6 V | | 1.52 V | 1.57 V (ff_cold) | stress |
+| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | 1.90 V | 1.94 V (ss_cold, 10 dBm drive), pending | stress |
 | Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | 23.5 dB, 26.2 dB | tt only | noise |
 | Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 2.73 ps | 3.99 ps | 3.29 ps (ff_cold), 4.67 ps (ss_hot), pending | gmrc |
 | Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | 0.10 ps | 0.17 ps | 0.88 ps (ss_hot), pending | gmrc |
