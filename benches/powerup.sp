@@ -1,12 +1,18 @@
-* powerup: channel state after both supply orders, and with the logic supply off
+* powerup: channel state after power-up in one supply order
+* supply_order 1: VCC first, 2: logic supply first, 3: logic supply off.
+* Row powerup_state sets it for each run (at = {supply_order = [1, 2, 3]}),
+* so the three orders run side by side; the deck has no default.
 
 * ramp timing
 .param t_release=2.7u
 .include ip/ttd_channel.sp
 
-* supplies, ramps set for each run below
+* supplies, ramps set for the run below
 Vcc vcc 0 pwl(0 0 0.1u 0 1.1u {vdd})
 Vlog vdd_logic 0 pwl(0 0 1.2u 0 2.2u {vdd_logic})
+
+* the supply order, read by the control section
+Vorder order 0 dc {supply_order}
 
 * control inputs through 100 ohm from drivers on vdd_logic, code 2
 * Reset is held until 0.5 us after the later supply is up, and the latch
@@ -41,35 +47,36 @@ save vcc vdd_logic xch.h1 xch.h2
 save xch.xcell1.gmain xch.xcell1.ctp xch.xcell1.ctn
 save xch.xcell2.gmain xch.xcell2.ctp xch.xcell2.ctn
 save xch.xcell3.gmain xch.xcell3.ctp xch.xcell3.ctn
-shell rm -f powerup_*.raw
+shell rm -f powerup.raw
 
-* VCC first, logic first, logic supply off
-* Every run starts from a dead channel (uic). The ramps are set by alter on
+* The run starts from a dead channel (uic). The ramps are set by alter on
 * the PWL sources, because alterparam with reset, and ramps written as
 * behavioural sources, left the transient crawling at picosecond steps as
-* soon as VCC began to rise.
+* soon as VCC began to rise; ramps written with parameter expressions
+* stopped at 1.01 us at ff_cold.
+let index = floor(@vorder[dc] + 0.5)
+if (index lt 1) or (index gt 3)
+  echo "powerup: supply_order must be 1, 2 or 3"
+  quit 3
+end
 let vcc_ramp = @vcc[pwl]
 let logic_ramp = @vlog[pwl]
 let vcc_top = vcc_ramp[5]
 let logic_top = logic_ramp[5]
-set runs = ( vcc_first logic_first logic_off )
 set vcc_starts = ( 0.1u 1.2u 0.1u )
 set vcc_ends = ( 1.1u 2.2u 1.1u )
 set logic_starts = ( 1.2u 0.1u 1.2u )
 set logic_ends = ( 2.2u 1.1u 2.2u )
 set logic_on = ( 1 1 0 )
-foreach index 1 2 3
-  set run = $runs[$index]
-  let logic_level = logic_top * $logic_on[$index]
-  alter @vcc[pwl] = [ 0 0 $vcc_starts[$index] 0 $vcc_ends[$index] $&vcc_top ]
-  alter @vlog[pwl] = [ 0 0 $logic_starts[$index] 0 $logic_ends[$index] $&logic_level ]
-  tran 10n 4u 0 20n uic
-  let last = time[length(time) - 1]
-  if last lt 3.99u
-    echo "powerup: $run run stopped at $&last s"
-    quit 3
-  end
-  write powerup_{$run}.raw vcc vdd_logic xch.h1 xch.h2 xch.xcell1.gmain xch.xcell1.ctp xch.xcell1.ctn xch.xcell2.gmain xch.xcell2.ctp xch.xcell2.ctn xch.xcell3.gmain xch.xcell3.ctp xch.xcell3.ctn
+let logic_level = logic_top * $logic_on[$&index]
+alter @vcc[pwl] = [ 0 0 $vcc_starts[$&index] 0 $vcc_ends[$&index] $&vcc_top ]
+alter @vlog[pwl] = [ 0 0 $logic_starts[$&index] 0 $logic_ends[$&index] $&logic_level ]
+tran 10n 4u 0 20n uic
+let last = time[length(time) - 1]
+if last lt 3.99u
+  echo "powerup: run stopped at $&last s"
+  quit 3
 end
+write powerup.raw vcc vdd_logic xch.h1 xch.h2 xch.xcell1.gmain xch.xcell1.ctp xch.xcell1.ctn xch.xcell2.gmain xch.xcell2.ctp xch.xcell2.ctn xch.xcell3.gmain xch.xcell3.ctp xch.xcell3.ctn
 .endc
 .end

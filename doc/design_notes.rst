@@ -686,7 +686,21 @@ Operating points and the sign-off time
    4.02 dBm and saved under a minute, and ramps of 0.5 us in the powerup
    bench stopped its first run at tt with too small a time step at the
    reset release (at 1.6 us, and at 1.8 us with a 1 ns edge), so both
-   benches stay as they were.
+   benches keep their timing.
+
+   With those changes CI took 37 minutes (36 minutes of it the channel's
+   sign-off, 12,100 s of bench runs on 8 cores). Its tail was the powerup
+   bench: its row comes after the locked rows, so its runs started
+   10 to 16 minutes in and took up to 18 minutes, three supply orders one
+   after the other. The supply order is now a parameter of the deck that
+   row powerup_state sets (``at = {supply_order = [1, 2, 3]}``), so the
+   three orders of a corner run side by side, and ``meas/powerup.tcl``
+   reads the order from the ramps of its one run. Ramps written with
+   parameter expressions (``{supply_order == 2 ? 1.2u : 0.1u}``) stopped
+   the VCC-first runs at ff_cold at 1.01 us with too small a time step on
+   a varactor tap (xch.xline.vc1), so the control section reads the order
+   from a source's value and sets the same PWL points by ``alter`` as the
+   three-run deck did.
 
 P1dB run time
    With the extracted cells each 0.8 ns power step took about a minute, and

@@ -1,10 +1,8 @@
-# Channel state at the end of each power-up run of the powerup bench
+# Channel state at the end of a power-up run of the powerup bench
 
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 namespace eval ::meas::powerup {
-    # run {code logic-supply-on}
-    variable runs {vcc_first {2 1} logic_first {2 1} logic_off {0 0}}
     # path of each cell: thru, out or off, by code
     variable paths {
         0 {out off off}
@@ -12,6 +10,31 @@ namespace eval ::meas::powerup {
         2 {thru thru out}
         3 {thru thru out}
     }
+}
+
+# the first time at which a wave reaches half of its final value, or {}
+proc ::meas::powerup::half_time {time wave} {
+    set half [expr {0.5 * [lindex $wave end]}]
+    foreach t $time v $wave {
+        if {$v >= $half} {
+            return $t
+        }
+    }
+    return {}
+}
+
+# the supply order of a run from its ramps: vcc_first, logic_first or
+# logic_off (logic supply under 0.5 V at the end)
+proc ::meas::powerup::order {time vcc logic} {
+    if {[lindex $logic end] < 0.5} {
+        return logic_off
+    }
+    set t_vcc [half_time $time $vcc]
+    set t_logic [half_time $time $logic]
+    if {$t_vcc eq "" || $t_logic eq ""} {
+        error "a supply never reaches half its final value"
+    }
+    return [expr {$t_vcc <= $t_logic ? "vcc_first" : "logic_first"}]
 }
 
 # the failed checks of one run's final values, as text
@@ -61,35 +84,35 @@ proc ::meas::powerup::check {final code logic_on} {
     return $failures
 }
 
+# One run a supply order (the row's supply_order parameter); the expected
+# state follows from the logic supply: code 2 with it, code 0 without it.
 proc ::meas::powerup::main {} {
-    variable runs
     set folder [::meas::post::directory]
     set names {vcc vdd_logic xch.h1 xch.h2}
     foreach cell {1 2 3} {
         lappend names xch.xcell$cell.gmain xch.xcell$cell.ctp xch.xcell$cell.ctn
     }
-    set errors 0
-    foreach {run expected} $runs {
-        lassign $expected code logic_on
-        set path [file join $folder powerup_$run.raw]
-        set plot [::meas::raw::plot $path [::meas::post::load $path] [lmap name $names {string cat v( $name )}] real]
-        set time [::meas::raw::scale $plot]
-        if {[lindex $time end] < 3.99e-6} {
-            error "$path ends at [lindex $time end] s"
-        }
-        set first [lindex [::meas::raw::vector $plot v(vcc)] 0]
-        if {abs($first) > 1e-3} {
-            error "$path: VCC starts at $first V, not from a dead supply"
-        }
-        set final [dict create]
-        foreach name $names {
-            dict set final $name [lindex [::meas::raw::vector $plot v($name)] end]
-        }
-        set failures [check $final $code $logic_on]
-        ::meas::post::note "$run, code $code: [expr {[llength $failures] ? [join $failures {; }] : {every state as expected}}]"
-        incr errors [llength $failures]
+    set path [file join $folder powerup.raw]
+    set plot [::meas::raw::plot $path [::meas::post::load $path] [lmap name $names {string cat v( $name )}] real]
+    set time [::meas::raw::scale $plot]
+    if {[lindex $time end] < 3.99e-6} {
+        error "$path ends at [lindex $time end] s"
     }
-    ::meas::post::figure state_errors $errors
+    set vcc [::meas::raw::vector $plot v(vcc)]
+    set logic [::meas::raw::vector $plot v(vdd_logic)]
+    if {abs([lindex $vcc 0]) > 1e-3} {
+        error "$path: VCC starts at [lindex $vcc 0] V, not from a dead supply"
+    }
+    set run [order $time $vcc $logic]
+    set logic_on [expr {$run ne "logic_off"}]
+    set code [expr {$logic_on ? 2 : 0}]
+    set final [dict create]
+    foreach name $names {
+        dict set final $name [lindex [::meas::raw::vector $plot v($name)] end]
+    }
+    set failures [check $final $code $logic_on]
+    ::meas::post::note "$run, code $code: [expr {[llength $failures] ? [join $failures {; }] : {every state as expected}}]"
+    ::meas::post::figure state_errors [llength $failures]
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {

@@ -45,19 +45,19 @@ marked pending is listed in `signoff/pending` with its reason and attempts.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|
-| Relative delay at 30 GHz, code 2 | at least 10 ps | 9.07 ps | 11.45 ps | 10.31 ps (ff_cold) | sparam |
+| Relative delay at 30 GHz, code 2 | at least 10 ps | 9.11 ps | 11.50 ps | 10.37 ps (ff_cold) | sparam |
 | Fine range, smallest over the codes | at least 3.5 ps | 4.12 ps | 4.10 ps | 3.70 ps (ss_hot) | sparam |
-| Overlap between coarse steps | at least 0.5 ps | 1.60 ps | 0.36 ps | -0.74 ps (ss_hot), pending | sparam |
-| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.44 ps | 1.70 ps | 1.73 ps (ss_cold), pending | sparam |
-| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 0.81 ps | 1.09 ps | 1.09 ps (tt) | sparam |
-| Gain spread at 30 GHz | at most 3 dB | 0.98 dB | 1.08 dB | 2.26 dB (ss_hot) | sparam |
-| Gain spread, 12 fixed-seed mismatch samples at tt and ss_hot | at most 3 dB | | 1.26 dB | 3.09 dB (ss_hot); 5 seeds at ss_hot stop on the operating point; pending | sparam |
+| Overlap between coarse steps | at least 0.5 ps | 1.57 ps | 0.33 ps | -0.76 ps (ss_hot), pending | sparam |
+| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.45 ps | 1.66 ps | 1.69 ps (ss_cold), pending | sparam |
+| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 0.81 ps | 1.05 ps | 1.05 ps (tt) | sparam |
+| Gain spread at 30 GHz | at most 3 dB | 0.95 dB | 1.67 dB | 2.34 dB (ff_cold) | sparam |
+| Gain spread, 12 fixed-seed mismatch samples at tt and ss_hot | at most 3 dB | | 1.83 dB | 2.67 dB (ss_hot); seed 3 at ss_hot stops on its operating point; pending | sparam |
 | Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -12.74 dB | -12.54 dB | -11.46 dB (ss_cold) | sparam |
-| Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | 5.97 deg | 5.97 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
-| S21 at 30 GHz, smallest and largest (no limit) | | -18.5, -17.5 dB | -17.8, -16.7 dB | -20.8 dB (ss_hot) | sparam |
+| Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | 5.66 deg | 5.66 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
+| S21 at 30 GHz, smallest and largest (no limit) | | -18.2, -17.2 dB | -17.7, -16.1 dB | -20.3 dB (ss_hot) | sparam |
 | Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | | 0.44 ps | 0.50 ps (ss_hot, ss_cold) | drift |
-| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | 3.75 dBm | 0.80 dBm (ss_cold) | p1db |
-| Power at code 2 | at most 75 mW | | 65.4 mW | | power |
+| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | 3.76 dBm | 0.79 dBm (ss_cold) | p1db |
+| Power at code 2 | at most 75 mW | | 66.4 mW | | power |
 | LC section delay at most capacitance | at most 4 ps | | 3.78 ps | 3.84 ps (ff_cold) | lcline |
 | Bandgap loop phase margin | at least 45 deg | | 89.3 deg | 70.1 deg (ss_cold) | stability |
 | Bandgap loop gain margin | at least 10 dB | | 17.6 dB | 15.9 dB (ff_cold) | stability |
