@@ -36,10 +36,10 @@ that carries the 30 GHz signal. Extracted figures come from one whole
 `signoff run signoff/ttd.toml` (the run that `make test` makes), in which
 the three Gm-RC cells are the extracted netlist of the drawn cell, at tt
 (1.8 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C), ff_cold
-(1.89 V, -40 C) and ff_hot (1.89 V, 105 C). The power-up states and the
-noise figure come from `signoff sim signoff/ttd.toml BENCH --corner C`
-runs of the same netlists, and the drawn cell's own row from `signoff run
-signoff/gmrc_cell.toml`. Schematic figures come from `signoff sim` with
+(1.89 V, -40 C) and ff_hot (1.89 V, 105 C). The noise figure comes from
+`signoff sim signoff/ttd.toml noise --corner tt` on the same netlists
+(no row uses it, so the sign-off does not run it), and the drawn cell's
+own row from `signoff run signoff/gmrc_cell.toml`. Schematic figures come from `signoff sim` with
 `--schematic` at tt. Worst is the worst corner, named beside it, and a row
 marked pending is listed in `signoff/pending` with its reason and attempts.
 
@@ -65,7 +65,7 @@ marked pending is listed in `signoff/pending` with its reason and attempts.
 | Wrong states after power-up, both supply orders, logic off | 0 | | 0 | 0 (every corner) | powerup |
 | Largest npn13G2 Vce, codes, code changes, 10 dBm drive | at most 1.6 V | | 1.52 V | 1.57 V (ff_cold) | stress |
 | Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | 1.90 V | 1.94 V (ss_cold, 10 dBm drive), pending | stress |
-| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | 23.5 dB, 26.2 dB | tt only | noise |
+| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | 23.5 dB, 26.0 dB | tt only | noise |
 | Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 2.73 ps | 3.99 ps | 3.29 ps (ff_cold), 4.67 ps (ss_hot), pending | gmrc |
 | Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | 0.10 ps | 0.17 ps | 0.88 ps (ss_hot), pending | gmrc |
 | Hop delay variation of the drawn cell alone | at most 1.6 ps | 0.15 ps | 0.16 ps | 0.86 ps (ss_hot) | gmrc (gmrc_cell) |
@@ -93,14 +93,16 @@ with the extracted cell. Codes 0, 1 and 2 are the three colour groups.
 The coarse step spreads from 2.9 ps at ff_cold to about 4.3 ps at the slow
 corners while the fine range runs the other way, so the overlap misses at
 the slow corners, and the line expands by about 1 ps at vtune 1.2 V, so
-the delay variation misses by up to 0.13 ps. These rows, the hop rows, the
-mismatch gain spread at ss_hot and the lv stress at the largest drive
-stand in `signoff/pending` with their reasons, and the attempts are
+the delay variation misses by up to 0.09 ps. These rows, the hop rows, the
+mismatch gain spread at ss_hot (one seed stops on its operating point) and
+the lv stress at the 10 dBm drive stand in `signoff/pending` with their reasons, and the attempts are
 recorded in doc/design_notes.rst. The behavioural model and the datasheet
 are not built yet, so the model agreement row is not measured. `.ci/run`
-on a clean clone took 43 minutes on 8 cores, 40 of them in the channel's
-bench runs, against the 30 minutes CI aims at. The power-up runs (10 to
-15 minutes each) and the five p1db runs are the longest.
+on a clean clone took 27 minutes on 8 cores, 25 of them in the channel's
+bench runs. The channel benches use a KLU pivot threshold of 0.005, which
+takes each operating point in about a quarter of the Newton iterations,
+and the three supply orders of the powerup bench run side by side (design
+notes, "Operating points and the sign-off time").
 
 `make crossed` runs the block benches and the channel's sparam and power
 benches at nine corners that cross process, passives, supply and
