@@ -645,7 +645,8 @@ Run time of the extracted cell
    extracted channel took about 45 minutes for one sparam corner with
    other runs beside it. The tails now have 30 fingers of 3 um, the sparam
    bench checks one operating point a code instead of one a setting (each
-   AC sweep takes its own) and sweeps codes 0 to 2 on a 0.5 GHz grid, and
+   AC sweep takes its own) and sweeps codes 0 to 2 on a 0.5 GHz grid (now
+   0.25 GHz, entry "Operating points and the sign-off time"), and
    the channel benches run KLU, which was about 25% faster than the sparse
    solver on one AC sweep. Every node of the extracted cells in 27 AC plots
    also filled about 3.7 GB a run, and runs in parallel stopped, so the
