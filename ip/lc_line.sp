@@ -126,6 +126,8 @@ CWl3nb n3n gnd 1.5f
 * it would spoil the match.
 XMeq inp vstk inn gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.58p ps=3.6u pd=3.6u rfmode=1  ; about 1.3 dB at vtune 0
 XRe vcc vstk gnd rppd w=0.5u l=100u          ; 50 kohm, about 12 uA
+* The stack and its copy keep the quasi-static model: XCe (about 9 ohm at
+* 30 GHz) shunts what XMeq's gate couples onto vstk.
 XMe1 vstk vstk vd1 gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; vstk 1.15 to 1.21 V
 XMe2 vd1 vd1 vse gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   ; second threshold of the stack, as XMe1
 XCe vstk gnd cap_cmim w=20u l=20u           ; 0.6 pF

@@ -24,7 +24,7 @@ XM1n e1n bias gnd gnd sg13_lv_nmos w=41u l=0.25u ng=14 as=12p ad=12p ps=86u pd=8
 XQ2p outn inp e2p gnd npn13G2 Nx=1          ; 1.1 mA a side, 0.54 of slice 1
 XQ2n outp inn e2n gnd npn13G2 Nx=1
 XRe2 e2p e2n gnd rppd w=2u l=2.68u          ; 2 x 181 ohm
-XS2p e2p g1f t2p gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1         ; enable switch, tens of mV at 0.9 mA
+XS2p e2p g1f t2p gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1         ; enable switch, tens of mV at 1.1 mA
 XS2n e2n g1f t2n gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1
 XM2p t2p bias gnd gnd sg13_lv_nmos w=22u l=0.25u ng=8 as=6.6p ad=6.6p ps=46u pd=46u rfmode=1       ; 5.5 x diode
 XM2n t2n bias gnd gnd sg13_lv_nmos w=22u l=0.25u ng=8 as=6.6p ad=6.6p ps=46u pd=46u rfmode=1
@@ -35,7 +35,7 @@ XK2n e2n bias gnd gnd sg13_lv_nmos w=0.4u l=0.25u as=0.12p ad=0.12p ps=1.4u pd=1
 XQ3p outn inp e3p gnd npn13G2 Nx=1          ; 1.7 mA a side, 0.83 of slice 1
 XQ3n outp inn e3n gnd npn13G2 Nx=1
 XRe3 e3p e3n gnd rppd w=2u l=1.72u          ; 2 x 118 ohm
-XS3p e3p g2f t3p gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1         ; enable switch, tens of mV at 1.3 mA
+XS3p e3p g2f t3p gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1         ; enable switch, tens of mV at 1.7 mA
 XS3n e3n g2f t3n gnd sg13_lv_nmos w=10u l=0.13u ng=4 as=3p ad=3p ps=22u pd=22u rfmode=1
 XM3p t3p bias gnd gnd sg13_lv_nmos w=34u l=0.25u ng=12 as=10p ad=10p ps=71u pd=71u rfmode=1         ; 8.5 x diode
 XM3n t3n bias gnd gnd sg13_lv_nmos w=34u l=0.25u ng=12 as=10p ad=10p ps=71u pd=71u rfmode=1
