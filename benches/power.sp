@@ -7,11 +7,14 @@ Vlog vdd_logic 0 {vdd_logic}
 
 * control inputs through 100 ohm, code 2
 Vsel0 sel0 0 0
-Vsel1 sel1 0 1
+Vsel1 sel1 0 0
+Vsel2 sel2 0 1
 Ec0 c0s 0 sel0 0 {vdd_logic}
 Ec1 c1s 0 sel1 0 {vdd_logic}
+Ec2 c2s 0 sel2 0 {vdd_logic}
 Rc0 c0s coarse0 100
 Rc1 c1s coarse1 100
+Rc2 c2s coarse2 100
 Rup vdd_logic upd 100
 Rrst vdd_logic rst_n 100
 Vvt vts 0 1.2
@@ -26,7 +29,7 @@ Rlp outp lmid 50
 Rln outn lmid 50
 Clmid lmid 0 100p
 
-Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channel
+Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 coarse2 upd rst_n ttd_channel
 
 .control
 set num_threads=1
@@ -35,7 +38,7 @@ option klu
 * operating point
 op
 let eok = (v(xch.e1p) gt 0.15) and (v(xch.e1p) lt 0.5) and (v(xch.ip1) gt 0.4) and (v(xch.ip4) gt 0.4) and (v(xch.iref) gt 0.2)
-if (v(xch.h1) gt 0.8) and (v(xch.h2) gt 0.8) and eok
+if (v(xch.thru1) gt 0.8) and (v(xch.thru2) gt 0.8) and (v(xch.en3) gt 0.8) and (v(xch.split1) lt 0.2) and (v(xch.split2) lt 0.2) and eok
   echo "# operating point ok"
 else
   echo "operating point failed"

@@ -14,13 +14,15 @@ Vlog vdd_logic 0 pwl(0 0 1.2u 0 2.2u {vdd_logic})
 * the supply order, read by the control section
 Vorder order 0 dc {supply_order}
 
-* control inputs through 100 ohm from drivers on vdd_logic, code 2
-* Reset is held until 0.5 us after the later supply is up, and the latch
-* is transparent throughout.
+* control inputs through 100 ohm from drivers on vdd_logic, code 3
+* State 3 has cell 1 thru, cell 2 split and cell 3 out. Reset is held
+* until 0.5 us after the later supply is up, and the latch is transparent
+* throughout.
 Vrelease release 0 pwl(0 0 {t_release} 0 {t_release + 100p} 1)
 Brst rsts 0 V=v(vdd_logic) * v(release)
-Rc0 0 coarse0 100
+Rc0 vdd_logic coarse0 100
 Rc1 vdd_logic coarse1 100
+Rc2 0 coarse2 100
 Rup vdd_logic upd 100
 Rrst rsts rst_n 100
 Vvt vts 0 0.6
@@ -35,7 +37,7 @@ Rlp outp lmid 50
 Rln outn lmid 50
 Clmid lmid 0 100p
 
-Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 upd rst_n ttd_channel
+Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 coarse2 upd rst_n ttd_channel
 
 .control
 set num_threads=1
@@ -43,7 +45,8 @@ set num_threads=1
 * The states need no fine accuracy, and the extracted cells make every
 * step slow.
 option reltol=1e-3
-save vcc vdd_logic xch.h1 xch.h2
+save vcc vdd_logic xch.thru1 xch.split1 xch.thru2 xch.split2 xch.en2 xch.en3
+save xch.gm1 xch.gm2 xch.gm3 xch.gm4
 save xch.xcell1.gmain xch.xcell1.ctp xch.xcell1.ctn
 save xch.xcell2.gmain xch.xcell2.ctp xch.xcell2.ctn
 save xch.xcell3.gmain xch.xcell3.ctp xch.xcell3.ctn
@@ -77,6 +80,6 @@ if last lt 3.99u
   echo "powerup: run stopped at $&last s"
   quit 3
 end
-write powerup.raw vcc vdd_logic xch.h1 xch.h2 xch.xcell1.gmain xch.xcell1.ctp xch.xcell1.ctn xch.xcell2.gmain xch.xcell2.ctp xch.xcell2.ctn xch.xcell3.gmain xch.xcell3.ctp xch.xcell3.ctn
+write powerup.raw
 .endc
 .end

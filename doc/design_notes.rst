@@ -232,6 +232,86 @@ Out path left on at slow transistors with fast resistors
    is the true step. A gap of 0.2 V at every crossing needs the cascode
    gate driven from a level above the logic supply.
 
+Half steps
+----------
+
+The split cell gives states 1 and 3 between the coarse codes. Figures in this
+section come from two kinds of run. Probes are the extracted cell of main
+before the split, with a split select and each attempt's devices written
+into its netlist, in a channel deck of our own (states 0 to 2 at vtune 0, old out_gm). Channel
+figures are ``signoff sim signoff/ttd.toml sparam`` on the redrawn,
+extracted cell. A landing is the half state's relative delay as a fraction
+of its hop at 20, 30 and 40 GHz.
+
+vbr rose in the split state
+   With neither base lowered the replica lost the lowering current, vbr
+   rose from 1.22 to 1.36 V and cell 1's emitter from 0.36 to 0.53 V at tt
+   (probe). The holding load (XRh, XMhc, XMhs) copies the lowering path and
+   is switched on by split. vbr now stays within 10 mV of the full states
+   (1.135 against 1.145 V at ss_hot), and the emitter moves only by the
+   smaller Vbe of two half-current transistors (23 mV at tt, 50 mV at
+   ss_hot).
+
+Half state short of the middle of its hop
+   With the holding load alone the half state landed at 0.47, 0.46 and 0.32
+   at tt, 0.41, 0.30 and 0.08 at ss_hot and 0.49, 0.54 and 0.51 at ff_cold,
+   and it compressed by 1.5 ps at ss_hot (probe). Probe currents at cell
+   1's collectors split the error in two parts at ss_hot. The line's
+   current into the split cell leads that into a full cell by 0.83, 1.36
+   and 1.53 ps (0.45, 0.87 and 0.83 ps in state 2), because the split cell
+   terminates the line with 12.1+6.0j ohm against 15.2+9.5j ohm
+   (differential, 30 GHz). And the thru share of the split pair lags by 0.9
+   to 1.0 ps above 30 GHz while the thru path loses 1.4 dB against the out
+   path from 20 to 40 GHz (0.6 dB at tt). These attempts were made:
+
+   ========================================  ===============================  ===============================
+   Attempt (probe)                           ss_hot landing                   tt, ff_cold landing
+   ========================================  ===============================  ===============================
+   out pair neutralised, 10 fF crossed       0.33, 0.23, 0.08                 tt 0.40, 0.34, 0.24
+   both pairs neutralised                    0.35, 0.25, 0.10                 tt 0.41, 0.36, 0.26
+   out collector to out base, 5 fF           0.43, 0.28, 0.03                 tt 0.51, 0.47, 0.26
+   base resistors 40 ohm in the split cell   0.47, 0.33, 0.09                 tt 0.55, 0.53, 0.34
+   out base resistors 60 ohm                 0.58, 0.43, 0.16                 ff_cold 0.67, 0.81, 0.72
+   trim, 73 kohm from bo                     0.45, 0.34, 0.12                 ff_cold 0.63, 0.67, 0.64
+   trim, PTAT mirror, 29 uA at tt            0.51, 0.41, 0.19                 ff_cold 0.69, 0.73, 0.70
+   ========================================  ===============================  ===============================
+
+   The crossed capacitors load the summing node and shift every state, and
+   same-side ones compress every state (every state varied by 1.3 to 4.2 ps
+   at 20 fF). Larger base resistors raise the landing but not its fall
+   toward 40 GHz. A trim from a resistor moves the landing three times
+   further at ff_cold than at ss_hot, because VT is smaller and bo higher
+   there. The design keeps a PTAT trim (XMtr, a 1/150 copy of the tail
+   switched at its source, 27 uA at tt). At 29 uA it moved the landing by
+   0.11 at ss_hot and 0.19 at ff_cold, against 0.04 and 0.13 for the
+   73 kohm resistor. On the redrawn, extracted cell the half states
+   land at 0.36 to 0.38 at ss_hot, 0.48 to 0.50 at ss_cold, 0.56 to 0.60
+   at tt, 0.64 to 0.68 at ff_hot and 0.73 to 0.76 at ff_cold (vtune 0,
+   30 GHz). The overlap is met at every corner (0.78 ps at ss_hot), but a
+   half state at ss_hot still varies by 2.28 ps over the band, against
+   1.30 ps for the full states before, so delay_variation stays pending.
+   The lead of the line's current and the lag of the thru share are the
+   parts left to mend.
+
+Out_gm levels for five states
+   Three slices of 1, 0.54 and 0.83 left the half states 2.3 to 3.0 dB
+   below state 0. out_gm now has four thermometer slices of 0.36, 0.18,
+   0.56 and 0.27 of slice 0, each scaling current and degeneration
+   together. On the extracted cell the gain spread is 1.52 to 2.12 dB over
+   the five corners (ff_cold worst). States 3 and 4 sit about 1 dB above
+   state 0 at tt and ff_cold and up to 1 dB below it at ss_hot, so the
+   levels are centred between the two ends.
+
+Control levels on the logic supply
+   The out-base cascode took its gate from the logic output, which sagged
+   to 0.957 V under the out_gm dividers at ss_hot. The cascode gate is now
+   vbr, as on the thru side, so both lowering depths come from the cell's
+   own replica and the logic only switches the lv devices below. Every
+   logic output reaches gates only, behind a series rhigh of 5 to
+   13.6 kohm with a 13 fF capacitor, which takes the standard cell's edge
+   overshoot off the lv gates. tests/logic_outputs.test reads the channel
+   netlist and fails on any resistive path from a logic output to a rail.
+
 LC line
 -------
 
@@ -892,16 +972,26 @@ coupling capacitors, starting at the cell's edges. The base resistors lie in
 one row under the switches, all in the same orientation, above the two
 Metal3 base buses. The tails are two rows of interleaved segments with a
 dummy at each end, and the bias devices hang in one row below a set of
-Metal3 tracks, one a net. VCC is a TopMetal1 strap across the top, and
-ground one across the first bias tracks.
+Metal3 tracks, one a net, except for short nets that never overlap, which
+share a track. The split select, the emitter-holding load and the split trim
+sit under the two ends of the bias row, each group with its own substrate
+tie: the devices on pf (XCpf, XMsp, XMhs, XMhc, XRh) under the thru lowering
+path, and the trim (XMts, XMtr, XRtr) under the out lowering path, next to
+bo. The input filters sit beside the inverters they feed, mirrored about the
+axis. VCC is a TopMetal1 strap across the top, and ground one across the
+first bias tracks.
 
 .. image:: gmrc_cell_layout.png
 
-The cell is 182.6 um by 108.6 um (19,826 um2). It is clean in the kit's DRC
-deck and matches the schematic in LVS (``signoff run
-signoff/gmrc_cell.toml``). Every port and the probed inner nets (ctp, ctn,
-vbr, er, gmain, enb, seln, pdt, pdo, ct, co, go, bt, bo) are labelled on
-metal in the top cell.
+The cell is 19,954 um2 (``signoff run signoff/gmrc_cell.toml``, figure
+gmrc_cell.area_um2), against 19,826 um2 before the split devices, because
+the bias row got shorter when its control devices were regrouped. It is
+clean in the kit's DRC deck and matches the schematic in LVS (the same run).
+Every port and the probed inner nets (ctp, ctn, vbr, er, gmain, enb, seln,
+pdt, pdo, ct, co, go, bt, bo, pf, sf, ef, hh, hp, tr, ts) are labelled on
+metal in the top cell. The RF part (switches, emitter straps, collector
+leads, base and load resistors, capacitors and tails) is the same geometry
+as before the split.
 
 The wiring capacitance below is from ``signoff extract`` (Magic,
 capacitance only), summed over every coupling of the net. It was taken

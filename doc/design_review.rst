@@ -290,6 +290,153 @@ benches run at corners outside the lock and with more mismatch seeds.
      - rows npn_vce and lv_stress over the code-change transient of the
        stress bench
 
+Review of the drawn channel
+---------------------------
+
+The channel on the RF model with the drawn, extracted Gm-RC cell was rerun
+whole, its held-out four-port and pulse benches agreed with the project's
+extractor, and a split path switch was probed on the extracted channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - TR-1
+     - critical
+     - Overlap -0.76 ps at ss_hot and -0.19 ps at ss_cold. The hop is an RC
+       delay 1.42 times longer at ss_hot than at ff_cold, and the fine range
+       an LC delay that moves the other way.
+     - Interpolated half steps: a split cell gives states 1 and 3 between
+       the coarse codes, so the coarse step is about half a hop.
+     - rows fine_overlap and delay_range at every corner over five states
+       (sparam); the overlap at the locked seeds is read from the
+       gain_spread_mismatch runs
+   * - TR-2
+     - major
+     - The split probe landed at 0.25 to 0.29 of a hop at ss_hot and the
+       half states varied by 1.93 to 1.98 ps over the band there.
+     - A PTAT trim lowers the out base of a split cell by about 40 mV and
+       the holding load keeps its emitter level. The landing is 0.36 to
+       0.76 over the corners at 30 GHz, not 0.4 to 0.6, and the half state
+       still varies by 2.28 ps at ss_hot (design notes, "Half steps"). Open.
+     - row delay_variation (pending); sparam.half_position_min and
+       half_position_max; gmrc.landing_20ghz, landing_30ghz and
+       landing_40ghz at every corner
+   * - TR-3
+     - major
+     - Delay variation 1.66 to 1.69 ps at tt, ss_cold and ff_cold, always at
+       vtune 1.2 V, where the line's peak near 33 GHz grows with the
+       section delay.
+     - Not mended yet: the line is to be re-centred on flatness now that
+       the overlap is carried by the half steps.
+     - row delay_variation (pending)
+   * - TR-4
+     - major
+     - The logic outputs carried the out_gm dividers and sagged to 0.957 V
+       at ss_hot, and the out-base cascode took its gate from them, so
+       every hop read 0.21 ps shorter and the range fell to 9.79 ps at one
+       crossed corner.
+     - Logic outputs drive gates only, behind series filters. Both lowering
+       cascodes take their gates from vbr, and the split state's levels
+       and the out_gm slice currents come from the blocks' own bias.
+     - tests/logic_outputs.test (no resistive path from a logic output to
+       a rail); rows delay_range and fine_overlap; powerup bench
+   * - TR-5
+     - major
+     - lv_stress read only analog devices, while the h2 latch saw 1.56 V at
+       a code change at ff_cold and the varactors 1.43 V at the channel's
+       own P1dB.
+     - Every sg13_lv device, logic included, is held at the operating
+       points. The analog ones are held over code changes through every
+       state at -6 dBm, vtune 1.2 V. The logic's transient maximum is
+       printed beside the same cell into an equal capacitor. The 10 dBm
+       row stays printed.
+     - rows lv_operating and lv_signal (stress bench);
+       stress.logic_vmax_v beside stress.logic_ref_vmax_v; row lv_stress
+   * - TR-6
+     - major
+     - At ss_hot, 7 of 40 mismatch seeds never reach an operating point,
+       so gain_spread_mismatch is not measured.
+     - Not mended yet.
+     - row gain_spread_mismatch (pending)
+   * - TR-7
+     - major
+     - At ff, 1.89 V, 105 C with slow passives the bandgap amplifier pair
+       has 0.19 V across it and the loop reads positive feedback at 10 Hz.
+     - Not mended yet.
+     - ``make crossed``; no row yet in signoff/pending
+   * - TR-8
+     - major
+     - The relative phase delay at 30 GHz is 2.2 to 2.6 ps shorter than
+       the group delay, and at ff_cold no setting reaches a 45 degree beam.
+     - Printed, not worked down yet.
+     - sparam.phase_range_ps and sparam.squint_deg at every corner
+   * - TR-9
+     - minor
+     - With other work on the cores p1db timed out at 30 minutes, and each
+       powerup run took about 20 minutes.
+     - Not addressed yet beyond the stress and powerup benches, whose runs
+       were kept under half their limit.
+     - run times in the README's CI line
+
+Review of the half-step plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - AR-1
+     - critical
+     - The split pair divides its current differently at each frequency,
+       so the half state lands at 0.37, 0.29 and 0.13 of a hop at ss_hot
+       (20, 30, 40 GHz).
+     - Neutralising the collector feedback and raising the split cell's
+       base resistance were tried and dropped (design notes). The split
+       cell also terminates the line with a lower impedance than a full
+       cell, and that part is not mended. A PTAT trim centres the landing
+       at 30 GHz as far as one trim can over the corners.
+     - gmrc.landing_* at every corner; sparam.half_position_*; rows
+       fine_overlap (met) and delay_variation (pending)
+   * - AR-2
+     - critical
+     - Three out_gm slices cannot level five states.
+     - Four thermometer slices of 0.36, 0.18, 0.56 and 0.27 of slice 0,
+       current and degeneration scaled together.
+     - rows gain_spread and gain_spread_mismatch
+   * - AR-3
+     - critical
+     - In the split state vbr unloads, cell 1's emitter rises 0.17 V and
+       lifts the line to 1.27 V at vtune 1.2 V for about 100 ns.
+     - A holding load on vbr, a copy of the lowering path switched by
+       split.
+     - stress.settle_ns and row lv_signal over code changes under signal
+   * - AR-4
+     - major
+     - The kit's own cells overshoot 1.32 V on their edges at vdd_logic
+       1.32 V, so no transient limit on the logic can pass.
+     - Operating points hold every device; transients hold the analog
+       devices; the logic's transient maximum is printed beside the same
+       cell into an equal capacitor.
+     - stress.lv_op_vmax_v, lv_signal_vmax_v, logic_vmax_v and
+       logic_ref_vmax_v
+   * - AR-5
+     - minor
+     - Five states cost about 1.7 times the sweep, and mismatch runs
+       might not fit.
+     - The benches keep their solver settings, and each run is timed.
+     - run times in the README's CI line
+
 Status
 ------
 

@@ -1,5 +1,5 @@
 * GABLE true-time-delay channel
-.subckt ttd_channel vcc vdd_logic gnd inp inn outp outn vtune coarse0 coarse1 upd rst_n selft=1
+.subckt ttd_channel vcc vdd_logic gnd inp inn outp outn vtune coarse0 coarse1 coarse2 upd rst_n selft=1
 
 * input coupling and pin bias
 * The bottom plate faces the 50 ohm pin, away from the line.
@@ -16,14 +16,14 @@ XRmp lop e1p gnd rppd w=4.26u l=0.5u        ; RM, 47 ohm with cell 1 terminates 
 XRmn lon e1n gnd rppd w=4.26u l=0.5u
 
 * coarse delay
-Xcell1 vcc gnd e1p e1n e2p e2n sump sumn ven h1 ip1 gmrc_cell
-Xcell2 vcc gnd e2p e2n e3p e3n sump sumn h1 h2 ip2 gmrc_cell
-Xcell3 vcc gnd e3p e3n e4p e4n sump sumn h2 gnd ip3 gmrc_cell
+Xcell1 vcc gnd e1p e1n e2p e2n sump sumn ven thru1 split1 ip1 gmrc_cell
+Xcell2 vcc gnd e2p e2n e3p e3n sump sumn en2 thru2 split2 ip2 gmrc_cell
+Xcell3 vcc gnd e3p e3n e4p e4n sump sumn en3 gnd gnd ip3 gmrc_cell
 XRdp e4p gnd gnd rppd w=5u l=0.5u          ; dummy next cell behind cell 3
 XRdn e4n gnd gnd rppd w=5u l=0.5u
 
 * output transconductor
-Xout vcc gnd sump sumn outp outn ip4 h1 h2 out_gm
+Xout vcc gnd sump sumn outp outn ip4 gm1 gm2 gm3 gm4 out_gm
 
 * cell 1 enable from VCC
 * Cell 1 must run with the logic supply off, so its enable comes from a
@@ -36,7 +36,7 @@ XCv ven gnd cap_cmim w=10u l=10u
 Xbias vcc gnd ip1 ip2 ip3 ip4 iref loop loop bias_banba selft={selft}
 
 * control
-Xctrl vdd_logic gnd coarse0 coarse1 upd rst_n h1 h1_n h2 h2_n ttd_ctrl
+Xctrl vdd_logic gnd coarse0 coarse1 coarse2 upd rst_n thru1 split1 thru2 split2 en2 en3 gm1 gm2 gm3 gm4 ttd_ctrl
 
 * estimated wire loads between blocks
 * The drawn cell brings its own wiring in its extracted netlist, so these

@@ -23,15 +23,26 @@ SIZES = {
     "base_feed": {"w": "1u", "l": "5.5u"},              # XRbt XRbo
     "base_bypass": {"w": "10u", "l": "10u"},            # XCbt XCbo
     "lowering": {"w": "1u", "l": "12u"},                # XRpt XRpo
-    "cascode": {"w": "32u", "l": "0.45u", "ng": 4},     # XMct XMco, sg13_hv_nmos
-    "lowering_switch": {"w": "2u", "l": "0.13u", "ng": 1},  # XMlt XMlo
+    "cascode": {"w": "32u", "l": "0.45u", "ng": 4},     # XMct XMco XMhc, sg13_hv_nmos
+    "lowering_switch": {"w": "2u", "l": "0.13u", "ng": 1},  # XMlt XMlo XMhs
     "hold": {"w": "0.5u", "l": "37u"},                  # XRdo, rhigh
-    "delay": {"w": "0.5u", "l": "5u"},                  # XRgo, rhigh
-    "delay_cap": {"w": "4u", "l": "4u"},                # XCgo
+    "trim_hold": {"w": "0.5u", "l": "7.4u"},            # XRdt, rhigh
+    "delay": {"w": "0.5u", "l": "10u"},                 # XRgo, rhigh
+    "delay_cap": {"w": "5u", "l": "5u"},                # XCgo
     "pull_up": {"w": "0.5u", "l": "37u"},               # XRsi XRei, rhigh
     "pull_down": {"w": "0.5u", "l": "210u"},            # XRsd XRed, rhigh
     "filter": {"w": "3u", "l": "3u"},                   # XCs XCe
     "inverter": {"w": "1u", "l": "0.13u", "ng": 1},     # XMsi XMei
+    "select_input": {"w": "0.5u", "l": "1.85u"},        # XRsf, rhigh
+    "split_input": {"w": "0.5u", "l": "5u"},            # XRpf, rhigh
+    "enable_input": {"w": "0.5u", "l": "5u"},           # XRef, rhigh
+    "input_cap": {"w": "3u", "l": "3u"},                # XCsf XCpf XCef
+    "split_select": {"w": "1u", "l": "0.13u", "ng": 1},  # XMsp
+    "holding_load": {"w": "1u", "l": "17.5u"},          # XRh
+    "trim": {"w": "0.5u", "l": "1.85u"},                # XRtr, rhigh
+    "trim_mirror": {"w": "1u", "l": "0.25u", "ng": 1},  # XMtr
+    "trim_switch": {"w": "1u", "l": "0.13u", "ng": 1},  # XMts
+    "trim_cascode": {"w": "2u", "l": "0.45u", "ng": 1},  # XMtc, sg13_hv_nmos
 }
 
 # Longest straight resistor; a longer one is drawn as segments in series
@@ -176,7 +187,7 @@ class Capacitor(Device):
 class Mos(Device):
     def __init__(self, params, x, y, dummy=False, kind="nmos"):
         Device.__init__(self, kind, params, x, y)
-        strips = [s for s in self.shapes("Metal1") if s[3] - s[1] > 0.5]
+        strips = [s for s in self.shapes("Metal1") if s[3] - s[1] > 0.3]
         fingers = self.shapes("GatPoly")
         bottom, top_edge = strips[0][1], strips[0][3]
         self.sources, self.drains = strips[0::2], strips[1::2]
@@ -398,11 +409,18 @@ for side, sign in SIDES:
     label("Metal1", "thru" + side, centre(series.bottom)[0], centre(series.bottom)[1])
 
 # Bias tracks below the tail row, one Metal3 track a net
-# Device terminals rise to the tracks on Metal2, and the tail row and the
-# capacitors drop to them on Metal4, so the two never meet.
-nets = ["gnd", "gmain", "ibias", "vbr", "seln", "enb", "bt", "bo", "ct", "co", "go", "pdt", "pdo", "sel_thru", "en", "er"]
-track = {net: ground_bars[-1][1] - 2.0 - 1.2 * index for index, net in enumerate(nets)}
-reach = {net: [] for net in nets}
+# Device terminals rise to the tracks on Metal2, and the tail row, the
+# capacitors and the devices under the bias row drop to them on Metal4, so
+# the two never meet. The slow control nodes take the tracks nearest the
+# bias row, which keeps their wiring short, and short nets that never
+# overlap share a track.
+nets = ["gnd", "gmain", "ibias", "vbr", "bt", "bo", "ct", "co", "pdt", "pdo", "er", "hp", "sel_thru", "en",
+        ("split", "hh", "sf", "ef", "tr"), "go", "pf", "enb", "seln", "ts", "tm"]
+track = {}
+for index, names in enumerate(nets):
+    for net in names if isinstance(names, tuple) else (names,):
+        track[net] = ground_bars[-1][1] - 2.0 - 1.2 * index
+reach = {net: [] for net in track}
 
 
 def stub(net, x, y, metal="Metal1"):
@@ -421,37 +439,13 @@ def drop(net, x, y, metal="Metal1", width=0.6):
     reach[net].append(x)
 
 
-# bias devices in one row, hanging from a common top edge
-row_top = track[nets[-1]] - 1.5
-row = [
-    ("rppd", "lowering", {"top": "ct", "bottom": "bt"}),
-    ("nmosHV", "cascode", {"d": "ct", "g": "vbr", "s": "pdt"}),
-    ("nmos", "lowering_switch", {"d": "pdt", "g": "seln", "s": "gnd"}),
-    ("rppd", "base_feed", {"top": "vbr", "bottom": "bt"}),
-    ("rhigh", "pull_up", {"top": "seln", "bottom": "vbr"}),
-    ("rhigh", "pull_down", {"top": "seln", "bottom": "gnd"}),
-    ("cmim", "filter", {"top": "seln", "bottom": "gnd"}),
-    ("nmos", "inverter", {"d": "seln", "g": "sel_thru", "s": "gnd"}),
-    ("nmos", "diode", {"d": "ibias", "g": "ibias", "s": "gnd"}),
-    ("rppd", "gate_isolation", {"top": "gmain", "bottom": "ibias"}),
-    ("npn13G2", "replica", {}),
-    ("axis", None, {}),
-    ("rppd", "replica_emitter", {"top": "er", "bottom": "gnd"}),
-    ("nmos", "power_down", {"d": "gmain", "g": "enb", "s": "gnd"}),
-    ("nmos", "inverter", {"d": "enb", "g": "en", "s": "gnd"}),
-    ("cmim", "filter", {"top": "enb", "bottom": "gnd"}),
-    ("rhigh", "pull_down", {"top": "enb", "bottom": "gnd"}),
-    ("rhigh", "pull_up", {"top": "enb", "bottom": "vbr"}),
-    ("rppd", "base_feed", {"top": "vbr", "bottom": "bo"}),
-    ("rhigh", "delay", {"top": "go", "bottom": "sel_thru"}),
-    ("cmim", "delay_cap", {"top": "go", "bottom": "gnd"}),
-    ("nmos", "lowering_switch", {"d": "pdo", "g": "sel_thru", "s": "gnd"}),
-    ("rhigh", "hold", {"top": "pdo", "bottom": "gnd"}),
-    ("nmosHV", "cascode", {"d": "co", "g": "go", "s": "pdo"}),
-    ("rppd", "lowering", {"top": "co", "bottom": "bo"}),
-]
+# The drain and source drops of a small MOS are 0.7 um apart, so drops from
+# under the bias row are narrower.
+def narrow_drop(net, x, y, metal="Metal1"):
+    drop(net, x, y, metal, width=0.4)
 
 
+# Rows of bias devices
 def segments(kind, size):
     # odd counts keep one end at the top and the other at the bottom
     length = microns(SIZES[size]["l"])
@@ -461,68 +455,114 @@ def segments(kind, size):
     return count, dict(SIZES[size], l="%gu" % (length / count))
 
 
-spans = []
-for kind, size, _ in row:
+def span(kind, size):
     if kind == "axis":
-        spans.append(4.0)
-    elif kind in ("rppd", "rhigh"):
-        count, params = segments(kind, size)
-        b = kit_bbox(kind, params)
-        spans.append(count * (b[2] - b[0]) + (count - 1) * 1.1 + 1.6)
-    else:
-        b = kit_bbox(kind, SIZES[size])
-        spans.append(b[2] - b[0] + (0.0 if kind == "npn13G2" else 1.6))
-axis = [kind for kind, _, _ in row].index("axis")
-x = -sum(spans[:axis]) - spans[axis] / 2 - 1.2 * axis
-row_left = x
-for (kind, size, pins), span in zip(row, spans):
+        return 4.0
     if kind in ("rppd", "rhigh"):
         count, params = segments(kind, size)
-        pitch = kit_bbox(kind, params)[2] - kit_bbox(kind, params)[0] + 1.1
-        parts = [Resistor(kind, params, x + 0.8 + index * pitch, row_top - microns(params["l"]) - 0.43)
-                 for index in range(count)]
-        for index in range(count - 1):
-            ends = (parts[index].top, parts[index + 1].top) if index % 2 == 0 else \
-                (parts[index].bottom, parts[index + 1].bottom)
-            box("Metal1", ends[0][0], ends[0][1], ends[1][2], ends[1][3])
-        stub(pins["top"], centre(parts[-1].top)[0], centre(parts[-1].top)[1])
-        end = parts[0].bottom
-        side_x = parts[0].bbox()[2] + 0.5 if count == 1 else parts[0].bbox()[0] - 0.4
-        box("Metal1", min(end[0], side_x), end[1], max(end[2], side_x), end[3])
-        stub(pins["bottom"], side_x, centre(end)[1])
-    elif kind in ("nmos", "nmosHV"):
-        height = kit_bbox(kind, SIZES[size])[3] - 0.18
-        device = Mos(SIZES[size], x + 0.8, row_top - 0.6 - height, kind=kind)
-        device.gate_tap(device.left - 0.6)
-        stub(pins["g"], device.left - 0.6, device.gate_y)
-        stub(pins["d"], device.drain_x, device.drain_y, "Metal2")
-        device.source_tap(device.right + 0.6)
-        stub(pins["s"], device.right + 0.6, device.source_y)
-    elif kind == "cmim":
-        width = microns(SIZES[size]["w"])
-        cap = Capacitor(SIZES[size], x + 1.4, row_top - 2.0 - width)
-        cap_x, tab_y = centre(cap.plate)[0], cap.bottom[3] + 0.75
-        box("TopMetal1", cap_x - 0.82, cap.plate[3] - 0.5, cap_x + 0.82, tab_y)
-        via(cap_x, tab_y, "Metal2", "TopMetal1")
-        stub(pins["top"], cap_x, tab_y, "Metal2")
-        side_x, side_y = cap.bottom[2] + 0.5, centre(cap.bottom)[1]
-        box("Metal5", cap.bottom[2] - 0.5, side_y - 0.4, side_x, side_y + 0.4)
-        via(side_x, side_y, "Metal2", "Metal5")
-        stub(pins["bottom"], side_x, side_y, "Metal2")
-    elif kind == "npn13G2":
-        b = kit_bbox(kind, SIZES[size])
-        replica = Bipolar(SIZES[size], x - b[0], row_top - b[3])
-        base, collector = replica.base, replica.collector
-        box("Metal1", base[0] - 0.8, base[1], base[0] - 0.2, collector[3])
-        box("Metal1", base[0] - 0.8, base[1], base[0], base[3])
-        box("Metal1", base[0] - 0.8, collector[1], collector[0], collector[3])
-        stub("vbr", base[0] - 0.5, (base[3] + collector[1]) / 2)
-        emitter_x, emitter_y = centre(replica.emitter)
-        stub("er", emitter_x + 0.5, emitter_y, "Metal2")
-        label("Metal2", "er", emitter_x, emitter_y)
-        replica_bottom = replica.bbox()[1]
-    x += span + 1.2
-row_right = x - 1.2
+        b = kit_bbox(kind, params)
+        return count * (b[2] - b[0]) + (count - 1) * 1.1 + 1.6
+    b = kit_bbox(kind, SIZES[size])
+    return b[2] - b[0] + (0.0 if kind == "npn13G2" else 1.6)
+
+
+def length(devices):
+    return sum(span(kind, size) for kind, size, _ in devices) + 1.2 * (len(devices) - 1)
+
+
+def place(devices, x, edge, connect):
+    # devices hang from edge; each outline is (kind, size, left, right, bottom)
+    outlines = []
+    for kind, size, pins in devices:
+        bottom = edge
+        if kind in ("rppd", "rhigh"):
+            count, params = segments(kind, size)
+            pitch = kit_bbox(kind, params)[2] - kit_bbox(kind, params)[0] + 1.1
+            parts = [Resistor(kind, params, x + 0.8 + index * pitch, edge - microns(params["l"]) - 0.43)
+                     for index in range(count)]
+            for index in range(count - 1):
+                ends = (parts[index].top, parts[index + 1].top) if index % 2 == 0 else \
+                    (parts[index].bottom, parts[index + 1].bottom)
+                box("Metal1", ends[0][0], ends[0][1], ends[1][2], ends[1][3])
+            connect(pins["top"], centre(parts[-1].top)[0], centre(parts[-1].top)[1])
+            end = parts[0].bottom
+            side_x = parts[0].bbox()[2] + 0.5 if count == 1 else parts[0].bbox()[0] - 0.4
+            box("Metal1", min(end[0], side_x), end[1], max(end[2], side_x), end[3])
+            connect(pins["bottom"], side_x, centre(end)[1])
+            bottom = min(part.bbox()[1] for part in parts)
+        elif kind in ("nmos", "nmosHV"):
+            height = kit_bbox(kind, SIZES[size])[3] - 0.18
+            device = Mos(SIZES[size], x + 0.8, edge - 0.6 - height, kind=kind)
+            device.gate_tap(device.left - 0.6)
+            connect(pins["g"], device.left - 0.6, device.gate_y)
+            connect(pins["d"], device.drain_x, device.drain_y, "Metal2")
+            device.source_tap(device.right + 0.6)
+            connect(pins["s"], device.right + 0.6, device.source_y)
+            bottom = min(device.bbox()[1], device.source_y - 0.16)
+        elif kind == "cmim":
+            width = microns(SIZES[size]["w"])
+            cap = Capacitor(SIZES[size], x + 1.4, edge - 2.0 - width)
+            cap_x, tab_y = centre(cap.plate)[0], cap.bottom[3] + 0.75
+            box("TopMetal1", cap_x - 0.82, cap.plate[3] - 0.5, cap_x + 0.82, tab_y)
+            via(cap_x, tab_y, "Metal2", "TopMetal1")
+            connect(pins["top"], cap_x, tab_y, "Metal2")
+            side_x, side_y = cap.bottom[2] + 0.5, centre(cap.bottom)[1]
+            box("Metal5", cap.bottom[2] - 0.5, side_y - 0.4, side_x, side_y + 0.4)
+            via(side_x, side_y, "Metal2", "Metal5")
+            connect(pins["bottom"], side_x, side_y, "Metal2")
+            bottom = cap.bbox()[1]
+        elif kind == "npn13G2":
+            b = kit_bbox(kind, SIZES[size])
+            replica = Bipolar(SIZES[size], x - b[0], edge - b[3])
+            base, collector = replica.base, replica.collector
+            box("Metal1", base[0] - 0.8, base[1], base[0] - 0.2, collector[3])
+            box("Metal1", base[0] - 0.8, base[1], base[0], base[3])
+            box("Metal1", base[0] - 0.8, collector[1], collector[0], collector[3])
+            connect("vbr", base[0] - 0.5, (base[3] + collector[1]) / 2)
+            emitter_x, emitter_y = centre(replica.emitter)
+            connect("er", emitter_x + 0.5, emitter_y, "Metal2")
+            label("Metal2", "er", emitter_x, emitter_y)
+            bottom = replica.bbox()[1]
+        outlines.append((kind, size, x, x + span(kind, size), bottom))
+        x += span(kind, size) + 1.2
+    return outlines
+
+
+# bias devices in one row, hanging from a common top edge
+row_top = min(track.values()) - 1.5
+row = [
+    ("rhigh", "split_input", {"top": "pf", "bottom": "split"}),
+    ("rppd", "lowering", {"top": "ct", "bottom": "bt"}),
+    ("nmosHV", "cascode", {"d": "ct", "g": "vbr", "s": "pdt"}),
+    ("nmos", "lowering_switch", {"d": "pdt", "g": "seln", "s": "gnd"}),
+    ("rppd", "base_feed", {"top": "vbr", "bottom": "bt"}),
+    ("rhigh", "pull_up", {"top": "seln", "bottom": "vbr"}),
+    ("rhigh", "pull_down", {"top": "seln", "bottom": "gnd"}),
+    ("rhigh", "select_input", {"top": "sf", "bottom": "sel_thru"}),
+    ("nmos", "inverter", {"d": "seln", "g": "sf", "s": "gnd"}),
+    ("nmos", "diode", {"d": "ibias", "g": "ibias", "s": "gnd"}),
+    ("rppd", "gate_isolation", {"top": "gmain", "bottom": "ibias"}),
+    ("npn13G2", "replica", {}),
+    ("axis", None, {}),
+    ("rppd", "replica_emitter", {"top": "er", "bottom": "gnd"}),
+    ("nmos", "power_down", {"d": "gmain", "g": "enb", "s": "gnd"}),
+    ("nmos", "inverter", {"d": "enb", "g": "ef", "s": "gnd"}),
+    ("rhigh", "enable_input", {"top": "ef", "bottom": "en"}),
+    ("rhigh", "pull_down", {"top": "enb", "bottom": "gnd"}),
+    ("rhigh", "pull_up", {"top": "enb", "bottom": "vbr"}),
+    ("cmim", "delay_cap", {"top": "go", "bottom": "gnd"}),
+    ("rhigh", "hold", {"top": "pdo", "bottom": "gnd"}),
+    ("rhigh", "delay", {"top": "go", "bottom": "sel_thru"}),
+    ("rppd", "base_feed", {"top": "vbr", "bottom": "bo"}),
+    ("nmos", "lowering_switch", {"d": "pdo", "g": "go", "s": "gnd"}),
+    ("nmosHV", "cascode", {"d": "co", "g": "vbr", "s": "pdo"}),
+    ("rppd", "lowering", {"top": "co", "bottom": "bo"}),
+]
+axis = [kind for kind, _, _ in row].index("axis")
+row_left = -length(row[:axis]) - 1.2 - span("axis", None) / 2
+outlines = place(row, row_left, row_top, stub)
+row_right = outlines[-1][3]
+replica_bottom = [bottom for kind, _, _, _, bottom in outlines if kind == "npn13G2"][0]
 
 # substrate tie along the row, so no device sits more than 20 um from one
 tie = kit_cell("ptap1", {"w": "%.2fu" % (row_right - row_left), "l": "0.78u"})
@@ -579,10 +619,72 @@ for x in (gaps[1], gaps[-2]):
 box("TopMetal1", tail_left, track["ibias"] - 0.5, tail_right, track["gnd"] + 1.5)
 label("TopMetal1", "gnd", 0, track["gmain"])
 
+# Devices under the bias row
+# They drop to the tracks on Metal4, so they keep clear of the bias row's
+# capacitors, whose vias reach Metal4.
+def lowest(left, right):
+    return min(bottom for _, _, x1, x2, bottom in outlines if x1 < right and x2 > left)
+
+
+# filter capacitors under the inverters, mirrored about the axis
+# A Metal5 strip joins their bottom plates to the replica capacitor's, since
+# ground drops of their own would meet the tail's.
+def plate_drop(net, x, y, metal="Metal1"):
+    if net != "gnd":
+        narrow_drop(net, x, y, metal)
+
+
+inputs = (
+    [("cmim", "filter", {"top": "seln", "bottom": "gnd"}),
+     ("cmim", "input_cap", {"top": "sf", "bottom": "gnd"})],
+    [("cmim", "input_cap", {"top": "ef", "bottom": "gnd"}),
+     ("cmim", "filter", {"top": "enb", "bottom": "gnd"})],
+)
+inputs_x = replica_cap.bbox()[2] + 0.4
+width = max(length(devices) for devices in inputs)
+inputs_top = min(lowest(-inputs_x - width, -inputs_x), lowest(inputs_x, inputs_x + width)) - 1.2
+place(inputs[0], -inputs_x - length(inputs[0]), inputs_top, plate_drop)
+place(inputs[1], inputs_x, inputs_top, plate_drop)
+widths = [microns(SIZES[size]["w"]) for devices in inputs for _, size, _ in devices]
+strip_y = inputs_top - 2.0 - min(widths) / 2
+box("Metal5", -inputs_x - width, strip_y - 0.4, inputs_x + width, strip_y + 0.4)
+box("Metal5", -1.0, strip_y, 1.0, centre(replica_cap.bottom)[1])
+
+# split select, emitter-holding load and split trim under the lowering
+# paths, beyond the long resistors
+ends = (
+    [("cmim", "input_cap", {"top": "pf", "bottom": "gnd"}),
+     ("nmos", "split_select", {"d": "seln", "g": "pf", "s": "gnd"}),
+     ("nmos", "lowering_switch", {"d": "hp", "g": "pf", "s": "gnd"}),
+     ("nmosHV", "cascode", {"d": "hh", "g": "vbr", "s": "hp"}),
+     ("rppd", "holding_load", {"top": "vbr", "bottom": "hh"})],
+    [("nmos", "trim_switch", {"d": "ts", "g": "pf", "s": "gnd"}),
+     ("rhigh", "trim_hold", {"top": "ts", "bottom": "gnd"}),
+     ("nmos", "trim_mirror", {"d": "tm", "g": "gmain", "s": "ts"}),
+     ("nmosHV", "trim_cascode", {"d": "tr", "g": "vbr", "s": "tm"}),
+     ("rhigh", "trim", {"top": "tr", "bottom": "bo"})],
+)
+ends_top = min(bottom for _, size, _, _, bottom in outlines if size == "lowering") - 1.9
+ends_x = max(max(-x1, x2) for kind, _, x1, x2, bottom in outlines if kind == "cmim" or bottom < ends_top) + 0.5
+for devices, x in ((ends[0], -ends_x - length(ends[0])), (ends[1], ends_x)):
+    assert lowest(x, x + length(devices)) > ends_top + 1.5, "the bias row reaches into the devices under it"
+    grounds = len(reach["gnd"])
+    place(devices, x, ends_top, narrow_drop)
+
+    # substrate tie above the devices, met by their ground drops
+    tie = kit_cell("ptap1", {"w": "%.2fu" % length(devices), "l": "0.78u"})
+    top.insert(pya.CellInstArray(tie.cell_index(), pya.Trans(um(x), um(ends_top + 0.6))))
+    for ground in reach["gnd"][grounds:]:
+        via(ground, ends_top + 0.99, "Metal1", "Metal4")
+
 # Tracks and their labels
-for net in nets:
+for net in track:
     hwire("Metal3", min(reach[net]), max(reach[net]), track[net], 0.6)
     label("Metal3", net, min(reach[net]), track[net])
+for names in nets:
+    if isinstance(names, tuple):
+        extents = sorted((min(reach[net]), max(reach[net])) for net in names)
+        assert all(left[1] + 1.5 < right[0] for left, right in zip(extents, extents[1:])), "shared track overlaps"
 
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/gmrc_cell.gds")

@@ -11,5 +11,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
 cell = view.active_cellview().cell.dbbox()
-width = 1000
+width = 1600
 view.save_image("doc/gmrc_cell_layout.png", width, int(width * cell.height() / cell.width()) + 20)

@@ -21,14 +21,14 @@ proc ::meas::noise::figure_db {density celsius resistance} {
 
 proc ::meas::noise::main {} {
     set folder [::meas::post::directory]
-    foreach code {0 2} {
+    foreach code {0 4} {
         set path [file join $folder noise_c$code.raw]
         set plot [::meas::raw::plot $path [::meas::post::load $path] {frequency inoise_spectrum} real]
         set density [::meas::interpolate [::meas::raw::scale $plot] [::meas::raw::vector $plot inoise_spectrum] 30e9]
         set path [file join $folder noise_temp_c$code.raw]
         set celsius [lindex [::meas::raw::vector [::meas::raw::plot $path [::meas::post::load $path] v(celsius) real] v(celsius)] 0]
-        ::meas::post::note [format "code %d: %.4g V/rtHz at the source, %.1f C" $code $density $celsius]
-        ::meas::post::figure nf_code${code}_db [figure_db $density $celsius 100.0]
+        ::meas::post::note [format "state %d: %.4g V/rtHz at the source, %.1f C" $code $density $celsius]
+        ::meas::post::figure nf_state${code}_db [figure_db $density $celsius 100.0]
     }
 }
 

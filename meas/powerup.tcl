@@ -3,13 +3,22 @@
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 namespace eval ::meas::powerup {
-    # path of each cell: thru, out or off, by code
-    variable paths {
-        0 {out off off}
-        1 {thru out off}
-        2 {thru thru out}
-        3 {thru thru out}
+    # logic outputs high in each state, and the path of each cell
+    variable outputs {thru1 split1 thru2 split2 en2 en3 gm1 gm2 gm3 gm4}
+    variable states {
+        0 {high {} paths {out off off}}
+        1 {high {split1 en2 gm1} paths {split out off}}
+        2 {high {thru1 en2 gm1 gm2} paths {thru out off}}
+        3 {high {thru1 split2 en2 en3 gm1 gm2 gm3} paths {thru split out}}
+        4 {high {thru1 thru2 en2 en3 gm1 gm2 gm3 gm4} paths {thru thru out}}
     }
+
+    # A split cell's thru load drop as a share of a thru cell's, each side
+    # on its own. The split pair's out base sits a little low, so its thru
+    # collector takes 0.68 (ss_hot) to 0.82 (ff_cold) of the tail, against
+    # 1 in a thru cell and 0 in an out cell. The bounds lie about midway.
+    variable split_low 0.3
+    variable split_high 0.9
 }
 
 # the first time at which a wave reaches half of its final value, or {}
@@ -38,8 +47,11 @@ proc ::meas::powerup::order {time vcc logic} {
 }
 
 # the failed checks of one run's final values, as text
-proc ::meas::powerup::check {final code logic_on} {
-    variable paths
+proc ::meas::powerup::check {final state logic_on} {
+    variable outputs
+    variable states
+    variable split_low
+    variable split_high
     set failures {}
     set vcc [dict get $final vcc]
     set logic [dict get $final vdd_logic]
@@ -50,11 +62,11 @@ proc ::meas::powerup::check {final code logic_on} {
         lappend failures "vdd_logic ends at [format %.3f $logic] V"
     }
 
-    # logic outputs, h1 from one hop, h2 from two
-    set hops [expr {$code == 3 ? 2 : $code}]
-    foreach name {h1 h2} need {1 2} {
+    # logic outputs
+    set high [dict get $states $state high]
+    foreach name $outputs {
         set value [dict get $final xch.$name]
-        if {$hops >= $need} {
+        if {$name in $high} {
             if {$value < 0.8 * $logic || $logic < 1.0} {
                 lappend failures "$name is [format %.3f $value] V, expected high"
             }
@@ -63,32 +75,59 @@ proc ::meas::powerup::check {final code logic_on} {
         }
     }
 
-    # each cell: tail on or off, and the thru collectors loaded or not
-    foreach cell {1 2 3} path [dict get $paths $code] {
+    # each cell: tail on or off, and the thru load drop of each side
+    set paths [dict get $states $state paths]
+    set reference {}
+    foreach cell {1 2 3} path $paths {
+        if {$path eq "thru"} {
+            set reference $cell
+            break
+        }
+    }
+    foreach cell {1 2 3} path $paths {
         set gate [dict get $final xch.xcell$cell.gmain]
-        set drop [expr {$vcc - max([dict get $final xch.xcell$cell.ctp], [dict get $final xch.xcell$cell.ctn])}]
-        set low [expr {$vcc - min([dict get $final xch.xcell$cell.ctp], [dict get $final xch.xcell$cell.ctn])}]
         if {$path eq "off" && $gate > 0.1} {
             lappend failures "cell $cell tail gate at [format %.3f $gate] V, expected off"
         }
         if {$path ne "off" && $gate < 0.3} {
             lappend failures "cell $cell tail gate at [format %.3f $gate] V, expected on"
         }
-        if {$path eq "thru" && $drop < 0.2} {
-            lappend failures "cell $cell thru load drops [format %.3f $drop] V, expected thru"
-        }
-        if {$path ne "thru" && $low > 0.05} {
-            lappend failures "cell $cell thru load drops [format %.3f $low] V, expected no thru current"
+        foreach side {ctp ctn} {
+            set drop [expr {$vcc - [dict get $final xch.xcell$cell.$side]}]
+            switch $path {
+                thru {
+                    if {$drop < 0.2} {
+                        lappend failures "cell $cell $side load drops [format %.3f $drop] V, expected thru"
+                    }
+                }
+                split {
+                    if {$reference eq ""} {
+                        error "state $state has a split cell and no thru cell to compare it with"
+                    }
+                    set full [expr {$vcc - [dict get $final xch.xcell$reference.$side]}]
+                    if {$full < 0.2 || $drop < $split_low * $full || $drop > $split_high * $full} {
+                        lappend failures [format "cell %d %s load drops %.3f V against %.3f V in cell %d, expected split" \
+                            $cell $side $drop $full $reference]
+                    }
+                }
+                default {
+                    if {$drop > 0.05} {
+                        lappend failures "cell $cell $side load drops [format %.3f $drop] V, expected no thru current"
+                    }
+                }
+            }
         }
     }
     return $failures
 }
 
-# One run a supply order (the row's supply_order parameter); the expected
-# state follows from the logic supply: code 2 with it, code 0 without it.
+# One run a supply order (the row's supply_order parameter). The bench
+# holds code 3, so the channel must end in state 3 with the logic supply
+# and in state 0 without it.
 proc ::meas::powerup::main {} {
+    variable outputs
     set folder [::meas::post::directory]
-    set names {vcc vdd_logic xch.h1 xch.h2}
+    set names [list vcc vdd_logic {*}[lmap name $outputs {string cat xch. $name}]]
     foreach cell {1 2 3} {
         lappend names xch.xcell$cell.gmain xch.xcell$cell.ctp xch.xcell$cell.ctn
     }
@@ -105,13 +144,19 @@ proc ::meas::powerup::main {} {
     }
     set run [order $time $vcc $logic]
     set logic_on [expr {$run ne "logic_off"}]
-    set code [expr {$logic_on ? 2 : 0}]
+    set state [expr {$logic_on ? 3 : 0}]
     set final [dict create]
     foreach name $names {
         dict set final $name [lindex [::meas::raw::vector $plot v($name)] end]
     }
-    set failures [check $final $code $logic_on]
-    ::meas::post::note "$run, code $code: [expr {[llength $failures] ? [join $failures {; }] : {every state as expected}}]"
+    foreach cell {1 2 3} {
+        ::meas::post::note [format "cell %d: tail gate %.3f V, thru loads drop %.3f and %.3f V" $cell \
+            [dict get $final xch.xcell$cell.gmain] \
+            [expr {[dict get $final vcc] - [dict get $final xch.xcell$cell.ctp]}] \
+            [expr {[dict get $final vcc] - [dict get $final xch.xcell$cell.ctn]}]]
+    }
+    set failures [check $final $state $logic_on]
+    ::meas::post::note "$run, state $state: [expr {[llength $failures] ? [join $failures {; }] : {every state as expected}}]"
     ::meas::post::figure state_errors [llength $failures]
 }
 

@@ -1,11 +1,11 @@
-# Channel S-parameters over coarse code and vtune
+# Channel S-parameters over coarse state and vtune
 
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 source [file join [file dirname [file normalize [info script]]] squint.tcl]
 
 meas::post::run {
     set folder [meas::post::directory]
-    set codes {0 1 2}
+    set codes {0 1 2 3 4}
     set steps {0 1 2 3 4 5 6 7 8}
 
     # every setting
@@ -62,7 +62,7 @@ meas::post::run {
 
     # range, fine range and overlap
     set coarse {}
-    foreach code {2} {
+    foreach code {4} {
         foreach step $steps {
             lappend coarse $relative($code,$step)
         }
@@ -78,8 +78,16 @@ meas::post::run {
         set earliest($code) [meas::smallest $row]
     }
     set overlap {}
-    foreach code {0 1} {
+    foreach code {0 1 2 3} {
         lappend overlap [expr {$latest($code) - $earliest([expr {$code + 1}])}]
+    }
+
+    # each half state's place inside its hop, at vtune 0
+    set positions {}
+    foreach half {1 3} {
+        set below $relative([expr {$half - 1}],0)
+        set above $relative([expr {$half + 1}],0)
+        lappend positions [expr {($relative($half,0) - $below) / ($above - $below)}]
     }
 
     # flatness and gain
@@ -98,12 +106,12 @@ meas::post::run {
         error "S11 is zero everywhere"
     }
 
-    meas::post::note [format "reference: code 0 at vtune %.2f V, %.3f ps at 30 GHz" \
+    meas::post::note [format "reference: state 0 at vtune %.2f V, %.3f ps at 30 GHz" \
         [expr {0.15 * $reference_step}] $reference]
-    meas::post::note [format "%4s %6s %12s %9s %9s %8s %11s" code vtune relative_ps phase_ps gain_db var_ps narrow_ps]
+    meas::post::note [format "%5s %6s %12s %9s %9s %8s %11s" state vtune relative_ps phase_ps gain_db var_ps narrow_ps]
     foreach code $codes {
         foreach step $steps {
-            meas::post::note [format "%4d %6.2f %12.3f %9.3f %9.3f %8.3f %11.3f" $code [expr {0.15 * $step}] \
+            meas::post::note [format "%5d %6.2f %12.3f %9.3f %9.3f %8.3f %11.3f" $code [expr {0.15 * $step}] \
                 $relative($code,$step) $phase_delay($code,$step) $gain($code,$step) \
                 $variation($code,$step) $narrow($code,$step)]
         }
@@ -118,6 +126,9 @@ meas::post::run {
     meas::post::figure s11_max_db [expr {20.0 * log10($s11_max)}]
     meas::post::figure s21_min_db [meas::smallest $gains]
     meas::post::figure s21_max_db [meas::largest $gains]
+    meas::post::figure half_position_min [meas::smallest $positions]
+    meas::post::figure half_position_max [meas::largest $positions]
+    meas::post::figure phase_range_ps [meas::largest [lmap key [array names phase_delay] {set phase_delay($key)}]]
 
     # The squint exists only where a setting steers the beam to 45 deg.
     if {[llength $squints] > 0} {

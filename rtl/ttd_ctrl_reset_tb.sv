@@ -2,26 +2,26 @@
 
 module ttd_ctrl_reset_tb;
 
-    logic [1:0] coarse = 2'bxx;
+    logic [2:0] coarse = 3'bxxx;
     logic       upd    = 1'bx;
     logic       rst_n  = 1'bx;
-    logic       h1, h1_n, h2, h2_n;
+    logic       thru1, split1, thru2, split2, en2, en3, gm1, gm2, gm3, gm4;
 
     int unknowns = 0;
 
     ttd_ctrl dut (.*);
 
     task automatic count_unknowns(input string step);
-        logic [3:0] outputs;
+        logic [9:0] outputs;
         #5;
-        outputs = {h1, h1_n, h2, h2_n};
-        for (int index = 0; index < 4; index++) begin
+        outputs = {thru1, split1, thru2, split2, en2, en3, gm1, gm2, gm3, gm4};
+        for (int index = 0; index < $bits(outputs); index++) begin
             if (outputs[index] === 1'bx || outputs[index] === 1'bz)
                 unknowns++;
         end
-        if (outputs !== 4'b0101)
-            $display("reset output at %t, %s: h1 %b h1_n %b h2 %b h2_n %b",
-                     $realtime, step, h1, h1_n, h2, h2_n);
+        if (outputs !== 10'b0)
+            $display("reset output at %t, %s: thru1 split1 thru2 split2 en2 en3 gm1..gm4 %b",
+                     $realtime, step, outputs);
     endtask
 
     initial begin

@@ -2,31 +2,46 @@
 
 module ttd_ctrl_tb;
 
-    logic [1:0] coarse;
+    logic [2:0] coarse;
     logic       upd;
     logic       rst_n;
-    logic       h1, h1_n, h2, h2_n;
+    logic       thru1, split1, thru2, split2, en2, en3, gm1, gm2, gm3, gm4;
 
-    logic [1:0] held;
+    logic [2:0] held;
     int         checks = 0;
     int         failures = 0;
 
     ttd_ctrl dut (.*);
 
+    // thru1 split1 thru2 split2, en2 en3, gm1 gm2 gm3 gm4
+    function automatic logic [9:0] expected(input logic [2:0] code);
+        case (code)
+            3'd0:    return 10'b0000_00_0000;
+            3'd1:    return 10'b0100_10_1000;
+            3'd2:    return 10'b1000_10_1100;
+            3'd3:    return 10'b1001_11_1110;
+            3'd4:    return 10'b1010_11_1111;
+            3'd5:    return 10'b1010_11_1111;
+            3'd6:    return 10'b1010_11_1111;
+            3'd7:    return 10'b1010_11_1111;
+            default: return 10'bx;
+        endcase
+    endfunction
+
     task automatic check(input string step);
-        logic want_h1, want_h2;
+        logic [9:0] outputs, want;
         #5;
-        want_h1 = held != 2'd0;
-        want_h2 = held[1];
+        outputs = {thru1, split1, thru2, split2, en2, en3, gm1, gm2, gm3, gm4};
+        want    = expected(held);
         checks++;
-        if ({h1, h1_n, h2, h2_n} !== {want_h1, ~want_h1, want_h2, ~want_h2}) begin
+        if (outputs !== want) begin
             failures++;
-            $display("mismatch at %t, %s: code %0d, h1 %b h1_n %b h2 %b h2_n %b",
-                     $realtime, step, held, h1, h1_n, h2, h2_n);
+            $display("mismatch at %t, %s: code %0d, thru1 split1 thru2 split2 en2 en3 gm1..gm4 %b, want %b",
+                     $realtime, step, held, outputs, want);
         end
     endtask
 
-    task automatic load(input logic [1:0] code);
+    task automatic load(input logic [2:0] code);
         upd = 1'b0;
         #5 coarse = code;
         #5 upd = 1'b1;
@@ -40,59 +55,70 @@ module ttd_ctrl_tb;
         $timeformat(-9, 1, " ns", 0);
 
         // power-up reset
-        coarse = 2'd0;
+        coarse = 3'd0;
         upd    = 1'b0;
         rst_n  = 1'b0;
-        held   = 2'd0;
+        held   = 3'd0;
         check("reset");
         rst_n = 1'b1;
         check("release");
 
-        for (int first = 0; first < 4; first++) begin
-            for (int second = 0; second < 4; second++) begin
-                load(first[1:0]);
+        for (int first = 0; first < 8; first++) begin
+            for (int second = 0; second < 8; second++) begin
+                load(first[2:0]);
 
                 // opaque: every input code is ignored
-                for (int other = 0; other < 4; other++) begin
-                    coarse = other[1:0];
+                for (int other = 0; other < 8; other++) begin
+                    coarse = other[2:0];
                     check("opaque");
                 end
 
-                // transparent: the output follows the input
+                // change through a new load
+                load(second[2:0]);
+
+                // change while transparent
+                load(first[2:0]);
                 upd = 1'b1;
-                for (int other = 0; other < 4; other++) begin
-                    coarse = other[1:0];
-                    held   = other[1:0];
-                    check("transparent");
-                end
-                coarse = second[1:0];
-                held   = second[1:0];
+                check("open");
+                coarse = second[2:0];
+                held   = second[2:0];
                 check("transparent");
                 upd = 1'b0;
                 check("close");
 
+                // transparent: the output follows every input code
+                upd = 1'b1;
+                for (int other = 0; other < 8; other++) begin
+                    coarse = other[2:0];
+                    held   = other[2:0];
+                    check("transparent");
+                end
+                upd = 1'b0;
+                check("close");
+
                 // reset while opaque, then release while opaque
+                load(first[2:0]);
                 rst_n = 1'b0;
-                held  = 2'd0;
+                held  = 3'd0;
                 check("reset, opaque");
-                coarse = first[1:0];
+                coarse = second[2:0];
                 check("reset, opaque, new code");
                 rst_n = 1'b1;
                 check("release, opaque");
 
                 // reset while transparent, then release while transparent
-                load(first[1:0]);
-                coarse = second[1:0];
+                load(first[2:0]);
+                coarse = second[2:0];
                 upd    = 1'b1;
-                held   = second[1:0];
+                held   = second[2:0];
                 check("transparent");
                 rst_n = 1'b0;
-                held  = 2'd0;
+                held  = 3'd0;
                 check("reset, transparent");
-                coarse = first[1:0];
+                coarse = first[2:0];
                 check("reset, transparent, new code");
                 rst_n = 1'b1;
-                held  = first[1:0];
+                held  = first[2:0];
                 check("release, transparent");
                 upd = 1'b0;
                 check("close");

@@ -9,8 +9,8 @@ import subprocess
 import sys
 import tempfile
 
-PORTS = ["vdd_logic", "gnd", "coarse0", "coarse1", "upd", "rst_n",
-         "h1", "h1_n", "h2", "h2_n"]
+PORTS = ["vdd_logic", "gnd", "coarse0", "coarse1", "coarse2", "upd", "rst_n",
+         "thru1", "split1", "thru2", "split2", "en2", "en3", "gm1", "gm2", "gm3", "gm4"]
 SUPPLIES = {"VDD": "vdd_logic", "VSS": "gnd"}
 
 
@@ -18,6 +18,10 @@ def run_yosys(rtl, top, liberty, json_path, log_path):
     # Yosys's own frontend turns the clear into an $adlatch, which maps onto
     # sg13g2_dlhrq_1. read_slang lowers it to a plain latch behind gates on D
     # and GATE, and that version races at the release of rst_n.
+    #
+    # iopadmap gives each output a buffer of its own. Without it the outputs
+    # that decode alike (en2 and gm1, for example) share one net, and a
+    # block's kickback on its control would reach the other block's gates.
     script = "\n".join([
         f"read_liberty -lib {liberty}",
         f"read_verilog -sv {rtl}",
@@ -28,6 +32,8 @@ def run_yosys(rtl, top, liberty, json_path, log_path):
         f"abc -liberty {liberty}",
         "setundef -zero",
         "splitnets",
+        "opt_clean -purge",
+        "iopadmap -bits -outpad sg13g2_buf_1 A:X",
         "opt_clean -purge",
         "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
         "insbuf -buf sg13g2_buf_1 A X",
@@ -95,6 +101,36 @@ def net_names(module):
     return names
 
 
+def check_output_drivers(module, names):
+    """Exit unless every output port has a net of its own, driven by one cell and loading none."""
+    drivers = {}
+    loads = {}
+    for cell_name, cell in module["cells"].items():
+        directions = cell.get("port_directions", {})
+        for pin, bits in cell["connections"].items():
+            if pin not in directions:
+                sys.exit(f"{cell_name} ({cell['type']}) pin {pin} has no direction")
+            table = drivers if directions[pin] == "output" else loads
+            for bit in bits:
+                table.setdefault(bit, []).append(cell_name)
+
+    owners = {}
+    for port, info in module["ports"].items():
+        if info["direction"] != "output":
+            continue
+        for index, bit in enumerate(info["bits"]):
+            name = port if len(info["bits"]) == 1 else f"{port}{index}"
+            if not isinstance(bit, int):
+                sys.exit(f"output {name} is tied to {bit}, not driven by a cell")
+            if bit in owners:
+                sys.exit(f"outputs {owners[bit]} and {name} share net {names[bit]}")
+            owners[bit] = name
+            if len(drivers.get(bit, [])) != 1:
+                sys.exit(f"output {name} has {len(drivers.get(bit, []))} driving cells")
+            if bit in loads:
+                sys.exit(f"output {name} also feeds {', '.join(sorted(loads[bit]))} inside the logic")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default="rtl/ttd_ctrl.sv")
@@ -126,6 +162,8 @@ def main():
         rtl_ports += [port] if len(bits) == 1 else [f"{port}{i}" for i in range(len(bits))]
     if rtl_ports != PORTS[2:]:
         sys.exit(f"RTL ports {rtl_ports} differ from {PORTS[2:]}")
+
+    check_output_drivers(module, names)
 
     # cell instances in the kit's pin order
     instances = []

@@ -47,12 +47,16 @@ test gmrc-1.1 {known hop delay, compression, variation and loss} -body {
     benchgen::gmrc $folder
     lassign [harness::post gmrc.tcl $folder] code output errors
     # the band ends use one-sided differences, so 20 and 40 GHz read the
-    # delay at 20.125 and 39.875 GHz: 0.025 ps/GHz * 19.75 GHz
+    # delay at 20.125 and 39.875 GHz: 0.025 ps/GHz * 19.75 GHz, and the flat
+    # 1.2 ps half step lands at 1.2 / 3.646875, 1.2 / 3.4 and 1.2 / 3.153125
     list $code [harness::check_figures [harness::figures $output] {
         hop_delay_ps 3.4
         hop_compression_ps 0.49375
         hop_delay_var_ps 0.49375
         hop_loss_db 2.0
+        landing_20ghz 0.329049
+        landing_30ghz 0.352941
+        landing_40ghz 0.380575
     } 1e-4] [harness::stray $output] $errors
 } -result {0 ok {} {}}
 
@@ -60,12 +64,15 @@ test gmrc-1.2 {expanding hop: variation positive, compression negative} -body {
     set folder [harness::folder gmrc_expanding]
     benchgen::gmrc $folder 0.02
     lassign [harness::post gmrc.tcl $folder] code output errors
-    # 0.02 ps/GHz * 19.75 GHz
+    # 0.02 ps/GHz * 19.75 GHz; the hop is shortest at 20 GHz, so the half step lands furthest there
     list $code [harness::check_figures [harness::figures $output] {
         hop_delay_ps 3.4
         hop_compression_ps -0.395
         hop_delay_var_ps 0.395
         hop_loss_db 2.0
+        landing_20ghz 0.374707
+        landing_30ghz 0.352941
+        landing_40ghz 0.333565
     } 1e-4] [harness::stray $output] $errors
 } -result {0 ok {} {}}
 

@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] cases harness.tc
 set signal_nets {
     lc_line {inp inn n1p n2p n3p n1n n2n n3n outp outn}
     gmrc_cell {inp inn ctp ctn cxp cxn thrup thrun outp outn}
-    out_gm {inp inn outp outn e1p e1n e2p e2n e3p e3n t2p t2n t3p t3n}
+    out_gm {inp inn outp outn e0p e0n e1p e1n e2p e2n e3p e3n e4p e4n t1p t1n t2p t2n t3p t3n t4p t4n}
     ttd_channel {inp inn lip lin lop lon e1p e1n e2p e2n e3p e3n e4p e4n sump sumn outp outn}
 }
 

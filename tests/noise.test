@@ -24,7 +24,7 @@ test noise-1.3 {a zero density is an error} -body {
     meas::noise::figure_db 0.0 27.0 100.0
 } -returnCodes error -match glob -result {*must be positive*}
 
-proc noise_folder {name {codes {0 2}}} {
+proc noise_folder {name {codes {0 4}}} {
     set folder [harness::folder $name]
     set frequencies {29e9 30e9 31e9}
     foreach code $codes factor {10.0 100.0} {
@@ -38,14 +38,14 @@ proc noise_folder {name {codes {0 2}}} {
     return $folder
 }
 
-test noise-2.1 {codes 0 and 2 at 105 C read 10 and 20 dB} -body {
+test noise-2.1 {states 0 and 4 at 105 C read 10 and 20 dB} -body {
     lassign [harness::post noise.tcl [noise_folder noise]] code output errors
-    list $code [harness::check_figures [harness::figures $output] {nf_code0_db 10.0 nf_code2_db 20.0} 1e-9] $errors
+    list $code [harness::check_figures [harness::figures $output] {nf_state0_db 10.0 nf_state4_db 20.0} 1e-9] $errors
 } -result {0 ok {}}
 
-test noise-2.2 {code 2 missing: no figure, exit 1} -body {
+test noise-2.2 {state 4 missing: no figure, exit 1} -body {
     lassign [harness::post noise.tcl [noise_folder noise_missing {0}]] code output errors
-    list $code [harness::figures $output] [string match *noise_c2.raw* $errors]
+    list $code [harness::figures $output] [string match *noise_c4.raw* $errors]
 } -result {1 {} 1}
 
 test noise-2.3 {temperature missing: no figure, exit 1} -body {

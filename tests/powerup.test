@@ -5,15 +5,17 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] cases harness.tcl]
 source [file join $::harness::meas powerup.tcl]
 
-# final values of a correct channel at a code, VCC 1.8 V
-proc good {code logic} {
-    set final [dict create vcc 1.8 vdd_logic $logic xch.h1 0.0 xch.h2 0.0]
-    if {$code >= 1} {dict set final xch.h1 $logic}
-    if {$code >= 2} {dict set final xch.h2 $logic}
-    set paths [dict get $::meas::powerup::paths $code]
-    foreach cell {1 2 3} path $paths {
+# final values of a correct channel in a state, VCC 1.8 V: a thru load
+# drops 0.35 V, a split one 0.62 of that
+proc good {state logic} {
+    set final [dict create vcc 1.8 vdd_logic $logic]
+    foreach name $::meas::powerup::outputs {
+        set high [expr {$name in [dict get $::meas::powerup::states $state high]}]
+        dict set final xch.$name [expr {$high ? $logic : 0.0}]
+    }
+    foreach cell {1 2 3} path [dict get $::meas::powerup::states $state paths] {
         dict set final xch.xcell$cell.gmain [expr {$path eq "off" ? 0.0 : 0.55}]
-        set collector [expr {$path eq "thru" ? 1.45 : 1.799}]
+        set collector [dict get {thru 1.45 split 1.583 out 1.799 off 1.799} $path]
         dict set final xch.xcell$cell.ctp $collector
         dict set final xch.xcell$cell.ctn $collector
     }
@@ -26,7 +28,7 @@ proc good {code logic} {
 # final value from 1 us on.
 proc folder_with {name order final {stop 4e-6}} {
     set folder [harness::folder $name]
-    set names {vcc vdd_logic xch.h1 xch.h2}
+    set names [list vcc vdd_logic {*}[lmap name $::meas::powerup::outputs {string cat xch. $name}]]
     foreach cell {1 2 3} {
         lappend names xch.xcell$cell.gmain xch.xcell$cell.ctp xch.xcell$cell.ctn
     }
@@ -47,10 +49,10 @@ proc folder_with {name order final {stop 4e-6}} {
 
 test powerup-1.1 {every state as expected reads zero errors in each order} -body {
     set result {}
-    foreach order {vcc_first logic_first logic_off} logic {1.2 1.2 0.0} expected {2 2 0} {
+    foreach order {vcc_first logic_first logic_off} logic {1.2 1.2 0.0} expected {3 3 0} {
         set folder [folder_with powerup_good_$order $order [good $expected $logic]]
         lassign [harness::post powerup.tcl $folder] code output errors
-        lappend result [list $code [harness::figures $output] [string match "*$order, code $expected: every state as expected*" $output] $errors]
+        lappend result [list $code [harness::figures $output] [string match "*$order, state $expected: every state as expected*" $output] $errors]
     }
     set result
 } -result {{0 {state_errors 0} 1 {}} {0 {state_errors 0} 1 {}} {0 {state_errors 0} 1 {}}}
@@ -63,25 +65,56 @@ test powerup-1.2 {cell 2 left on with the logic supply off is one error} -body {
     list $code [harness::figures $output] [string match {*cell 2 tail gate at 0.550 V, expected off*} $output]
 } -result {0 {state_errors 1} 1}
 
-# h1 and h2 low, cell 1 on out without thru load, cell 2 off with neither
-# tail nor thru load, cell 3 off: six failed checks
-test powerup-1.3 {code 0 latched after VCC first fails six checks} -body {
+# Seven outputs low that state 3 wants high, cell 1 on out without thru
+# load (two sides), cell 2 off where it should split (its tail, and each
+# side against cell 1's missing thru drop), cell 3 off: 13 failed checks
+test powerup-1.3 {state 0 latched after VCC first fails thirteen checks} -body {
     set folder [folder_with powerup_stuck vcc_first [good 0 1.2]]
     lassign [harness::post powerup.tcl $folder] code output
     list $code [harness::figures $output]
-} -result {0 {state_errors 6}}
+} -result {0 {state_errors 13}}
 
-test powerup-1.4 {one thru side unloaded, p or n, is caught either way} -body {
+test powerup-1.4 {each logic output high or low against state 3, one at a time} -body {
     set result {}
-    foreach side {ctp ctn} {
-        set final [good 2 1.2]
-        dict set final xch.xcell1.$side 1.799
-        lappend result [llength [meas::powerup::check $final 2 1]]
+    foreach name $::meas::powerup::outputs {
+        set final [good 3 1.2]
+        set wrong [expr {[dict get $final xch.$name] > 0.6 ? 0.9 : 0.15}]
+        dict set final xch.$name $wrong
+        lappend result [llength [meas::powerup::check $final 3 1]]
     }
     set result
-} -result {1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
-test powerup-1.5 {the order is read from the ramps} -body {
+test powerup-1.5 {one side of cell 2 thru or unloaded, p or n, is caught either way} -body {
+    set result {}
+    foreach side {ctp ctn} {
+        foreach collector {1.45 1.799} {
+            set final [good 3 1.2]
+            dict set final xch.xcell2.$side $collector
+            lappend result [llength [meas::powerup::check $final 3 1]]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+
+# The split drop against cell 1's 0.35 V, just inside and just outside each bound.
+test powerup-1.6 {the split share is held between its bounds} -body {
+    set result {}
+    foreach share [list [expr {$meas::powerup::split_low - 0.01}] [expr {$meas::powerup::split_low + 0.01}] \
+            [expr {$meas::powerup::split_high - 0.01}] [expr {$meas::powerup::split_high + 0.01}]] {
+        set final [good 3 1.2]
+        dict set final xch.xcell2.ctp [expr {1.8 - $share * 0.35}]
+        dict set final xch.xcell2.ctn [expr {1.8 - $share * 0.35}]
+        lappend result [llength [meas::powerup::check $final 3 1]]
+    }
+    set result
+} -result {2 0 0 2}
+
+test powerup-1.7 {a split cell with no thru cell to compare is an error} -body {
+    meas::powerup::check [good 1 1.2] 1 1
+} -returnCodes error -match glob -result {*state 1 has a split cell and no thru cell*}
+
+test powerup-1.8 {the order is read from the ramps} -body {
     set time {0.0 1e-6 2e-6 4e-6}
     list [meas::powerup::order $time {0.0 1.8 1.8 1.8} {0.0 0.0 1.2 1.2}] \
         [meas::powerup::order $time {0.0 0.0 1.8 1.8} {0.0 1.2 1.2 1.2}] \
@@ -89,16 +122,32 @@ test powerup-1.5 {the order is read from the ramps} -body {
 } -result {vcc_first logic_first logic_off}
 
 test powerup-2.1 {a run that stops early: no figure, exit 1} -body {
-    set folder [folder_with powerup_short vcc_first [good 2 1.2] 3e-6]
+    set folder [folder_with powerup_short vcc_first [good 3 1.2] 3e-6]
     lassign [harness::post powerup.tcl $folder] code output errors
     list $code [harness::figures $output] [string match {*ends at*} $errors]
 } -result {1 {} 1}
 
 test powerup-2.2 {the run's raw file missing: no figure, exit 1} -body {
-    set folder [folder_with powerup_missing vcc_first [good 2 1.2]]
+    set folder [folder_with powerup_missing vcc_first [good 3 1.2]]
     file delete [file join $folder powerup.raw]
     lassign [harness::post powerup.tcl $folder] code output errors
     list $code [harness::figures $output] [string match *powerup.raw* $errors]
 } -result {1 {} 1}
+
+test powerup-2.3 {a logic output or cell net missing, or the file cut short: no figure, exit 1} -body {
+    set result {}
+    foreach {edit pattern} {gm4 {*no plot holds*xch.gm4*} xch.xcell2.ctn {*no plot holds*xch.xcell2.ctn*} cut *truncated*} {
+        set folder [folder_with powerup_garbled vcc_first [good 3 1.2]]
+        set path [file join $folder powerup.raw]
+        if {$edit eq "cut"} {
+            harness::truncated $path $path 0.7
+        } else {
+            harness::edited $path $path "\tv([expr {$edit eq "gm4" ? "xch.gm4" : $edit}])\t" "\tv(other)\t"
+        }
+        lassign [harness::post powerup.tcl $folder] code output errors
+        lappend result [list $code [harness::figures $output] [string match $pattern $errors]]
+    }
+    set result
+} -result {{1 {} 1} {1 {} 1} {1 {} 1}}
 
 cleanupTests

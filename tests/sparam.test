@@ -1,4 +1,4 @@
-# sparam.tcl on a synthetic set of 27 settings with known figures
+# sparam.tcl on a synthetic set of 45 settings with known figures
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -7,14 +7,17 @@ source [file join [file dirname [file normalize [info script]]] cases harness.tc
 set expected {
     delay_range_ps 9.22
     fine_range_ps 2.72
-    overlap_ps -1.12
+    overlap_ps -0.62
     delay_var_ps 0.9875
     delay_var_narrow_ps 0.5
-    gain_spread_db 1.45
+    gain_spread_db 1.65
     s11_max_db -13.5
     s21_min_db -4.25
-    s21_max_db -2.8
-    squint_deg 0.0333954
+    s21_max_db -2.6
+    half_position_min 0.605159
+    half_position_max 0.888258
+    phase_range_ps 9.22
+    squint_deg 0.184832
 }
 
 # a complete set, and a copy of it to damage
@@ -40,26 +43,36 @@ test sparam-1.2 {a table row for every setting} -body {
         }
     }
     set rows
-} -result 27
+} -result 45
 
 test sparam-1.3 {the run folder from SIGNOFF_DIR} -body {
     lassign [harness::post_env sparam.tcl $complete] code output
     list $code [harness::check_figures [harness::figures $output] $expected 1e-4]
 } -result {0 ok}
 
-test sparam-1.4 {delay range is code 2's even when code 1 reaches further} -body {
+test sparam-1.4 {delay range is state 4's even when state 3 reaches further} -body {
     set folder [harness::folder sparam_order]
-    benchgen::sparam $folder {0.0 8.0 6.5}
+    benchgen::sparam $folder {0.0 1.0 2.0 8.0 6.5}
     lassign [harness::post sparam.tcl $folder] code output
     list $code [harness::near [dict get [harness::figures $output] delay_range_ps] [expr {6.5 + 2.72}] 1e-4]
 } -result {0 ok}
 
 test sparam-1.5 {no setting reaches a 45 deg beam: every figure but the squint} -body {
     set folder [harness::folder sparam_short]
-    benchgen::sparam $folder {0.0 1.0 2.0}
+    benchgen::sparam $folder {0.0 0.5 1.0 1.5 2.0}
     lassign [harness::post sparam.tcl $folder] code output errors
     list $code [lsort [dict keys [harness::figures $output]]] [string match {*no setting reaches*} $output]
-} -result {0 {delay_range_ps delay_var_narrow_ps delay_var_ps fine_range_ps gain_spread_db overlap_ps s11_max_db s21_max_db s21_min_db} 1}
+} -result {0 {delay_range_ps delay_var_narrow_ps delay_var_ps fine_range_ps gain_spread_db half_position_max half_position_min overlap_ps phase_range_ps s11_max_db s21_max_db s21_min_db} 1}
+
+test sparam-1.6 {half positions picked in both orders} -body {
+    set folder [harness::folder sparam_halves]
+    benchgen::sparam $folder {0.0 2.0 2.5 3.0 6.5}
+    lassign [harness::post sparam.tcl $folder] code output
+    set figures [harness::figures $output]
+    # (2.0 + 0.725 - 0.7) / 2.52 and (3.0 + 0.7375 - 3.22) / 3.96
+    list $code [harness::near [dict get $figures half_position_max] [expr {2.025 / 2.52}] 1e-4] \
+        [harness::near [dict get $figures half_position_min] [expr {0.5175 / 3.96}] 1e-4]
+} -result {0 ok ok}
 
 test sparam-2.1 {one setting missing: no figure, exit 1} -body {
     set folder [fresh sparam_missing]

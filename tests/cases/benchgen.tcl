@@ -6,26 +6,29 @@ namespace eval ::benchgen {
     variable ps_per_ghz 1e-21
 }
 
-# sparam: 3 codes by 9 vtune steps
+# sparam: 5 states by 9 vtune steps
 #
-# Relative delay at 30 GHz is the code's coarse step plus a fine part that
-# climbs to the code's fine range in a scrambled vtune order, so the
-# shortest code 0 setting is vtune step 3. Group delay runs linearly with
-# frequency at +-0.02 ps/GHz, and at -0.05 ps/GHz at code 1 step 5. With
-# the default coarse steps the figures are delay_range_ps 9.22,
-# fine_range_ps 2.72, overlap_ps -1.12, delay_var_ps 0.9875 (the band ends
-# read the slope at 20.125 and 39.875 GHz), delay_var_narrow_ps 0.5,
-# gain_spread_db 1.45 and s11_max_db -13.5, S21 from -4.25 to -2.8 dB.
-# Code 2 reaches the 8.84495 ps of a 45 deg beam 0.948461 of the way from
-# step 6 to step 7, which squints by 0.0333954 deg through the 0.04 ps/GHz
-# slope difference of step 6.
-proc ::benchgen::sparam {folder {coarse {0.0 2.5 6.5}}} {
+# Relative delay at 30 GHz is the state's coarse step plus a fine part that
+# climbs to the state's fine range in a scrambled vtune order, so the
+# shortest state 0 setting is vtune step 3. Group delay runs linearly with
+# frequency at +-0.02 ps/GHz, and at -0.05 ps/GHz at state 1 step 5. With
+# the default coarse steps the figures are delay_range_ps 9.22 (state 4),
+# fine_range_ps 2.72, overlap_ps -0.62 (states 2 and 3), delay_var_ps
+# 0.9875 (the band ends read the slope at 20.125 and 39.875 GHz),
+# delay_var_narrow_ps 0.5, gain_spread_db 1.65 and s11_max_db -13.5, S21
+# from -4.25 to -2.6 dB. At vtune step 0 (a quarter of the fine range) the
+# half states sit at 1.525/2.52 = 0.605159 and 3.5175/3.96 = 0.888258 of
+# their hops, and the phase delay equals the group delay at 30 GHz, so
+# phase_range_ps is 9.22. States 3 and 4 both reach the 8.84495 ps of a 45
+# deg beam; the squint of 0.184832 deg is the extractor's own reading of
+# that set, whose known answers are in squint.test.
+proc ::benchgen::sparam {folder {coarse {0.0 1.5 2.5 6.0 6.5}}} {
     variable ps
     variable ps_per_ghz
     set frequencies [rawgen::grid 20e9 40e9 0.25e9]
     set order {2 1 3 0 4 6 5 7 8}
-    set fine {2.8 2.88 2.72}
-    foreach code {0 1 2} {
+    set fine {2.8 2.9 2.88 2.95 2.72}
+    foreach code {0 1 2 3 4} {
         foreach step {0 1 2 3 4 5 6 7 8} {
             set relative [expr {[lindex $coarse $code] + [lindex $fine $code] * [lindex $order $step] / 8.0}]
             set slope [expr {(($code + $step) % 2 ? -0.02 : 0.02)}]
@@ -40,7 +43,7 @@ proc ::benchgen::sparam {folder {coarse {0.0 2.5 6.5}}} {
             set s21 [rawgen::response $frequencies [expr {(20.0 + $relative) * $ps}] \
                 [expr {$slope * $ps_per_ghz}] 30e9 $gain -0.03e-9 0.7]
             set s11 [rawgen::response $frequencies [expr {50.0 * $ps}] 0.0 30e9 $match 0.2e-9 -0.4]
-            set format [expr {$code == 1 ? "ascii" : "binary"}]
+            set format [expr {$code % 2 ? "ascii" : "binary"}]
             rawgen::write [file join $folder sparam_c${code}_v${step}.raw] $format {AC Analysis} 1 \
                 {frequency s21 s11} [list $frequencies $s21 $s11]
         }
@@ -96,14 +99,17 @@ proc ::benchgen::gmrc {folder {slope -0.025}} {
     set frequencies [rawgen::grid 20e9 40e9 0.25e9]
     set reference [rawgen::response $frequencies [expr {12.0 * $ps}] [expr {0.01 * $ps_per_ghz}] 30e9 -3.0 -0.05e-9 1.0]
     set hop [rawgen::response $frequencies [expr {3.4 * $ps}] [expr {$slope * $ps_per_ghz}] 30e9 -2.0]
-    set through {}
-    foreach a $reference b $hop {
-        lassign $a ar ai
-        lassign $b br bi
-        lappend through [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+    set half [rawgen::response $frequencies [expr {1.2 * $ps}] 0.0 30e9 -1.0]
+    foreach name {through split} path [list $hop $half] {
+        set $name {}
+        foreach a $reference b $path {
+            lassign $a ar ai
+            lassign $b br bi
+            lappend $name [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+        }
     }
     rawgen::write [file join $folder gmrc.raw] binary {AC Analysis} 1 \
-        {frequency h_hop h_ref} [list $frequencies $through $reference]
+        {frequency h_hop h_ref h_half} [list $frequencies $through $reference $split]
 }
 
 # p1db: one transient file per step, with the source EMF of the available

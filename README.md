@@ -7,7 +7,9 @@ and drives a 100 ohm differential output. The delay stays flat from 20 to
 40 GHz because two kinds of delay cell are cascaded: a varactor-loaded LC
 line whose group delay expands toward its cut-off, and Gm-RC hops whose
 group delay is flat or compresses. The line gives the continuous fine range
-and three switched common-base cells give two coarse steps. One Gm-RC cell
+and three switched common-base cells give the coarse steps. A cell can also
+split its current between its two paths, which puts a state halfway between
+two hops, so the five coarse states step by about half a hop. One Gm-RC cell
 is drawn, and every channel figure is simulated with its extracted netlist.
 
 ```
@@ -16,18 +18,22 @@ is drawn, and every channel figure is simulated with its extracted netlist.
                                                                  └───────────┴─────┬─────┘
                                                                           summing node ─ out_gm ─ outp/outn
  bias_banba: PTAT currents to the cells and out_gm, flat iref to the line
- ttd_ctrl: coarse[1:0], upd, rst_n ─► h1, h2
+ ttd_ctrl: coarse[2:0], upd, rst_n ─► thru1 split1 thru2 split2 en2 en3 gm1..gm4
 ```
 
-| Coarse code | Path | Cells on | out_gm slices on |
-|---|---|---|---|
-| 0 | cell 1 out | 1 | 1 |
-| 1 | cell 1 thru, cell 2 out | 1, 2 | 1, 2 |
-| 2, 3 | cells 1 and 2 thru, cell 3 out | 1, 2, 3 | 1, 2, 3 |
+| State | coarse[2:0] | Cell 1 | Cell 2 | Cell 3 | out_gm gm, times slice 0 |
+|---|---|---|---|---|---|
+| 0 | 0 | out | off | off | 1.00 |
+| 1 (half a hop) | 1 | split | out | off | 1.36 |
+| 2 (one hop) | 2 | thru | out | off | 1.54 |
+| 3 (one and a half hops) | 3 | thru | split | out | 2.10 |
+| 4 (two hops) | 4 to 7 | thru | thru | out | 2.37 |
 
 vtune at 0 V gives the least delay and 1.2 V the most. With every logic
-output at 0 V (also with the logic supply off) the channel is at code 0 with
-cells 2 and 3 bypassed.
+output at 0 V (also with the logic supply off) the channel is in state 0
+with cells 2 and 3 bypassed. The logic drives gates only: every lowering
+depth, the split cell's levels and the out_gm slice currents come from the
+blocks' own bias, and the logic only switches them.
 
 ## Results
 
@@ -119,7 +125,7 @@ there is listed in doc/design_review.rst, section "Crossed corners".
 | inp, inn | RF input, 100 ohm differential, AC coupled |
 | outp, outn | RF output into 100 ohm differential |
 | vtune | fine delay, 0 to 1.2 V |
-| coarse0, coarse1 | coarse code, logic levels |
+| coarse0, coarse1, coarse2 | coarse code, logic levels; 4 to 7 select state 4 |
 | upd | code latch is transparent while high |
 | rst_n | clears the code to 0 while low |
 
