@@ -32,7 +32,7 @@ Xline lap lan oap oan vtune iref vcc 0 lc_line
 * next stage: RM and cell 1
 XRmp oap eap 0 rppd w=4.26u l=0.5u
 XRmn oan ean 0 rppd w=4.26u l=0.5u
-Xcell vcc 0 eap ean tap tan sap san on off ip1 gmrc_cell
+Xcell vcc 0 eap ean tap tan sap san on off off ip1 gmrc_cell
 XRd1 tap 0 0 rppd w=5u l=0.5u
 XRd2 tan 0 0 rppd w=5u l=0.5u
 XRl1 vcc sap 0 rppd w=10u l=2.2u

@@ -42,6 +42,11 @@ Xch vcc vdd_logic 0 inp inn outp outn vtune coarse0 coarse1 coarse2 upd rst_n tt
 .control
 set num_threads=1
 
+* KLU with the pivot threshold of the other channel benches: an extracted
+* run at ff_hot took 22 s with it and over 20 minutes on the sparse solver.
+option klu
+option pivrel=5e-3
+
 * The states need no fine accuracy, and the extracted cells make every
 * step slow.
 option reltol=1e-3

@@ -53,9 +53,9 @@ option klu
 * iterations (sparam bench notes).
 option pivrel=5e-3
 
-* A gmin of 0.1 nS carries the idle HBTs of the extracted cells at ss_cold
-* through the settling run, where the time step otherwise fell to 1e-21 s.
-* It is far below the conductance of any junction here.
+* A gmin of 0.1 nS helps the idle HBTs of the extracted cells at -40 C
+* through the settling run, where the step otherwise crawled at a few
+* picoseconds. It is far below the conductance of any junction here.
 option gmin=1e-10
 shell rm -f stress_*.raw
 
@@ -159,11 +159,6 @@ end
 set stop = $&start
 
 * code changes without drive, vtune 1.2 V
-* From here on a reltol of 1e-3: without it the settling run of the
-* extracted cells at ss_cold crawled at steps of a few picoseconds. It
-* leaves the settling times as they were to 0.1 ns, halves the time points
-* of the 30 GHz runs and moves their peaks by about 2 mV.
-option reltol=1e-3
 alter vbit0 dc = 0
 alter vbit1 dc = 0
 alter vbit2 dc = 1
@@ -192,12 +187,17 @@ write stress_settle.raw
 * which peaks 3 ns later, so state 0 is held 4 ns. The other changes are
 * made above without drive.
 * -6 dBm available from 100 ohm is a 0.448 V differential peak
-* (P = |Vsrc|^2/(8*100 ohm)), half of it on each side.
+* (P = |Vsrc|^2/(8*100 ohm)), half of it on each side. From here on a
+* reltol of 1e-3 halves the time points of the 30 GHz steps and moves the
+* peaks by about 2 mV. The settling run above keeps 1e-4, because at 1e-3
+* the idle HBTs of the extracted cells at -40 C stopped it at a time step
+* of 1e-21 s.
 alter @vbit0[pwl] = [ 0 0 1n 0 1.1n 1 3n 1 3.1n 0 ]
 alter @vbit1[pwl] = [ 0 0 1n 0 1.1n 1 2n 1 2.1n 0 ]
 alter @vbit2[pwl] = [ 0 1 1n 1 1.1n 0 7n 0 7.1n 1 ]
 alter @vsp[sin] = [ 0 0.2241 30e9 ]
 alter @vsn[sin] = [ 0 -0.2241 30e9 ]
+option reltol=1e-3
 tran 2p 8n 0 2p
 let last = time[length(time)-1]
 if last lt 7.999n

@@ -281,17 +281,44 @@ Half state short of the middle of its hop
    at 20 fF). Larger base resistors raise the landing but not its fall
    toward 40 GHz. A trim from a resistor moves the landing three times
    further at ff_cold than at ss_hot, because VT is smaller and bo higher
-   there. The design keeps a PTAT trim (XMtr, a 1/150 copy of the tail
-   switched at its source, 27 uA at tt). At 29 uA it moved the landing by
-   0.11 at ss_hot and 0.19 at ff_cold, against 0.04 and 0.13 for the
-   73 kohm resistor. On the redrawn, extracted cell the half states
-   land at 0.36 to 0.38 at ss_hot, 0.48 to 0.50 at ss_cold, 0.56 to 0.60
-   at tt, 0.64 to 0.68 at ff_hot and 0.73 to 0.76 at ff_cold (vtune 0,
-   30 GHz). The overlap is met at every corner (0.78 ps at ss_hot), but a
-   half state at ss_hot still varies by 2.28 ps over the band, against
-   1.30 ps for the full states before, so delay_variation stays pending.
-   The lead of the line's current and the lag of the thru share are the
-   parts left to mend.
+   there. The design keeps a PTAT trim (XMtr, a 1/90 copy of the tail under
+   an hv cascode, switched at its source, 45 uA at tt). At 29 uA it moved
+   the landing by 0.11 at ss_hot and 0.19 at ff_cold, against 0.04 and 0.13
+   for the 73 kohm resistor. On the redrawn, extracted cell the half states
+   land at 0.35 to 0.36 at ss_hot, 0.53 to 0.55 at ss_cold, 0.61 to 0.65 at
+   tt, 0.66 to 0.70 at ff_hot and 0.80 to 0.83 at ff_cold (vtune 0, 30 GHz,
+   sign-off run). The overlap is met at every corner (0.70 ps at ss_hot),
+   but a half state at ss_hot still varies by 2.33 ps over the band,
+   against 1.30 ps for the full states before, so delay_variation stays
+   pending. The lead of the line's current and the lag of the thru share
+   are the parts left to mend.
+
+Emitter dip on the out-to-thru change
+   With the out cascode's gate moved from the delayed logic node to vbr,
+   the lv switch below it turned on from a 0.4 ns filter and began to lower
+   the out base 0.67 ns after the edge, while the thru base had risen only
+   halfway. Cell 1's emitter dipped to 0.26 V and its out transistor saw
+   1.62 V Vce on the change from state 0 to 4 at ff_cold (stress bench,
+   schematic cell). The filter is now 27 kohm with 37 fF, about 1.2 ns,
+   so the thru base is up first.
+
+Trim mirror across bo in an off cell
+   The trim mirror's drain sat on bo through 20 kohm, and in a cell that
+   was off it carried the whole of bo (1.22 V at tt, 1.34 V in a code
+   change, stress bench). An hv cascode on vbr now sits above it. The
+   cascode cut the trim at ss_hot, where its 1 um device ran short of
+   Vds, and the half state fell from 0.36 to 0.31 of a hop there. It is
+   2 um wide under a 5 kohm resistor, and the mirror is 1 um wide (45 uA
+   at tt), which lands the half states at 0.35 at ss_hot and 0.80 to 0.83
+   at ff_cold.
+
+Floating trim source
+   With the mirror's source switch off, ts and tm had no DC path but
+   leakage, and one operating point at ss_hot stopped with 'timestep too
+   small' on cell 1. A 20 kohm rhigh now holds ts. It lets a few uA
+   through the mirror in every state that is not split, which lowers the
+   out base by a few mV where the out transistor is either fully on or
+   off.
 
 Out_gm levels for five states
    Three slices of 1, 0.54 and 0.83 left the half states 2.3 to 3.0 dB
@@ -941,6 +968,13 @@ Unknown test in Icarus
 
 Measurement
 -----------
+
+Stale cell instance in the LC line bench
+   The LC line bench loads the line with one gmrc_cell, and its instance
+   kept the port list from before the split input, so every lcline run of
+   the first clean-clone run of the five-state channel stopped on 'too few
+   parameters'. The instance now carries split, and the five corners were
+   rerun alone (3.78 ps a section at tt, 3.84 ps at ff_cold).
 
 Summary line and exit code
    tcltest's own runner prints lines after its summary and does not set a

@@ -369,7 +369,8 @@ extractor, and a split path switch was probed on the extracted channel.
      - At ff, 1.89 V, 105 C with slow passives the bandgap amplifier pair
        has 0.19 V across it and the loop reads positive feedback at 10 Hz.
      - Not mended yet.
-     - ``make crossed``; no row yet in signoff/pending
+     - ``make crossed``; project row crossed:ff_hot_rc_slow:bias_phase_margin
+       in signoff/pending
    * - TR-8
      - major
      - The relative phase delay at 30 GHz is 2.2 to 2.6 ps shorter than
@@ -380,8 +381,10 @@ extractor, and a split path switch was probed on the extracted channel.
      - minor
      - With other work on the cores p1db timed out at 30 minutes, and each
        powerup run took about 20 minutes.
-     - Not addressed yet beyond the stress and powerup benches, whose runs
-       were kept under half their limit.
+     - Not mended. With five states a sparam run at ss_hot took 17 minutes
+       and a mismatch seed there up to 21 minutes under load, and two seeds
+       ran past the 30 minute limit. The powerup bench now uses KLU, which
+       took an extracted run at ff_hot from over 20 minutes to 22 s.
      - run times in the README's CI line
 
 Review of the half-step plan
@@ -440,29 +443,28 @@ Review of the half-step plan
 Status
 ------
 
-Every finding above has its test or run in ``make test``. The runs use the
-kit's RF MOS model on the signal path and the extracted netlist of the
-drawn Gm-RC cell. Several covering rows are not met in the last run, and
-each stands in ``signoff/pending`` with its figure and the attempts made:
+Every finding above has its test or run in ``make test``, except TR-3 and
+TR-6 to TR-9, which are listed as not mended. The runs use the kit's RF MOS
+model on the signal path and the extracted netlist of the drawn Gm-RC cell.
+The figures below are from the sign-off run of ``make test`` on a clean
+clone. Several covering rows are not met, and each stands in
+``signoff/pending`` with its figure and the attempts made:
 
-- fine_overlap (DR-2, LR-2): the coarse step spreads by 1.3 ps over the
-  corners against the 0.4 ps that range and overlap together allow.
-- delay_variation (DR-5): the line expands by about 1 ps at vtune 1.2 V.
+- delay_variation (DR-5, TR-2, TR-3): the half states at ss_hot compress
+  toward 40 GHz, and the full states still expand at vtune 1.2 V.
 - hop_delay and hop_compression (project rows of DR-2 and DR-3).
-- gain_spread_mismatch (LR-13): with the raised out_gm steps the seeds that
-  run read at most 2.67 dB at ss_hot, but seed 3 of the 12 at ss_hot stops
-  on its first operating point, so the row is not measured.
-- lv_stress (LR-9, LR-14): code changes stay at or under 1.32 V, but the
-  largest drive of the p1db bench (10 dBm) puts 1.94 V across a line
-  varactor at ss_cold, because the gate sits on the line at vtune and the
-  line is the first block. Two simulated attempts and a calculation show
-  no placement under about 1.55 V at that drive.
+- gain_spread_mismatch (LR-13, TR-6): seed 12 of the 12 at ss_hot stops on an operating point
+  in state 0, and two more ran past the bench's limit in the clean-clone
+  run; the seeds that ran read at most 1.97 dB.
+- lv_stress (LR-9, TR-5): the 10 dBm overdrive puts about 1.9 V across a
+  line varactor.
+- lv_signal (TR-5): the line varactor at the line input sees the 1.2 V of
+  vtune plus the swing of -6 dBm.
 
-The power-up bench of LR-7 now runs with the extracted cells and reads 0
-wrong states at all five corners (powerup, one ``signoff sim`` run a
-corner), so row powerup_state is met. The squint of LR-5 is printed but
-not worked down, and the model rows that compare the model's phase with
-the transistors come with the model, which is not built yet.
+fine_overlap (DR-2, LR-2, TR-1) is met at every corner with the half steps.
+The squint of LR-5 and TR-8 is printed but not worked down, and the model
+rows that compare the model's phase with the transistors come with the
+model, which is not built yet.
 
 Crossed corners
 ---------------
@@ -480,7 +482,12 @@ corners"). Two faults showed there that no locked corner shows:
 - At ff, 1.89 V, 105 C with slow resistors and capacitors, the bandgap
   amplifier's pair has 0.19 V across it and the loop probe reads positive
   feedback at 10 Hz, so the stability bench gives no margin there. The
-  bias still starts and settles. Not mended yet.
+  bias still starts and settles. Not mended yet, and listed in
+  signoff/pending.
+
+``make crossed`` has not been rerun on the five-state channel. Both
+faults above stand in signoff/pending under keys of the project's own with
+their figures from the last run.
 
 The other misses at the crossings are the overlap, delay-variation and hop
 rows that already stand in signoff/pending, and the power at 105 C with

@@ -15,10 +15,12 @@ namespace eval ::meas::powerup {
 
     # A split cell's thru load drop as a share of a thru cell's, each side
     # on its own. The split pair's out base sits a little low, so its thru
-    # collector takes 0.68 (ss_hot) to 0.82 (ff_cold) of the tail, against
-    # 1 in a thru cell and 0 in an out cell. The bounds lie about midway.
+    # collector takes 0.67 (ss_hot) to 0.88 (ff_cold) of the tail on the
+    # extracted cell, against 1 in a thru cell and 0 in an out cell. The row
+    # runs without mismatch, where every thru cell reads 1 to the third
+    # digit, so the upper bound can sit between 0.88 and 1.
     variable split_low 0.3
-    variable split_high 0.9
+    variable split_high 0.95
 }
 
 # the first time at which a wave reaches half of its final value, or {}
@@ -63,6 +65,9 @@ proc ::meas::powerup::check {final state logic_on} {
     }
 
     # logic outputs
+    # An unpowered output floats on the leakage of the gates that it drives,
+    # 0.105 V at ss_cold on the largest slice switch, so low is under 0.2 V
+    # as in the channel benches' operating-point checks.
     set high [dict get $states $state high]
     foreach name $outputs {
         set value [dict get $final xch.$name]
@@ -70,7 +75,7 @@ proc ::meas::powerup::check {final state logic_on} {
             if {$value < 0.8 * $logic || $logic < 1.0} {
                 lappend failures "$name is [format %.3f $value] V, expected high"
             }
-        } elseif {$value > 0.1} {
+        } elseif {$value > 0.2} {
             lappend failures "$name is [format %.3f $value] V, expected low"
         }
     }

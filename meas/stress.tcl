@@ -381,7 +381,7 @@ proc ::meas::stress::main {} {
                         set group_peak($group) [worst $plot [dict get $groups $group]]
                         lassign $group_peak($group) device value
                         ::meas::post::note [format "%-22s %-9s %.4f V at %s" $run $group $value $device]
-                        if {$group eq "logic"} {
+                        if {$group eq "logic" && $kind ne "op"} {
                             ::meas::post::note "$run logic by standard cell: [by_cell $plot [dict get $groups logic]]"
                         }
                     }

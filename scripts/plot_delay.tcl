@@ -15,7 +15,7 @@ file mkdir $work
 
 # delay of every setting
 set reference {}
-foreach code {0 1 2} {
+foreach code {0 1 2 3 4} {
     foreach index {0 1 2 3 4 5 6 7 8} {
         set plot [lindex [::meas::raw::read [file join $run sparam_c${code}_v${index}.raw]] 0]
         set frequency [::meas::raw::scale $plot]
@@ -32,7 +32,7 @@ foreach code {0 1 2} {
 
 # data blocks, one per setting
 set data [open [file join $work delay.dat] w]
-foreach code {0 1 2} {
+foreach code {0 1 2 3 4} {
     foreach index {0 1 2 3 4 5 6 7 8} {
         foreach f $frequency d $delay($code,$index) m $match($code,$index) {
             puts $data [format "%.4f %.4f %.3f" [expr {$f / 1e9}] [expr {($d - $reference) * 1e12}] $m]
@@ -50,12 +50,12 @@ set grid
 set key off
 set output '[file join $out delay_tt.png]'
 set ylabel 'Relative group delay (ps)'
-set title 'Codes 0 to 2, vtune 0 to 1.2 V in 0.15 V steps (extracted Gm-RC cell, tt)'
-plot for \[block=0:26\] '[file join $work delay.dat]' index block using 1:2 with lines lc (block / 9 + 1)
+set title 'States 0 to 4, vtune 0 to 1.2 V in 0.15 V steps (extracted Gm-RC cell, tt)'
+plot for \[block=0:44\] '[file join $work delay.dat]' index block using 1:2 with lines lc (block / 9 + 1)
 set output '[file join $out s11_tt.png]'
 set ylabel '|S11| (dB)'
 set title 'Input match, every setting (extracted Gm-RC cell, tt)'
-plot for \[block=0:26\] '[file join $work delay.dat]' index block using 1:3 with lines lc (block / 9 + 1)"
+plot for \[block=0:44\] '[file join $work delay.dat]' index block using 1:3 with lines lc (block / 9 + 1)"
 close $script
 exec gnuplot [file join $work delay.gp]
 puts "wrote [file join $out delay_tt.png] and [file join $out s11_tt.png]"

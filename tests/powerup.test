@@ -78,7 +78,7 @@ test powerup-1.4 {each logic output high or low against state 3, one at a time} 
     set result {}
     foreach name $::meas::powerup::outputs {
         set final [good 3 1.2]
-        set wrong [expr {[dict get $final xch.$name] > 0.6 ? 0.9 : 0.15}]
+        set wrong [expr {[dict get $final xch.$name] > 0.6 ? 0.9 : 0.25}]
         dict set final xch.$name $wrong
         lappend result [llength [meas::powerup::check $final 3 1]]
     }
@@ -120,6 +120,17 @@ test powerup-1.8 {the order is read from the ramps} -body {
         [meas::powerup::order $time {0.0 0.0 1.8 1.8} {0.0 1.2 1.2 1.2}] \
         [meas::powerup::order $time {0.0 1.8 1.8 1.8} {0.0 0.0 0.0 0.0}]
 } -result {vcc_first logic_first logic_off}
+
+# an unpowered output floats a little on the leakage of the gates it drives
+test powerup-1.9 {a low output reads low under 0.2 V and fails over it} -body {
+    set result {}
+    foreach value {0.15 0.25} {
+        set final [good 0 0.0]
+        dict set final xch.gm3 $value
+        lappend result [llength [meas::powerup::check $final 0 0]]
+    }
+    set result
+} -result {0 1}
 
 test powerup-2.1 {a run that stops early: no figure, exit 1} -body {
     set folder [folder_with powerup_short vcc_first [good 3 1.2] 3e-6]

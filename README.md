@@ -45,38 +45,50 @@ the three Gm-RC cells are the extracted netlist of the drawn cell, at tt
 (1.89 V, -40 C) and ff_hot (1.89 V, 105 C). The noise figure comes from
 `signoff sim signoff/ttd.toml noise --corner tt` on the same netlists
 (no row uses it, so the sign-off does not run it), and the drawn cell's
-own row from `signoff run signoff/gmrc_cell.toml`. Schematic figures come from `signoff sim` with
-`--schematic` at tt. Worst is the worst corner, named beside it, and a row
-marked pending is listed in `signoff/pending` with its reason and attempts.
+own row from `signoff run signoff/gmrc_cell.toml`. The stress, power-up and
+LC line figures come from `signoff sim` runs of those benches, one a corner,
+on the extracted cell (the stress bench at tt, ss_hot, ss_cold and ff_cold
+only), because the whole clean-clone run had not reached those benches
+when these figures were taken (see below). Schematic figures come from `signoff sim` with `--schematic` at tt.
+Worst is the worst corner, named beside it, and a row marked pending is
+listed in `signoff/pending` with its reason and attempts.
 
 | Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|
-| Relative delay at 30 GHz, code 2 | at least 10 ps | 9.11 ps | 11.50 ps | 10.37 ps (ff_cold) | sparam |
-| Fine range, smallest over the codes | at least 3.5 ps | 4.12 ps | 4.10 ps | 3.70 ps (ss_hot) | sparam |
-| Overlap between coarse steps | at least 0.5 ps | 1.57 ps | 0.33 ps | -0.76 ps (ss_hot), pending | sparam |
-| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.45 ps | 1.66 ps | 1.69 ps (ss_cold), pending | sparam |
-| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 0.81 ps | 1.05 ps | 1.05 ps (tt) | sparam |
-| Gain spread at 30 GHz | at most 3 dB | 0.95 dB | 1.67 dB | 2.34 dB (ff_cold) | sparam |
-| Gain spread, 12 fixed-seed mismatch samples at tt and ss_hot | at most 3 dB | | 1.83 dB | 2.67 dB (ss_hot); seed 3 at ss_hot stops on its operating point; pending | sparam |
-| Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -12.74 dB | -12.54 dB | -11.46 dB (ss_cold) | sparam |
-| Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | 5.66 deg | 5.66 deg (tt); no 45 deg setting at ff_cold and ff_hot | sparam |
-| S21 at 30 GHz, smallest and largest (no limit) | | -18.2, -17.2 dB | -17.7, -16.1 dB | -20.3 dB (ss_hot) | sparam |
-| Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | | 0.44 ps | 0.50 ps (ss_hot, ss_cold) | drift |
-| Input P1dB at 30 GHz, code 2, vtune 1.2 V | at least -6 dBm | | 3.76 dBm | 0.79 dBm (ss_cold) | p1db |
-| Power at code 2 | at most 75 mW | | 66.4 mW | | power |
+| Relative delay at 30 GHz, state 4 | at least 10 ps | 8.92 ps | 11.30 ps | 10.19 ps (ff_cold) | sparam |
+| Fine range, smallest over the states | at least 3.5 ps | 4.11 ps | 4.10 ps | 3.69 ps (ss_hot) | sparam |
+| Overlap between coarse states | at least 0.5 ps | 2.59 ps | 1.81 ps | 0.70 ps (ss_hot) | sparam |
+| Half states, place in their hop at vtune 0 and 30 GHz (no limit) | | 0.61 to 0.64 | 0.61 to 0.65 | 0.35 (ss_hot) to 0.83 (ff_cold) | sparam |
+| Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.24 ps | 1.49 ps | 2.33 ps (ss_hot), pending | sparam |
+| Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 0.69 ps | 0.92 ps | 1.09 ps (ss_hot) | sparam |
+| Gain spread at 30 GHz | at most 3 dB | 0.99 dB | 1.62 dB | 2.12 dB (ff_cold) | sparam |
+| Gain spread, 12 fixed-seed mismatch samples at tt and ss_hot | at most 3 dB | | 1.93 dB | 1.97 dB (ss_hot) in the 9 of 12 seeds that ran; seed 12 stops on an operating point; pending | sparam |
+| Overlap, the same 24 mismatch samples (no row of its own) | at least 0.5 ps | | 1.59 ps | 0.60 ps (ss_hot, same 9 seeds) | sparam |
+| Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -12.56 dB | -12.52 dB | -11.45 dB (ss_cold) | sparam |
+| Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | no 45 deg setting | 4.77 deg (ss_cold); no 45 deg setting at tt, ff_cold and ff_hot | sparam |
+| Largest relative phase delay at 30 GHz (no limit) | | 7.14 ps | 8.70 ps | 7.47 ps (ff_cold) | sparam |
+| S21 at 30 GHz, smallest and largest (no limit) | | -17.95, -16.96 dB | -17.47, -15.85 dB | -20.20 dB (ss_hot) | sparam |
+| Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | | 0.44 ps | 0.69 ps (ss_hot, ss_cold) | drift |
+| Input P1dB at 30 GHz, state 4, vtune 1.2 V | at least -6 dBm | | @P1TT@ | @P1W@ | p1db |
+| Power in state 4 | at most 75 mW | | 67.96 mW | | power |
 | LC section delay at most capacitance | at most 4 ps | | 3.78 ps | 3.84 ps (ff_cold) | lcline |
 | Bandgap loop phase margin | at least 45 deg | | 89.3 deg | 70.1 deg (ss_cold) | stability |
 | Bandgap loop gain margin | at least 10 dB | | 17.6 dB | 15.9 dB (ff_cold) | stability |
 | Bias settling after a 10 us supply ramp | at most 20 us | | 0 us | 0.12 us (ff_hot) | startup |
-| Wrong states after power-up, both supply orders, logic off | 0 | | 0 | 0 (every corner) | powerup |
-| Largest npn13G2 Vce, codes, code changes, 10 dBm drive | at most 1.6 V | | 1.52 V | 1.57 V (ff_cold) | stress |
-| Largest voltage across an sg13_lv device, same runs | at most 1.32 V | | 1.90 V | 1.94 V (ss_cold, 10 dBm drive), pending | stress |
-| Noise figure at 30 GHz, codes 0 and 2 (no limit) | | | 23.5 dB, 26.0 dB | tt only | noise |
-| Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 2.73 ps | 3.99 ps | 3.29 ps (ff_cold), 4.67 ps (ss_hot), pending | gmrc |
-| Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | 0.10 ps | 0.17 ps | 0.88 ps (ss_hot), pending | gmrc |
-| Hop delay variation of the drawn cell alone | at most 1.6 ps | 0.15 ps | 0.16 ps | 0.86 ps (ss_hot) | gmrc (gmrc_cell) |
+| Wrong states after power-up in state 3, both supply orders, logic off | 0 | | 0 | 0 (every corner) | powerup |
+| Largest npn13G2 Vce, states, code changes, drives | at most 1.6 V | | 1.53 V | 1.58 V (ff_cold) | stress |
+| Largest voltage across any sg13_lv device, logic included, at the operating points | at most 1.32 V | | 1.20 V | 1.32 V (ff_cold, the logic at vdd_logic 1.32 V) | stress |
+| Largest voltage across an analog sg13_lv device, code changes at -6 dBm, vtune 1.2 V | at most 1.32 V | | 1.37 V | 1.38 V (ss_hot, ff_cold), pending | stress |
+| Largest voltage across a logic device over the code changes, and the same cell into an equal capacitor (no limit) | | | 1.49 V, 1.31 V | 1.62 V, 1.42 V (ff_cold) | stress |
+| Line settling after a code change, to 5 mV (no limit) | | | 26 ns | 88 ns (ss_hot) | stress |
+| Largest voltage across an analog sg13_lv device at the 10 dBm drive | at most 1.32 V | | 1.89 V | 1.93 V (ss_cold), pending | stress |
+| Noise figure at 30 GHz, states 0 and 4 (no limit) | | | 23.2 dB, 25.9 dB | tt only | noise |
+| Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 2.72 ps | 3.98 ps | 3.29 ps (ff_cold), 4.63 ps (ss_hot), pending | gmrc |
+| Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | 0.11 ps | 0.19 ps | 0.91 ps (ss_hot), pending | gmrc |
+| Half step in the block bench, place in its hop at 20, 30, 40 GHz (no limit) | | 0.98, 0.86, 0.69 | 0.95, 0.82, 0.60 | 0.73, 0.47, 0.16 (ss_hot) | gmrc |
+| Hop delay variation of the drawn cell alone | at most 1.6 ps | 0.15 ps | 0.19 ps | 0.91 ps (ss_hot) | gmrc (gmrc_cell) |
 | Control logic bench failures, reset unknowns | 0 | | 0, 0 | | logic |
-| Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | | 1.30 ns, 0.16 ns, 0 | | flow |
+| Control logic flow: setup, hold slack, route violations | at least 0 ns, 0 ns; 0 | | 1.31 ns, 0.16 ns, 0 | | flow |
 
 The Gm-RC cell is sized on its extracted netlist, whose wiring adds about
 1.3 ps to the hop, so its schematic alone gives a 2.73 ps hop and a 9.07 ps
@@ -94,26 +106,40 @@ area is 19,826 um2.
 
 The delay and match plots are drawn by `scripts/plot_delay.tcl` (`make
 plots`, which needs gnuplot) from the raw files of the sparam bench at tt
-with the extracted cell. Codes 0, 1 and 2 are the three colour groups.
+with the extracted cell, from the clean-clone run. States 0 to 4 are the
+five colour groups.
 
-The coarse step spreads from 2.9 ps at ff_cold to about 4.3 ps at the slow
-corners while the fine range runs the other way, so the overlap misses at
-the slow corners, and the line expands by about 1 ps at vtune 1.2 V, so
-the delay variation misses by up to 0.09 ps. These rows, the hop rows, the
-mismatch gain spread at ss_hot (one seed stops on its operating point) and
-the lv stress at the 10 dBm drive stand in `signoff/pending` with their reasons, and the attempts are
-recorded in doc/design_notes.rst. The behavioural model and the datasheet
-are not built yet, so the model agreement row is not measured. `.ci/run`
-on a clean clone took 27 minutes on 8 cores, 25 of them in the channel's
-bench runs. The channel benches use a KLU pivot threshold of 0.005, which
-takes each operating point in about a quarter of the Newton iterations,
-and the three supply orders of the powerup bench run side by side (design
-notes, "Operating points and the sign-off time").
+The half states land at 0.35 of their hop at ss_hot and at 0.80 to 0.83 at
+ff_cold (vtune 0, 30 GHz), so the overlap is met at every corner, but a
+half state at ss_hot compresses by about 1.5 ps toward 40 GHz, and the full
+states still expand at vtune 1.2 V, so the delay variation misses. That
+row, the hop rows, the mismatch gain spread at ss_hot (one seed stops on an
+operating point), the lv stress at -6 dBm and at the 10 dBm drive and two
+misses of the crossed corners stand in `signoff/pending` with their reasons,
+and the attempts are recorded in doc/design_notes.rst. The behavioural model
+and the datasheet are not built yet, so the model agreement row is not
+measured.
+
+`.ci/run` was started once on a clean clone of the five-state channel
+(commit 377c40b) and had not finished when these figures were taken. In
+it the 196 tcltests passed and the drawn cell signed off (SIGNOFF PASS, its
+spec check 805 s). In the channel's run the LC line bench failed on a stale
+cell instance in its deck, which is mended and was rerun alone at the five
+corners. With up to ten runs sharing the 8 cores, a sparam run took 2.2
+(tt) to 18 minutes (ff_hot, ss_hot) at the nominal corners and 3 to 4
+minutes a mismatch seed at tt, but 4 to 21 minutes a seed at ss_hot, and
+two seeds there were still running after 37 minutes, past the bench's
+30 minute limit. Every sparam operating point needs gmin stepping, and at
+ss_hot each takes several times longer than at tt. The drift runs took 1
+to 2.5 minutes, power 1.8 minutes, gmrc up to 1.1 minutes and the bias
+benches seconds. The p1db, stress and powerup runs had not finished, and
+the whole run's time is not known.
 
 `make crossed` runs the block benches and the channel's sparam and power
 benches at nine corners that cross process, passives, supply and
-temperature inside the specification's ranges, outside CI. What failed
-there is listed in doc/design_review.rst, section "Crossed corners".
+temperature inside the specification's ranges, outside CI. It has not been
+rerun on the five-state channel. What failed there is listed in
+doc/design_review.rst, section "Crossed corners".
 
 ## Ports
 
