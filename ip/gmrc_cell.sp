@@ -69,10 +69,10 @@ XCgo go gnd cap_cmim w=5u l=5u             ; 37 fF beside the switch gate
 * Each logic input reaches only gates, behind a series resistor and a small
 * capacitor that take the standard cell's edge overshoot off the lv gates.
 XRsf sel_thru sf gnd rhigh w=0.5u l=1.85u  ; 5 kohm, 0.1 ns with the wiring, so the thru base still rises first
-XCsf sf gnd cap_cmim w=3u l=3u
+XCsf sf gnd cap_cmim w=3u l=3u             ; 13 fF, the smallest plate that the gate line wiring does not swamp
 XRpf split pf gnd rhigh w=0.5u l=5u        ; 13.6 kohm, 0.33 ns with the wiring
 XCpf pf gnd cap_cmim w=3u l=3u
-XRef en ef gnd rhigh w=0.5u l=5u
+XRef en ef gnd rhigh w=0.5u l=5u           ; 13.6 kohm, the tail may follow the enable slowly
 XCef ef gnd cap_cmim w=3u l=3u
 
 * control inverters
@@ -95,12 +95,12 @@ XMei enb ef gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * both bases and the emitters by 0.17 V. A copy of the lowering path holds it.
 XRh vbr hh gnd rppd w=1u l=17.5u           ; 4.6 kohm, base feed and lowering resistor in one
 XMhc hh vbr hp gnd sg13_hv_nmos w=32u l=0.45u ng=4 as=9.6p ad=9.6p ps=66u pd=66u     ; as XMct, so the current matches
-XMhs hp pf gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMhs hp pf gnd gnd sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u         ; as XMlt
 
 * The thru branch loses gain toward 40 GHz, most at the hot, slow corner,
 * so a PTAT copy of the tail current lowers the out base by about 40 mV in
 * the split state and moves the half step toward the middle of its hop.
-XRtr bo tr gnd rhigh w=0.5u l=1.85u        ; 5 kohm
+XRtr bo tr gnd rhigh w=0.5u l=1.85u        ; 5 kohm, keeps the cascode's drain capacitance off bo
 XMtc tr vbr tm gnd sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u          ; cascode, keeps bo off the mirror in a cell that is off
 XMtr tm gmain ts gnd sg13_lv_nmos w=1u l=0.25u as=0.3p ad=0.3p ps=2.6u pd=2.6u        ; 1/90 of the tail, 45 uA at tt
 XMts ts pf gnd gnd sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u           ; source switch, so the mirror sees no holding current
