@@ -290,8 +290,8 @@ Half state short of the middle of its hop
    sign-off run). The overlap is met at every corner (0.70 ps at ss_hot),
    but a half state at ss_hot still varies by 2.33 ps over the band,
    against 1.30 ps for the full states before, so delay_variation stays
-   pending. The lead of the line's current and the lag of the thru share
-   are the parts left to mend.
+   pending. The line current's lead into a split cell and the thru share's
+   lag are the parts left to mend.
 
 Emitter dip on the out-to-thru change
    With the out cascode's gate moved from the delayed logic node to vbr,
