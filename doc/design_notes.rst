@@ -320,6 +320,19 @@ Floating trim source
    out base by a few mV where the out transistor is either fully on or
    off.
 
+Line lifted by a code change under signal
+   At -6 dBm available and vtune 1.2 V the first line varactor reaches
+   about 1.31 V in steady state 4 and 1.374 to 1.380 V over code changes
+   at tt, ss_hot, ss_cold and ff_cold (stress bench, extracted cell). A
+   cell that leaves thru or split keeps both bases up for 1 to 2 ns while
+   seln rises through its 100 kohm pull-up, so vbr climbs to 1.35 to
+   1.43 V, the emitter rises about 160 mV and the 2 pF coupling lifts the
+   line by about 65 mV, 3 ns after a change into state 0. The line then
+   settles with a time constant near 50 ns (settle_ns 26 to 88 ns). The
+   out_gm slice-3 switch gate also reaches 1.339 V on the change from state
+   0 to 4 at ff_cold, because it sits at the 1.32 V logic level with no
+   headroom. Not mended; row lv_signal stands in signoff/pending.
+
 Out_gm levels for five states
    Three slices of 1, 0.54 and 0.83 left the half states 2.3 to 3.0 dB
    below state 0. out_gm now has four thermometer slices of 0.36, 0.18,
