@@ -48,7 +48,7 @@ the three Gm-RC cells are the extracted netlist of the drawn cell, at tt
 own row from `signoff run signoff/gmrc_cell.toml`. The stress, power-up and
 LC line figures come from `signoff sim` runs of those benches, one a corner,
 on the extracted cell (the stress bench at tt, ss_hot, ss_cold and ff_cold
-only), because the whole clean-clone run had not reached those benches
+only, ss_hot one deck version earlier), because the whole clean-clone run had not reached those benches
 when these figures were taken (see below). Schematic figures come from `signoff sim` with `--schematic` at tt.
 Worst is the worst corner, named beside it, and a row marked pending is
 listed in `signoff/pending` with its reason and attempts.
@@ -76,12 +76,12 @@ listed in `signoff/pending` with its reason and attempts.
 | Bandgap loop gain margin | at least 10 dB | | 17.6 dB | 15.9 dB (ff_cold) | stability |
 | Bias settling after a 10 us supply ramp | at most 20 us | | 0 us | 0.12 us (ff_hot) | startup |
 | Wrong states after power-up in state 3, both supply orders, logic off | 0 | | 0 | 0 (every corner) | powerup |
-| Largest npn13G2 Vce, states, code changes, drives | at most 1.6 V | | 1.53 V | 1.58 V (ff_cold) | stress |
+| Largest npn13G2 Vce, states, code changes, drives | at most 1.6 V | | 1.54 V | 1.58 V (ff_cold) | stress |
 | Largest voltage across any sg13_lv device, logic included, at the operating points | at most 1.32 V | | 1.20 V | 1.32 V (ff_cold, the logic at vdd_logic 1.32 V) | stress |
-| Largest voltage across an analog sg13_lv device, code changes at -6 dBm, vtune 1.2 V | at most 1.32 V | | 1.37 V | 1.38 V (ss_hot, ff_cold), pending | stress |
-| Largest voltage across a logic device over the code changes, and the same cell into an equal capacitor (no limit) | | | 1.49 V, 1.31 V | 1.62 V, 1.42 V (ff_cold) | stress |
-| Line settling after a code change, to 5 mV (no limit) | | | 26 ns | 88 ns (ss_hot) | stress |
-| Largest voltage across an analog sg13_lv device at the 10 dBm drive | at most 1.32 V | | 1.89 V | 1.93 V (ss_cold), pending | stress |
+| Largest voltage across an analog sg13_lv device, code changes at -6 dBm, vtune 1.2 V | at most 1.32 V | | 1.38 V | 1.38 V (ss_hot, ff_cold), pending | stress |
+| Largest voltage across a logic device over the code changes, and the same cell into an equal capacitor (no limit) | | | 1.50 V, 1.31 V | 1.62 V, 1.42 V (ff_cold) | stress |
+| Line settling after a code change, to 5 mV (no limit) | | | 40 ns | 88 ns (ss_hot, with 150 ns holds) | stress |
+| Largest voltage across an analog sg13_lv device at the 10 dBm drive | at most 1.32 V | | 1.90 V | 1.93 V (ss_cold), pending | stress |
 | Noise figure at 30 GHz, states 0 and 4 (no limit) | | | 23.2 dB, 25.9 dB | tt only | noise |
 | Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 2.72 ps | 3.98 ps | 3.29 ps (ff_cold), 4.63 ps (ss_hot), pending | gmrc |
 | Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | 0.11 ps | 0.19 ps | 0.91 ps (ss_hot), pending | gmrc |
