@@ -133,7 +133,9 @@ two seeds there were still running after 37 minutes, past the bench's
 ss_hot each takes several times longer than at tt. The drift runs took 1
 to 2.5 minutes, power 1.8 minutes, gmrc up to 1.1 minutes and the bias
 benches seconds. The p1db, stress and powerup runs had not finished, and
-the whole run's time is not known.
+the whole run's time is not known. In single runs of the final decks on
+the extracted cell, each with one other simulation beside it, a stress run
+took 10 to 11 minutes a corner and a powerup run 16 to 44 s.
 
 `make crossed` runs the block benches and the channel's sparam and power
 benches at nine corners that cross process, passives, supply and
