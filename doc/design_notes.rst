@@ -928,6 +928,25 @@ Input pair out of saturation at ff, 105 C, 1.89 V
    from a tap on R2, which leaves an offset of -1.3 mV. The tail then runs
    in triode at ss_cold and 1.71 V, which only lowers the loop gain there.
 
+Input pair in triode at ff, 105 C, 1.89 V with slow passives
+   At this crossed corner the pair (bulk on its tail) had 0.185 V across it
+   against a saturation voltage of 0.208 V, and the stability bench read
+   17 dB of loop gain at 0 degrees at 10 Hz, so it gave no margin. The pair's
+   tail sits at tap + Vsg, tied to ground, while the output sits one mirror
+   Vsg below VCC, so a high supply at 105 C closes the room. The pair's bulk
+   now goes to VCC, where the body effect lifts the tail with the supply, and
+   the tap moves from 0.85 to 0.80 of the branch voltage to give the tail
+   back its room at -40 C and 1.71 V. Loads of 14/8 instead of 8/8 hold
+   the systematic offset, so iptat1 and iref stay within 0.7% of their
+   earlier values at the five corners. The pair now has 0.345 V against
+   0.213 V there, with 95.5 degrees and 17.7 dB of margin. Over the five
+   corners and the nine crossed corners the worst margins are 69.3 degrees
+   (ss_cold_rc_fast) and 15.9 dB (ff_cold), and start-up takes at most
+   0.39 us (stability and startup benches, schematic). Tried and dropped:
+   the bulk change alone (iptat1 at ff_hot -1.4%), pairs of 20/4 and 10/4
+   (a quarter of the area doubles the random offset) and 20/8 (0.07 V above
+   saturation at the crossed corner).
+
 Low-current state of the core
    With the diodes off, R2 carries all the current and the amplifier sees
    no difference, so without a kick the core sat at ss_cold with iref about
