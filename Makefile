@@ -9,6 +9,7 @@ include mk/logic.mk
 include mk/meas.mk
 include mk/layout.mk
 include mk/crossed.mk
+include mk/seeds.mk
 
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)

@@ -89,6 +89,9 @@ XRl14 vcc sh3n 0 rppd w=10u l=2.2u
 .control
 set num_threads=1
 option klu
+* A relative pivot threshold of 0.005 keeps KLU off the small pivots that it
+* read as a singular matrix, as in the channel benches.
+option pivrel=5e-3
 op
 let ok = (v(xp) gt 0.15) and (v(xp) lt 0.5) and (v(tp) gt 0.15) and (v(xrp) gt 0.15) and (v(xhp) gt 0.15) and (v(xhp) lt 0.5) and (v(ib1) gt 0.4) and (v(ib5) gt 0.4) and (v(ib6) gt 0.4)
 if ok

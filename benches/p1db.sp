@@ -54,8 +54,11 @@ end
 
 * power steps, available power in dBm
 * P = |Vsrc|^2/(8*100 ohm), and each side carries half of the differential peak.
-set powers = ( -18 -10 -6 -4 -2 0 2 4 6 8 10 )
-foreach step 0 1 2 3 4 5 6 7 8 9 10
+* The 1 dB point lies between 0.7 and 3.8 dBm at the five corners, so the
+* steps are 2 dB apart from the limit (-6 dBm) to 8 dBm, and -18 dBm gives
+* the small-signal gain.
+set powers = ( -18 -6 -2 0 2 4 6 8 )
+foreach step 0 1 2 3 4 5 6 7
   let index = $step + 1
   set power = $powers[$&index]
   let amplitude = 0.5*sqrt(0.8*exp(ln(10)*$power/10))

@@ -212,7 +212,7 @@ if (v(xch.thru1)[final] lt high) or (v(xch.thru2)[final] lt high) or (v(xch.gm4)
 end
 write stress_codes.raw
 
-* largest drive of the p1db bench, state 4 and vtune 1.2 V
+* 10 dBm overdrive, state 4 and vtune 1.2 V
 * 10 dBm available from 100 ohm, a 2.83 V differential peak.
 alter @vbit0[pwl] = [ 0 0 1 0 ]
 alter @vbit1[pwl] = [ 0 0 1 0 ]
