@@ -912,6 +912,23 @@ Power-up from a dead supply
    states in all three runs at tt in about 11 minutes (powerup, tt,
    extracted cell).
 
+Phase lead of a hop
+   The relative phase delay at 30 GHz falls short of the group delay, so no
+   setting reaches the 8.84 ps that a 45 degree beam needs at ff_cold. The
+   gmrc bench deck at tt, with its sweep widened to 0.1 to 40 GHz (hand run,
+   extracted cell), gives a hop against the direct path a group delay of
+   4.01, 3.98 and 3.82 ps at 20, 30 and 40 GHz but a phase delay of 2.55,
+   3.03 and 3.25 ps. Below 10 GHz the hop's gain falls (-2.0 dB at 10 GHz,
+   -7.1 dB at 1 GHz) and its phase leads, because the 1 pF coupling into
+   the next emitter is a high-pass, and the group delay peaks at 5 to
+   10 GHz (11.8 ps at 5 GHz). What a hop gains in group delay above its
+   corner it lost in phase below it, about 0.95 ps a hop at 30 GHz. A half
+   state loses less (3.25 ps group, 3.15 ps phase at 30 GHz). A larger
+   coupling capacitor moves the corner down, but its bottom plate loads the
+   thru node and lengthens a hop that already misses its project row, and
+   the delay variation it would change is not met yet. The lead is printed
+   (sparam.phase_range_ps, squint_deg) and not worked down.
+
 Bias
 ----
 

@@ -247,7 +247,7 @@ benches run at corners outside the lock and with more mismatch seeds.
      - minor
      - The stress rows looked at operating points only.
      - The stress bench also takes maxima over a code-change sequence and
-       over the largest drive of the p1db bench (10 dBm available), on
+       over a 10 dBm overdrive (available power), on
        every device that the simulated netlist holds, each transient read
        from 0.1 ns on (``meas/stress.tcl``).
      - rows npn_vce and lv_stress; tcltest ``stress.test``
@@ -368,14 +368,20 @@ extractor, and a split path switch was probed on the extracted channel.
      - major
      - At ff, 1.89 V, 105 C with slow passives the bandgap amplifier pair
        has 0.19 V across it and the loop reads positive feedback at 10 Hz.
-     - Not mended yet.
-     - ``make crossed``; project row crossed:ff_hot_rc_slow:bias_phase_margin
-       in signoff/pending
+     - The pair's bulk goes to VCC and the tap on R2 moves to 0.8, so the
+       pair keeps 0.345 V there (95.5 deg, 17.7 dB). The output currents
+       stay within 0.7% at the five corners (design notes, "Bias").
+     - rows bias_phase_margin, bias_gain_margin and bias_startup at the
+       five corners in CI, and at the nine crossed corners with
+       ``signoff sim corners/crossed.toml stability startup``
    * - TR-8
      - major
      - The relative phase delay at 30 GHz is 2.2 to 2.6 ps shorter than
        the group delay, and at ff_cold no setting reaches a 45 degree beam.
-     - Printed, not worked down yet.
+     - Traced to the hop's coupling high-pass, which leads in phase below
+       10 GHz, about 0.95 ps a hop at 30 GHz (design notes, "Phase lead of
+       a hop"). Not worked down, because the larger coupling capacitor
+       lengthens the hop and the delay variation is not met yet.
      - sparam.phase_range_ps and sparam.squint_deg at every corner
    * - TR-9
      - minor
