@@ -331,7 +331,45 @@ Line lifted by a code change under signal
    settles with a time constant near 50 ns (settle_ns 26 to 88 ns). The
    out_gm slice-3 switch gate also reaches 1.339 V on the change from state
    0 to 4 at ff_cold, because it sits at the 1.32 V logic level with no
-   headroom. Not mended; row lv_signal stands in signoff/pending.
+   headroom.
+
+   At ff_cold the logic supply is 1.32 V, the limit itself, so every lv
+   gate that a logic output drives sits exactly at the limit, and edges or
+   coupling lift it 0.8 to 19 mV over: the out_gm switch gates gm1f to
+   gm4f, and in gmrc_cell sf, pf, ef and go (up to 1.328 V). No filter can
+   take a gate under the level it settles at, so the row can pass at
+   ff_cold only once no lv gate sits at the logic level. Attempts, each
+   with the stress bench (code changes at -6 dBm, vtune 1.2 V):
+
+   1. A slower out_gm gate filter, 27 kohm and 37 fF: the out_gm gates
+      fall from 1.339 to 1.329 V at ff_cold, still over, and the line
+      stays at 1.376 V (tt and ff_cold, extracted cell).
+   2. Level-shifted out_gm gates: a level at 0.6 of VCC (20 and 30 kohm
+      with 0.6 pF) feeds two thick-oxide inverters a slice, which drive
+      the lv switch gates to 1.16 V at tt and 1.23 V at ff_cold. The line
+      stays at 1.376 V and gmrc_cell's pf reaches 1.326 V at ff_cold.
+      sparam at tt, ff_cold and ss_cold moves by at most 0.02 ps and the
+      gain spread falls by up to 0.13 dB; powerup at tt passes in all
+      three supply orders (extracted cell).
+   3. A changeover hold in gmrc_cell with attempt 2 (schematic cell): a
+      series pair of switches from hp to ground with gates on pdt and pdo
+      lets the holding load carry vbr whenever neither lowering switch
+      conducts, seln rises through 33 kohm with its capacitor removed and
+      an interlock on go, and the switches that logic drives become thick
+      oxide. The line varactor then reads 1.311 V at tt, 1.317 V at
+      ff_cold and 1.323 V at ss_hot, settle_ns falls to 3.6 to 64 ns and
+      Vce stays at 1.59 V or less. A variant with a wider thru switch read
+      1.320 V at ss_hot and 1.321 V at ff_cold. The margin is about 3 mV
+      either way, and stronger or faster switching made ss_hot worse (1.322
+      to 1.336 V). sparam at tt on the schematic is unchanged to 0.003 ps.
+
+   None of the three is in the design: the row misses with each of them,
+   and the third needs a redrawn cell. Row lv_signal stands in
+   signoff/pending at 1.380 V with these attempts. The line follows about
+   90% of any emitter move faster than about 3.4 ns (2 x 2 pF coupling
+   against about 0.4 pF of line, 2.5 kohm into the 2 pF on vtf), so a feed
+   that takes a 150 mV emitter move under 10 mV would need under about
+   50 ohm, and the line side was not tried.
 
 Out_gm levels for five states
    Three slices of 1, 0.54 and 0.83 left the half states 2.3 to 3.0 dB
@@ -870,12 +908,23 @@ Line varactor at the largest drive
       series that halves the swing also cuts the capacitance ratio from
       about 2.8 to 1.9, which gives about 2.5 ps of the 3.67 ps of fine
       range that range and overlap need.
+   4. A series divider, simulated: the varactors of each node made 1.5
+      times larger behind a 147 fF cap_cmim (twice their largest
+      capacitance), each gate held at vtf through 20 kohm. The varactor
+      gates peak at 1.67 V at tt and 1.72 V at ss_cold, but the maximum
+      moves to the input equaliser XMeq, whose drain sits on the line at
+      vtune and reaches 1.92 V (tt) and 1.94 V (ss_cold) whatever the
+      varactors do. The fine range falls from 4.10 to 3.59 ps, the range
+      from 11.30 to 10.79 ps and the section delay rises from 3.78 to
+      3.91 ps, and the delay variation grows from 1.49 to 1.86 ps at tt
+      (stress, lcline and sparam at tt, extracted cell). It was not kept.
 
    Scaling the 0.7 V swing, the 1.32 V limit holds up to about -5 dBm of
    available input at vtune 1.2 V (calculation, not a run), just over the
    -6 dBm that the P1dB row asks for. Row lv_stress stays in
    signoff/pending at 1.94 V (ss_cold) with these attempts; the lowest
-   figure of an attempt, 1.57 V at tt, breaks the range row.
+   figure of an attempt, 1.57 V at tt, breaks the range row, and with the
+   divider the equaliser holds the maximum at the same 1.92 to 1.94 V.
    The ttd_ctrl standard cells, read apart as stress.logic_vmax_v, reach
    1.56 V inside a latch during the code changes at ff_cold; no row
    judges that figure.
@@ -1017,6 +1066,47 @@ Unknown test in Icarus
 
 Measurement
 -----------
+
+Mismatch seeds without an operating point at ss_hot
+   At ss_hot, seeds 3, 4, 5 and 12 of the locked twelve, and seeds 14, 15
+   and 19 beyond them, fail a single operating point somewhere in the
+   sparam bench (seed 12 in state 0 at vtune 0.3 V, seed 4 in state 1 at
+   0.15 V, seed 5 in state 2 at 0.3 V). Each of these seeds has one
+   operating point, and the circuit reaches it: a ramp of VCC from 0 to
+   1.71 V in 5 mV DC steps, and a power-up transient of 4 us from zero,
+   both end on the point that a converged op gives, to five digits, and
+   every bench check passes there in every state (hand runs of the sparam
+   deck of seed 12 with the extracted cell). A change of vtune by 1 mV
+   makes each failing point converge, and vtune does not reach the cells'
+   DC, so a single failure is chaotic. ngspice's dynamic gmin stepping
+   stalls (at 3.6e-7 S for seed 12) while it passes through states that do
+   not exist at DC: the PTAT mirror fully on, the tail gates at 0.17 to
+   0.58 V because gmin loads the internal nodes of the sixty RF-model tail
+   fingers, and the bases not yet lowered. The first NaN of the HBT
+   self-heating limiter appears in that passage.
+
+   Self-heating is not running away. Raising every HBT's thermal
+   resistance by 20% raises each temperature rise by 20.0 +- 0.1%, at
+   nominal ss_hot and at seed 32, the largest PTAT draw (XQop 13.2 K), so
+   the electrothermal loop gain is at most 0.01, because the tails force
+   the currents. What makes ss_hot slow is the self-heating at 105 C: of
+   twenty operating points (seeds 3, 4, 5 and 12, states 0 to 4), nine
+   converge in under 1000 iterations as they are, all twenty with every HBT
+   at 27 C, and nineteen with self-heating off in the cells and out_gm. A
+   point in states 1 to 4 takes 1400 to 3100 iterations at ss_hot against
+   100 to 300 at tt. Holding the floating nodes pdt, hp and tm with
+   100 kohm helped only within the scatter (1 failure in 40 against 3), and
+   the pdt hold moved the thru base of a split cell, so it was dropped, as
+   were a 23% larger replica emitter resistor and merged tails. The
+   bench still computes each point by gmin stepping, so these seeds stay
+   unmeasured. Carrying a power-up transient's point into each AC sweep is
+   the route left, and ngspice's own transient operating point
+   (optran) failed on all three points.
+
+   The same runs show that the bias block's PTAT output spreads from 165
+   to 357 uA a branch over 39 seeds at ss_hot (mean 232 uA, sigma 18%), so
+   at the high draws the cell tails sit in their knee (e1p 0.22 to
+   0.31 V).
 
 Stale cell instance in the LC line bench
    The LC line bench loads the line with one gmrc_cell, and its instance

@@ -362,7 +362,13 @@ extractor, and a split path switch was probed on the extracted channel.
      - major
      - At ss_hot, 7 of 40 mismatch seeds never reach an operating point,
        so gain_spread_mismatch is not measured.
-     - Not mended yet.
+     - Analysed, not mended. Each failing seed has one operating point,
+       which a DC supply ramp and a power-up transient both reach, and
+       self-heating is not running away (loop gain at most 0.01). ngspice's
+       gmin stepping stalls in states that do not exist at DC (design
+       notes, "Mismatch seeds without an operating point at ss_hot").
+       ``make seeds`` runs seeds 13 to 40 at tt and ss_hot outside CI and
+       writes doc/seeds.txt; it has not been run on the final circuit.
      - row gain_spread_mismatch (pending)
    * - TR-7
      - major
