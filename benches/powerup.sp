@@ -48,7 +48,9 @@ option klu
 option pivrel=5e-3
 
 * The states need no fine accuracy, and the extracted cells make every
-* step slow.
+* step slow. The largest step is 5 ns: with 20 ns the run at ff_hot with
+* the logic supply first stopped on a time step of 2.5e-20 s at 1.83 us,
+* on the thru HBT of cell 1 as VCC ramped.
 option reltol=1e-3
 save vcc vdd_logic xch.thru1 xch.split1 xch.thru2 xch.split2 xch.en2 xch.en3
 save xch.gm1 xch.gm2 xch.gm3 xch.gm4
@@ -79,7 +81,7 @@ set logic_on = ( 1 1 0 )
 let logic_level = logic_top * $logic_on[$&index]
 alter @vcc[pwl] = [ 0 0 $vcc_starts[$&index] 0 $vcc_ends[$&index] $&vcc_top ]
 alter @vlog[pwl] = [ 0 0 $logic_starts[$&index] 0 $logic_ends[$&index] $&logic_level ]
-tran 10n 4u 0 20n uic
+tran 10n 4u 0 5n uic
 let last = time[length(time) - 1]
 if last lt 3.99u
   echo "powerup: run stopped at $&last s"
