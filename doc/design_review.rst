@@ -393,10 +393,13 @@ extractor, and a split path switch was probed on the extracted channel.
      - minor
      - With other work on the cores p1db timed out at 30 minutes, and each
        powerup run took about 20 minutes.
-     - Not mended. With five states a sparam run at ss_hot took 17 minutes
-       and a mismatch seed there up to 21 minutes under load, and two seeds
-       ran past the 30 minute limit. The powerup bench now uses KLU, which
-       took an extracted run at ff_hot from over 20 minutes to 22 s.
+     - Partly mended. The powerup bench uses KLU (a run at ff_hot from over
+       20 minutes to 22 s), the gmrc bench a KLU pivot threshold (ss_cold
+       from 18 minutes to 40 s), and the p1db bench steps from -6 to 8 dBm
+       (8.7 minutes at ss_hot). A sparam run at ss_hot still takes 12.8
+       minutes on a quiet machine and up to 19 minutes with the cores
+       shared, because gmin stepping needs 1400 to 3100 iterations an
+       operating point there. Not closed.
      - run times in the README's CI line
 
 Review of the half-step plan
@@ -455,8 +458,9 @@ Review of the half-step plan
 Status
 ------
 
-Every finding above has its test or run in ``make test``, except TR-3 and
-TR-6 to TR-9, which are listed as not mended. The runs use the kit's RF MOS
+Every finding above has its test or run in ``make test``, except TR-3,
+TR-6, TR-8 and TR-9, which are listed as not mended, and TR-7, whose
+crossed corner runs outside CI. The runs use the kit's RF MOS
 model on the signal path and the extracted netlist of the drawn Gm-RC cell.
 The figures below are from the sign-off run of ``make test`` on a clean
 clone. Several covering rows are not met, and each stands in
@@ -465,9 +469,9 @@ clone. Several covering rows are not met, and each stands in
 - delay_variation (DR-5, TR-2, TR-3): the half states at ss_hot compress
   toward 40 GHz, and the full states still expand at vtune 1.2 V.
 - hop_delay and hop_compression (project rows of DR-2 and DR-3).
-- gain_spread_mismatch (LR-13, TR-6): seed 12 of the 12 at ss_hot stops on an operating point
-  in state 0, and two more ran past the bench's limit in the clean-clone
-  run; the seeds that ran read at most 1.97 dB.
+- gain_spread_mismatch (LR-13, TR-6): seeds 3, 7 and 12 of the 12 at
+  ss_hot stop on an operating point in the clean-clone run of 634e540;
+  the seeds that ran read at most 2.51 dB.
 - lv_stress (LR-9, TR-5): the 10 dBm overdrive puts about 1.9 V across a
   line varactor.
 - lv_signal (TR-5): the line varactor at the line input sees the 1.2 V of
@@ -493,13 +497,15 @@ corners"). Two faults showed there that no locked corner shows:
   next step.
 - At ff, 1.89 V, 105 C with slow resistors and capacitors, the bandgap
   amplifier's pair has 0.19 V across it and the loop probe reads positive
-  feedback at 10 Hz, so the stability bench gives no margin there. The
-  bias still starts and settles. Not mended yet, and listed in
-  signoff/pending.
+  feedback at 10 Hz, so the stability bench gave no margin there. The
+  pair's bulk now goes to VCC and the tap moves to 0.8 (TR-7), which gives
+  95.5 deg and 17.7 dB there, and the stability and startup benches meet
+  their rows at all nine crossings (``signoff sim corners/crossed.toml``,
+  schematic bias block).
 
-``make crossed`` has not been rerun on the five-state channel. Both
-faults above stand in signoff/pending under keys of the project's own with
-their figures from the last run.
+``make crossed`` has not been rerun whole on the five-state channel. The
+first fault above stands in signoff/pending under a key of the project's
+own with its figure from the last run.
 
 The other misses at the crossings are the overlap, delay-variation and hop
 rows that already stand in signoff/pending, and the power at 105 C with

@@ -38,18 +38,20 @@ blocks' own bias, and the logic only switches them.
 ## Results
 
 Every figure below runs the kit's RF MOS model (`rfmode=1`) on each MOS
-that carries the 30 GHz signal. Extracted figures come from one whole
-`signoff run signoff/ttd.toml` (the run that `make test` makes), in which
-the three Gm-RC cells are the extracted netlist of the drawn cell, at tt
-(1.8 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -40 C), ff_cold
-(1.89 V, -40 C) and ff_hot (1.89 V, 105 C). The noise figure comes from
-`signoff sim signoff/ttd.toml noise --corner tt` on the same netlists
-(no row uses it, so the sign-off does not run it), and the drawn cell's
-own row from `signoff run signoff/gmrc_cell.toml`. The stress, power-up and
-LC line figures come from `signoff sim` runs of those benches, one a corner,
-on the extracted cell (the stress bench at tt, ss_hot, ss_cold and ff_cold
-only, ss_hot one deck version earlier), because the whole clean-clone run had not reached those benches
-when these figures were taken (see below). Schematic figures come from `signoff sim` with `--schematic` at tt.
+that carries the 30 GHz signal. Extracted figures come from the
+`signoff run signoff/ttd.toml` that `.ci/run` made on a clean clone of
+commit 634e540, in which the three Gm-RC cells are the extracted netlist of
+the drawn cell, at tt (1.8 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold
+(1.71 V, -40 C), ff_cold (1.89 V, -40 C) and ff_hot (1.89 V, 105 C). In
+that run one power-up run stopped (see below); the power-up figures come
+from `signoff sim` runs of the mended bench at every corner. That run
+printed only the rows that failed, so the npn, operating-point and logic
+stress figures are from single `signoff sim` stress runs of the
+five-state channel before the bias change of commit 60e1098, and the
+noise figure from `signoff sim signoff/ttd.toml noise --corner tt` (no row
+uses it, so the sign-off does not run it). The drawn cell's own row comes
+from `signoff run signoff/gmrc_cell.toml`. Schematic figures come from
+`signoff sim` with `--schematic` at tt.
 Worst is the worst corner, named beside it, and a row marked pending is
 listed in `signoff/pending` with its reason and attempts.
 
@@ -62,26 +64,26 @@ listed in `signoff/pending` with its reason and attempts.
 | Delay variation, 20 to 40 GHz, any setting | at most 1.6 ps | 1.24 ps | 1.49 ps | 2.33 ps (ss_hot), pending | sparam |
 | Delay variation, 25 to 35 GHz (stretch) | at most 0.8 ps | 0.69 ps | 0.92 ps | 1.09 ps (ss_hot) | sparam |
 | Gain spread at 30 GHz | at most 3 dB | 0.99 dB | 1.62 dB | 2.12 dB (ff_cold) | sparam |
-| Gain spread, 12 fixed-seed mismatch samples at tt and ss_hot | at most 3 dB | | 1.93 dB | 1.97 dB (ss_hot) in the 9 of 12 seeds that ran; seed 12 stops on an operating point; pending | sparam |
-| Overlap, the same 24 mismatch samples (no row of its own) | at least 0.5 ps | | 1.59 ps | 0.60 ps (ss_hot, same 9 seeds) | sparam |
+| Gain spread, 12 fixed-seed mismatch samples at tt and ss_hot | at most 3 dB | | 1.93 dB | 2.51 dB (ss_hot) in the 9 of 12 seeds that ran; seeds 3, 7 and 12 stop on an operating point; pending | sparam |
+| Overlap, the same 24 mismatch samples (no row of its own) | at least 0.5 ps | | 1.59 ps | 0.51 ps (ss_hot, same 9 seeds) | sparam |
 | Input \|S11\|, 20 to 40 GHz, any setting | at most -10 dB | -12.56 dB | -12.52 dB | -11.45 dB (ss_cold) | sparam |
 | Beam squint at 45 deg, 20 to 40 GHz (stretch) | below 1 deg | no 45 deg setting | no 45 deg setting | 4.77 deg (ss_cold); no 45 deg setting at tt, ff_cold and ff_hot | sparam |
 | Largest relative phase delay at 30 GHz (no limit) | | 7.14 ps | 8.70 ps | 7.47 ps (ff_cold) | sparam |
 | S21 at 30 GHz, smallest and largest (no limit) | | -17.95, -16.96 dB | -17.47, -15.85 dB | -20.20 dB (ss_hot) | sparam |
 | Mid-setting delay change, 1.71 to 1.89 V, -40 to 105 C | at most 1.0 ps | | 0.44 ps | 0.69 ps (ss_hot, ss_cold) | drift |
-| Input P1dB at 30 GHz, state 4, vtune 1.2 V | at least -6 dBm | | 3.82 dBm | 0.73 dBm (ss_cold) | p1db |
-| Power in state 4 | at most 75 mW | | 67.96 mW | | power |
+| Input P1dB at 30 GHz, state 4, vtune 1.2 V | at least -6 dBm | | 3.87 dBm | 0.75 dBm (ss_cold) | p1db |
+| Power in state 4 | at most 75 mW | | 68.27 mW | | power |
 | LC section delay at most capacitance | at most 4 ps | | 3.78 ps | 3.84 ps (ff_cold) | lcline |
-| Bandgap loop phase margin | at least 45 deg | | 89.3 deg | 70.1 deg (ss_cold) | stability |
+| Bandgap loop phase margin | at least 45 deg | | 91.0 deg | 71.9 deg (ss_cold) | stability |
 | Bandgap loop gain margin | at least 10 dB | | 17.6 dB | 15.9 dB (ff_cold) | stability |
-| Bias settling after a 10 us supply ramp | at most 20 us | | 0 us | 0.12 us (ff_hot) | startup |
+| Bias settling after a 10 us supply ramp | at most 20 us | | 0 us | 0.06 us (ss_cold, ff_cold) | startup |
 | Wrong states after power-up in state 3, both supply orders, logic off | 0 | | 0 | 0 (every corner) | powerup |
 | Largest npn13G2 Vce, states, code changes, drives | at most 1.6 V | | 1.54 V | 1.58 V (ff_cold) | stress |
 | Largest voltage across any sg13_lv device, logic included, at the operating points | at most 1.32 V | | 1.20 V | 1.32 V (ff_cold, the logic at vdd_logic 1.32 V) | stress |
-| Largest voltage across an analog sg13_lv device, code changes at -6 dBm, vtune 1.2 V | at most 1.32 V | | 1.38 V | 1.38 V (ss_hot, ff_cold), pending | stress |
+| Largest voltage across an analog sg13_lv device, code changes at -6 dBm, vtune 1.2 V | at most 1.32 V | | 1.377 V | 1.377 V (tt), 1.369 V at best, pending | stress |
 | Largest voltage across a logic device over the code changes, and the same cell into an equal capacitor (no limit) | | | 1.50 V, 1.31 V | 1.62 V, 1.42 V (ff_cold) | stress |
 | Line settling after a code change, to 5 mV (no limit) | | | 40 ns | 88 ns (ss_hot, with 150 ns holds) | stress |
-| Largest voltage across an analog sg13_lv device at the 10 dBm drive | at most 1.32 V | | 1.90 V | 1.93 V (ss_cold), pending | stress |
+| Largest voltage across an analog sg13_lv device at the 10 dBm drive | at most 1.32 V | | 1.90 V | 1.93 V (ss_cold), 1.88 V at best, pending | stress |
 | Noise figure at 30 GHz, states 0 and 4 (no limit) | | | 23.2 dB, 25.9 dB | tt only | noise |
 | Gm-RC hop delay at 30 GHz | 3.06 to 3.74 ps | 2.72 ps | 3.98 ps | 3.29 ps (ff_cold), 4.63 ps (ss_hot), pending | gmrc |
 | Gm-RC hop compression, 20 less 40 GHz | at most 0.67 ps | 0.11 ps | 0.19 ps | 0.91 ps (ss_hot), pending | gmrc |
@@ -96,7 +98,7 @@ range at tt.
 
 The drawn Gm-RC cell is clean in the kit's DRC deck and matches its
 schematic in LVS (`signoff run signoff/gmrc_cell.toml`, SIGNOFF PASS). Its
-area is 19,826 um2.
+area is 20,395 um2.
 
 ![Drawn Gm-RC cell](doc/gmrc_cell_layout.png)
 
@@ -113,34 +115,44 @@ The half states land at 0.35 of their hop at ss_hot and at 0.80 to 0.83 at
 ff_cold (vtune 0, 30 GHz), so the overlap is met at every corner, but a
 half state at ss_hot compresses by about 1.5 ps toward 40 GHz, and the full
 states still expand at vtune 1.2 V, so the delay variation misses. That
-row, the hop rows, the mismatch gain spread at ss_hot (one seed stops on an
-operating point), the lv stress at -6 dBm and at the 10 dBm drive and two
-misses of the crossed corners stand in `signoff/pending` with their reasons,
+row, the hop rows, the mismatch gain spread at ss_hot (three seeds stop on
+an operating point), the lv stress at -6 dBm and at the 10 dBm drive and a
+miss of a crossed corner stand in `signoff/pending` with their reasons,
 and the attempts are recorded in doc/design_notes.rst. The behavioural model
 and the datasheet are not built yet, so the model agreement row is not
 measured.
 
-`.ci/run` was started once on a clean clone of the five-state channel
-(commit 377c40b) and had not finished when these figures were taken. In
-it the 196 tcltests passed and the drawn cell signed off (SIGNOFF PASS, its
-spec check 805 s). In the channel's run the LC line bench failed on a stale
-cell instance in its deck, which is mended and was rerun alone at the five
-corners. With up to ten runs sharing the 8 cores, a sparam run took 2.2
-(tt) to 18 minutes (ff_hot, ss_hot) at the nominal corners and 3 to 4
-minutes a mismatch seed at tt, but 4 to 21 minutes a seed at ss_hot, and
-two seeds there were still running after 37 minutes, past the bench's
-30 minute limit. Every sparam operating point needs gmin stepping, and at
-ss_hot each takes several times longer than at tt. The drift runs took 1
-to 2.5 minutes, power 1.8 minutes, gmrc up to 1.1 minutes and the bias
-benches seconds. The p1db runs had finished, the stress runs not at all, and
-the whole run's time is not known. In single runs of the final decks on
-the extracted cell, each with one other simulation beside it, a stress run
-took 10 to 11 minutes a corner and a powerup run 16 to 44 s.
+`.ci/run` on a clean clone of 914419a passed in 4150 s. The run of
+634e540 took 3697 s on the 8 cores with three other simulations beside it,
+and failed on one power-up run (ff_hot, logic supply first), which stopped
+on a time step of 2.5e-20 s as VCC ramped after the bias change. The bench
+now takes steps of at most 5 ns, and its fifteen runs read 0 wrong states
+(1.5 to 2.5 minutes each with the machine full). In the run of 634e540 the
+runs that took longest were sparam at ff_hot (20 minutes), at ss_hot
+(19 minutes) and its mismatch seeds at ss_hot (8 to 19 minutes), so a
+sparam run at ss_hot still takes more than half of the bench's 30 minute
+limit when the cores are shared. At ss_hot each operating point with cell
+2 on takes 1400 to 3100 Newton iterations of gmin stepping, against 100 to
+300 at tt, because of the HBTs' self-heating at 105 C (design notes). On a
+quieter machine a sparam run took 100 s at tt and 12.8 minutes at ss_hot,
+p1db 8.7 minutes and stress 8.0 minutes at ss_hot, gmrc 40 s at ss_cold
+(18 minutes before the pivot threshold, on a transient operating point)
+and the drawn cell's whole sign-off 95 s. The p1db bench now steps from -6
+to 8 dBm, which brackets the 1 dB point at every corner. A later `.ci/run`
+of 46747aa was started on a clean clone, and its result is not in this
+file.
+
+`make seeds` runs the sparam deck of mismatch sample 1 with seeds 13 to 40
+at tt and ss_hot, outside CI, and writes every seed's figures and failures
+to doc/seeds.txt. It has been tried on one seed (13 at tt: gain spread
+1.32 dB, overlap 1.80 ps), and has not yet been run whole.
 
 `make crossed` runs the block benches and the channel's sparam and power
 benches at nine corners that cross process, passives, supply and
 temperature inside the specification's ranges, outside CI. It has not been
-rerun on the five-state channel. What failed there is listed in
+rerun whole on the five-state channel. The stability and startup benches
+were run at all nine crossings after the bias change and meet their rows
+there (69.3 deg and 15.9 dB at worst). What failed there is listed in
 doc/design_review.rst, section "Crossed corners".
 
 ## Ports
