@@ -975,8 +975,9 @@ Phase lead of a hop
    state loses less (3.25 ps group, 3.15 ps phase at 30 GHz). A larger
    coupling capacitor moves the corner down, but its bottom plate loads the
    thru node and lengthens a hop that already misses its project row, and
-   the delay variation it would change is not met yet. The lead is printed
-   (sparam.phase_range_ps, squint_deg) and not worked down.
+   it would move the delay variation, which misses its limit. The channel
+   keeps the 1 pF capacitor, and sparam.phase_range_ps and squint_deg
+   give the phase lead at every corner.
 
 Bias
 ----
