@@ -18,11 +18,15 @@ proc read_text {path} {
 }
 
 # the first line of a run log or post log that says why the run gave no figures
+# The self-heating model's NaN note also appears in runs that finish, so it
+# is named only when nothing else is.
 proc reason {folder} {
-    foreach file {run.log post.log} {
-        foreach line [split [read_text [file join $folder $file]] \n] {
-            if {[regexp -nocase {failed|error|aborted|no such|nan} $line] && ![regexp {OSDI|^Note:} $line]} {
-                return [string trim $line]
+    foreach pattern {{failed|error|aborted|no such|too small} {nan}} {
+        foreach file {run.log post.log} {
+            foreach line [split [read_text [file join $folder $file]] \n] {
+                if {[regexp -nocase $pattern $line] && ![regexp {OSDI|^Note:} $line]} {
+                    return [string trim $line]
+                }
             }
         }
     }
