@@ -637,6 +637,63 @@ Channel with the resized line
    4.55 dBm at tt (p1db), since it is off at vtune 1.2 V where the bench
    drives the channel.
 
+Line re-centred for flatness, tried and not kept
+   With the overlap carried by the half steps, the line was re-centred on
+   flatness. The rest of the channel (cell 1's input through out_gm) bends
+   the delay from 20 to 40 GHz by -0.45 to -0.86 ps in the full states and
+   -1.63 ps in the half states at ss_hot, by -0.13 to -0.27 ps and -0.7 to
+   -0.9 ps at ss_cold, by +0.26 to +0.87 ps at tt and by +1.2 to +1.35 ps at
+   ff_cold and ff_hot (sparam deck with the line's own group delay taken
+   out, extracted cell). One line serves every corner, so it cannot cancel
+   a fall at ss_hot and a rise at ff_cold together: even a perfect line
+   leaves 1.50 ps, set by state 1 at ss_hot against state 4 at ff_cold, and
+   1.14 ps once the half states at ss_hot are flat. The varactors add about
+   0.6 ps of fall at 40 GHz whatever the line's shape, because their
+   capacitance falls 12% from 20 to 40 GHz at vtune 0.75 V and ss_hot
+   (46.2 to 40.5 fF, Q 5.3 to 3.1).
+
+   The half-state compression sits inside the split cell, not in the line's
+   termination: the current through RM into cell 1 has the same delay in
+   states 0, 1 and 2 to within 0.1 ps. In a split cell at ss_hot the thru
+   share follows the full thru path (2.8, 3.1 and 2.7 ps at 20, 30 and
+   40 GHz), while the out share leads (2.26, 0.20 and 0.00 ps against 3.46,
+   3.46 and 3.12 ps for a full out path) and sits 5.5 to 7 dB below the
+   thru share.
+
+   Attempts, as worst delay variation at ss_hot, tt and ff_cold, predicted
+   by adding the line's own group delay to the measured rest of the
+   channel (within 0.07 ps of the bench for the baseline and the last
+   line): the baseline reads 2.28, 1.56 and 1.61 ps.
+
+   1. Four sections, half end nodes, no node capacitors, RM 47 ohm: 2.50,
+      1.01 and 1.16 ps, with the fine range at ss_hot down to 3.57 ps.
+   2. The same with RM of 62, 80 and 100 ohm: 2.15 to 1.83 ps at ss_hot,
+      but the fine range falls to 3.43 to 3.16 ps and S11 to -7.8 dB,
+      because a higher RM raises the delay at low vtune.
+   3. The present line with RM of 55, 62 and 70 ohm: 2.02 to 1.81 ps at
+      ss_hot, but up to 2.43 ps at tt, 2.56 ps at ff_cold and S11 -8.4 dB.
+   4. An RM that follows vtune from 47 to 100 ohm (ideal): about 1.8 ps at
+      worst (ff_cold), and the range is lost at low vtune.
+   5. Three sections with 144 pH inductors, inner nodes of five 0.43 um
+      varactor fingers a tap, end nodes at 0.6 of an inner node, no node
+      capacitors, RM 47, 55, 60 and 65 ohm: 2.58 to 2.00 ps at ss_hot,
+      1.08 to 1.70 ps at tt and 1.21 to 1.88 ps at ff_cold.
+   6. End nodes with fixed MIM capacitors or 0.21 um fingers: range lost
+      (fine range 3.09 ps) or more roll-off.
+
+   Attempt 5 with RM 55 ohm was run through the sparam bench at the five
+   corners (extracted cell): the delay variation goes from 1.49 to 1.39 ps
+   at tt and from 1.67 to 1.46 ps at ss_cold, stays at 1.54 ps at ff_cold
+   and 1.23 ps at ff_hot, and reads 2.26 ps at ss_hot (state 4 at 1.2 V
+   from 1.68 to 1.28 ps, the half states still about 2.2 ps). The range
+   holds (10.20 ps at ff_cold), S11 improves to -12.7 dB or better, but
+   the narrow-band figure grows to 1.04 ps at ff_cold and S21 falls by
+   about 0.6 dB. At ss_hot the bench stopped on an operating point (state
+   1, vtune 0.3 V), the same gmin-stepping stall as the mismatch seeds,
+   and its figures there come from a hand run of the deck that skipped that
+   sweep. The line was not kept: the row still misses at ss_hot, and the
+   channel must first reach every operating point there.
+
 Channel
 -------
 

@@ -332,8 +332,12 @@ extractor, and a split path switch was probed on the extracted channel.
      - Delay variation 1.66 to 1.69 ps at tt, ss_cold and ff_cold, always at
        vtune 1.2 V, where the line's peak near 33 GHz grows with the
        section delay.
-     - Not mended yet: the line is to be re-centred on flatness now that
-       the overlap is carried by the half steps.
+     - Not mended. Six line re-centrings were tried; the best took tt to
+       1.39 ps and ss_cold to 1.46 ps but left ss_hot at 2.26 ps, because
+       the rest of the channel bends the delay the opposite way at ss_hot
+       and at ff_cold, and the half states compress inside the split cell
+       (design notes, "Line re-centred for flatness, tried and not
+       kept").
      - row delay_variation (pending)
    * - TR-4
      - major
