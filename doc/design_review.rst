@@ -425,8 +425,10 @@ Review of the half-step plan
        (20, 30, 40 GHz).
      - Neutralising the collector feedback and raising the split cell's
        base resistance were tried and dropped (design notes). The split
-       cell also terminates the line with a lower impedance than a full
-       cell, and that part is not mended. A PTAT trim centres the landing
+       cell terminates the line with a lower impedance than a full cell,
+       but the current into cell 1 keeps its delay in every state to
+       within 0.1 ps; the compression is the out share of the split pair,
+       which leads and sits 5.5 to 7 dB below the thru share. Not mended. A PTAT trim centres the landing
        at 30 GHz as far as one trim can over the corners.
      - gmrc.landing_* at every corner; sparam.half_position_*; rows
        fine_overlap (met) and delay_variation (pending)
