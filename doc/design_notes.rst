@@ -658,7 +658,10 @@ Line re-centred for flatness, tried and not kept
    share follows the full thru path (2.8, 3.1 and 2.7 ps at 20, 30 and
    40 GHz), while the out share leads (2.26, 0.20 and 0.00 ps against 3.46,
    3.46 and 3.12 ps for a full out path) and sits 5.5 to 7 dB below the
-   thru share.
+   thru share. The earlier probe of "Half state short of the middle of its
+   hop" read a lead of up to 1.53 ps for the current into a split cell,
+   before the PTAT trim. The two probes were not run side by side, so the
+   difference is not explained.
 
    Attempts, as worst delay variation at ss_hot, tt and ff_cold, predicted
    by adding the line's own group delay to the measured rest of the
