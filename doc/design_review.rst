@@ -461,6 +461,25 @@ Review of the half-step plan
      - The benches keep their solver settings, and each run is timed.
      - run times in the README's CI line
 
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - PR-1
+     - major
+     - 50 ohm a leg to ground pulls the out_gm collectors toward half of
+       VCC, and the port table allowed it.
+     - The table asks for a load without a DC path to ground.
+     - channel benches, loaded floating at DC
+
 Status
 ------
 

@@ -163,7 +163,7 @@ doc/design_review.rst, section "Crossed corners".
 | vdd_logic | 1.08 to 1.32 V control logic supply |
 | gnd | ground |
 | inp, inn | RF input, 100 ohm differential, AC coupled |
-| outp, outn | RF output into 100 ohm differential |
+| outp, outn | RF output into 100 ohm differential, AC coupled or floating. The load must have no DC path to ground, because each pin has a 50 ohm pull-up to vcc inside out_gm. |
 | vtune | fine delay, 0 to 1.2 V |
 | coarse0, coarse1, coarse2 | coarse code, logic levels; 4 to 7 select state 4 |
 | upd | code latch is transparent while high |
